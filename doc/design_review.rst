@@ -1,0 +1,171 @@
+Design review
+=============
+
+The architecture was reviewed for four kinds of fault: ordinary operation,
+behaviour at limits, errors and mode changes, and the budgets. The review gave
+13 findings, and the architecture now carries a fix for each. This table keeps
+every finding with the test or run that covers it. The amplifier is not built
+yet, so each row that needs it stands in signoff/pending under
+``fda_sky130:*``, and the geometric checks that are still missing stand there
+under ``views:geometry``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1\. Latch with both outputs at VSS
+     - From an all-zero start at ss_cold the NMOS pair is off, and the fixed
+       200 uA of M3/M4 is more than the 100 uA sinks can take. Both
+       first-stage outputs rise to VDD, both outputs sit at VSS, and in unity
+       feedback this holds the pair off for good.
+     - high
+     - At most a sixth of each folding source is fixed, which keeps it below
+       the sink current. The common-mode loop alone can then bring back the
+       operating point.
+     - Startup bench at ss_cold and fs_cold, with the output common mode
+       within 100 mV of VCM. Not built yet, and listed in signoff/pending
+       under ``fda_sky130:*``.
+   * - 2\. The quartered tail leaves no operating point
+     - With the tail cut to 100 uA, each folding node carries 50 uA more than
+       it can sink at any setting of the old common-mode loop. The fault run
+       then finds no operating point, which is not a catch.
+     - high
+     - The fix of finding 1 keeps the fold biased with a quartered tail. A
+       second simulation of the faulted copy must show the output common mode
+       at VCM and a UGF near gm1 / (2 pi Cc) of the smaller current, and until
+       it does the fault stays a listed miss.
+     - The tail fault with its second simulation. Not built yet, and listed
+       in signoff/pending under ``fda_sky130:*``.
+   * - 3\. The ring check is blind to passive arrays and enclosing rings
+     - The check looked only at diffusion, so a resistor or MIM array without
+       its ring passed. A pair whose ring was deleted also passed inside the
+       amplifier's outer ring, and two groups sharing a ring side broke the
+       one-hole rule.
+     - high
+     - Every match group and every unmatched primitive has a ring with one
+       hole that holds all the units of that group (gates, resistor bodies,
+       MIM top plates and dummies) and none of another. No two rings share a
+       side.
+     - Ring check with must-fail cases for a deleted resistor-array ring, a
+       deleted MIM-array ring and a group ring deleted under an enclosing
+       ring. Not built yet, and listed in signoff/pending under
+       ``views:geometry``.
+   * - 4\. Centroid and dummy checks fit only MOS, and ABAB can never pass
+     - Centroids were taken from gate areas and dummies were found only as MOS
+       fingers, so resistor and MIM arrays escaped both checks. An
+       interdigitated ABAB row puts the two centroids one pitch apart, and
+       the 5 nm rule can never hold for it.
+     - medium
+     - Units are MOS gates, resistor bodies and MIM top plates, and dummies
+       are found by their tied terminals. Matched groups are placed only in
+       common-centroid patterns, and ABAB is refused.
+     - In part. tests/test_description.py checks that the description refuses
+       any pattern but common centroid. The centroid and dummy checks on the
+       GDS, with must-fail cases for a MIM array split into a left and a right
+       half and for one dummy unit removed, are not built yet and are listed
+       in signoff/pending under ``views:geometry``.
+   * - 5\. The input pair is too small for the offset row
+     - With the kit's tt_mm models, 60 diode-connected W = 40 L = 1 pairs at
+       200 uA gave a sigma of VGS difference of 1.95 mV. The pair alone then
+       reaches a 3 sigma of 5.9 mV against the 6 mV row.
+     - high
+     - The pair is sized for a sigma of at most 1.3 mV, near 120 um2 a device
+       at L of 1 um or more. The size comes from a measured tt_mm table.
+     - Offset row and the 3 sigma that the sizing script prints. Not built
+       yet, and listed in signoff/pending under ``fda_sky130:*``.
+   * - 6\. gm/ID near 11 is not reached at W/L of 40
+     - At 200 uA the measured gm was 1.28 mS at tt and 0.97 mS at ss and
+       125 C. With 3.5 pF this gives a UGF of only 44 MHz at ss_hot, below
+       the 50 MHz limit.
+     - high
+     - The sizing script solves gm1 and offset together from committed gm/ID
+       and mismatch tables, at ss_hot with cap high. It prints the pair's
+       3 sigma next to the predicted UGF.
+     - A test of the sizing predictions against the schematic at tt, and the
+       ugf row at every corner. Not built yet, and listed in signoff/pending
+       under ``fda_sky130:*``.
+   * - 7\. m= on a kit subcircuit gives one mismatch draw
+     - The sky130 devices are subcircuits, so W = 5 L = 1 with m = 8 gets a
+       single mismatch draw for all eight fingers. It gave 6.0 mV of sigma
+       against 1.95 mV for eight repeated instances. The kit's mult is no way
+       out, because the LVS in signoff multiplies only by m.
+     - medium
+     - Netlists and xschem symbols always repeat the kit device instance, and
+       neither m= nor mult= is written.
+     - tests/test_mismatch.py runs 24 fixed-seed tt_mm samples of a W = 5
+       L = 1 pair with eight repeated instances against a single W = 40 L = 1
+       pair and requires the sigmas to agree within a factor of 1.5. An m = 8
+       netlist that the test writes fails that comparison.
+       tests/test_netlist.py checks that no written netlist holds m= or mult=.
+   * - 8\. CI time is unbacked
+     - Each amplifier configuration starts near 116 ngspice runs, and the THD
+       swing search added up to 8 more a corner. The 30 minutes on eight
+       cores was a guess, and later machines may have only two cores.
+     - medium
+     - The THD search runs inside one ngspice run, and CMRR and PSRR come from
+       one rejection run a sample. Each ``signoff run`` is timed with eight
+       cores and with two, and CI must end within 60 minutes on two cores.
+     - Wall times of each ``signoff run`` on eight and on two cores, kept in
+       doc/ci_budget.md. Not built yet, and listed in signoff/pending under
+       ``fda_sky130:*``.
+   * - 9\. Slew rate, supply and gain figures were wrong
+     - The slew rate is (I_tail / 2) / Cc, which is 57 V/us and not 85, so
+       settling takes near 30 to 35 ns at tt and 35 to 40 ns at ss_hot. That
+       is still within 60 ns. The supply sum counted the tail twice (1.8 mA,
+       not 2.2), and the second stage gives about 32 dB at L = 0.5 um.
+     - low
+     - The budget table is corrected. The sizing script computes the slew
+       rate at the high cap corner, and a test compares it with the step
+       bench at ss_hot.
+     - The slew rate test against the step bench at ss_hot. Not built yet,
+       and listed in signoff/pending under ``fda_sky130:*``.
+   * - 10\. xschem writes no fda subcircuit
+     - Without ``lvs_netlist``, xschem 3.4.7 writes the top cell of a
+       schematic only as comments. build/KIT/spice/fda.spice would then hold
+       no ``fda`` subcircuit, and LVS and every bench would stop at tt on both
+       kits.
+     - high
+     - The xschem command sets ``lvs_netlist 1``. The configuration's
+       ``ports`` key states the port order that the benches' DUT line uses.
+     - ``make`` itself and the first LVS of the amplifier. Not built yet, and
+       listed in signoff/pending under ``fda_sky130:*``.
+   * - 11\. The cmloop bench can't open the common-mode loop
+     - The averaging resistors were tied to OUTP and OUTM inside the block, so
+       a probe in the outer feedback wires opened only the weak path through
+       the input pair's common mode. Its gain never crosses 0 dB, and pm_deg
+       would be void or would describe another loop.
+     - medium
+     - The outer ends of the resistors are the ports CMSP and CMSM, wired to
+       OUTP and OUTM in every bench and application. The cmloop bench puts
+       its common-mode probe in those wires.
+     - The cmloop bench on a stand-in whose common-mode loop has a known
+       phase margin. Not built yet, and listed in signoff/pending under
+       ``fda_sky130:*``.
+   * - 12\. MIM arrays over the output devices fail the ring check
+     - With the compensation MIM arrays over the output devices, the MIM
+       ring's hole would hold MOS gates and the output ring's hole would hold
+       MIM plates. A p-tap ring would also have to cross the n-well of M21,
+       so the first amplifier layout would fail our ring check and the ring
+       fault could not pass on a clean copy.
+     - medium
+     - The MIM arrays sit beside the output devices in rings of their own.
+       This costs near 3,500 um2 of plate on sky130 and 4,700 um2 on sg13g2.
+     - The ring check on the built amplifier. Not built yet, and listed in
+       signoff/pending under ``fda_sky130:*``.
+   * - 13\. The Verilog-A model needed figures that don't exist at build time
+     - The model was to be filled from measured tt figures, which appear only
+       in the last step of ``make check``. A clean checkout had nothing to
+       fill it from, so its comparison test would fail or skip. Generated
+       datasheets were also placed under doc/, although make builds them and
+       they are never committed.
+     - medium
+     - make fills the model from the sizing script's predictions and a tt
+       ``signoff sim`` run on the schematic. The datasheet is written under
+       build/ after ``signoff run``.
+     - The model's comparison test on a clean clone in CI. Not built yet, and
+       listed in signoff/pending under ``fda_sky130:*``.

@@ -1,0 +1,64 @@
+"""Build the reference set's GDS, SPICE and LEF for one kit."""
+
+import argparse
+import os
+import sys
+
+from titlay import kits, lef, netlist, reference
+from titlay.description import DescriptionError
+from titlay.layout import LayoutError
+from titlay.primitives import diff_pair, guard_ring
+
+SIZE_LIMIT = 50 * 1024
+
+
+def build_cell(name, kit):
+    primitive, arguments = reference.CELLS[name]
+    if primitive == "guard_ring":
+        canvas, block = guard_ring.ring_cell(kit, arguments["kind"], arguments["width_um"],
+                                             arguments["height_um"], name=name)
+        block.check(kit)
+    elif primitive == "diff_pair":
+        block = reference.pair(name, **arguments)
+        canvas = diff_pair.build(block, kit)
+    else:
+        raise LayoutError(f"cell {name}: unknown primitive {primitive}")
+    return canvas, block
+
+
+def check_size(path, limit=SIZE_LIMIT):
+    size = os.path.getsize(path)
+    if size >= limit:
+        raise LayoutError(f"{path} is {size} bytes, over the {limit} byte limit of a view")
+    return size
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.load(args.kit)
+        names = args.cells or list(reference.CELLS)
+        for folder in ("gds", "spice", "lef"):
+            os.makedirs(os.path.join(args.out, folder), exist_ok=True)
+        for name in names:
+            if name not in reference.CELLS:
+                raise LayoutError(f"no reference cell {name}")
+            canvas, block = build_cell(name, kit)
+            paths = [canvas.write(os.path.join(args.out, "gds", f"{name}.gds")),
+                     netlist.write(block, kit, os.path.join(args.out, "spice", f"{name}.spice")),
+                     lef.write(canvas, block, os.path.join(args.out, "lef", f"{name}.lef"))]
+            for path in paths:
+                check_size(path)
+            print(f"{kit.NAME} {name}: " + ", ".join(os.path.basename(p) for p in paths))
+    except (kits.KitError, DescriptionError, LayoutError) as error:
+        print(f"titlay.build: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

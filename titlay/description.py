@@ -1,0 +1,164 @@
+"""Block descriptions: devices, multiplicity and matching groups."""
+
+import re
+import tomllib
+
+from titlay import kits
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+PATTERNS = ("common_centroid",)
+RINGS = ("ptap", "ntap")
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class Device:
+    def __init__(self, name, kind, nets, w, l, m):
+        self.name = name
+        self.kind = kind
+        self.nets = nets
+        self.w = w
+        self.l = l
+        self.m = m
+
+    @property
+    def area_um2(self):
+        return self.w * self.l * self.m
+
+
+class Match:
+    def __init__(self, devices, pattern, dummies, ring):
+        self.devices = devices
+        self.pattern = pattern
+        self.dummies = dummies
+        self.ring = ring
+
+
+class Block:
+    """A cell: its ports, inner nets, devices and matching groups.
+
+    Every check that needs the kit (device kinds, minimum W and L) runs when
+    the block is bound to a kit with `check(kit)`, so one description serves
+    both kits.
+    """
+
+    def __init__(self, name, ports, nets="", kit=None):
+        if not NAME.match(name):
+            raise DescriptionError(f"block name {name!r} is not a plain identifier")
+        self.name = name
+        self.ports = _split(ports)
+        self.inner = _split(nets)
+        if not self.ports:
+            raise DescriptionError(f"block {name}: no ports")
+        for net in self.ports + self.inner:
+            if not NAME.match(net):
+                raise DescriptionError(f"block {name}: net name {net!r} is not a plain identifier")
+        repeated = {n for n in self.ports + self.inner if (self.ports + self.inner).count(n) > 1}
+        if repeated:
+            raise DescriptionError(f"block {name}: net {sorted(repeated)[0]} is named twice")
+        self.devices = {}
+        self.matches = []
+        self.kit = kits.load(kit) if kit is not None else None
+
+    def device(self, name, kind, d=None, g=None, s=None, b=None, w=None, l=None, m=1):
+        if not NAME.match(name):
+            raise DescriptionError(f"block {self.name}: device name {name!r} is not a plain identifier")
+        if name in self.devices:
+            raise DescriptionError(f"block {self.name}: device {name} is described twice")
+        if kind not in kits.KINDS:
+            raise DescriptionError(
+                f"block {self.name}: device {name} has unknown kind {kind!r} "
+                f"(known: {', '.join(kits.KINDS)})")
+        pins = kits.KINDS[kind]
+        given = {"d": d, "g": g, "s": s, "b": b}
+        nets = {}
+        for pin in pins:
+            net = given.get(pin)
+            if net is None:
+                raise DescriptionError(f"block {self.name}: device {name} has no net on pin {pin}")
+            if net not in self.ports and net not in self.inner:
+                raise DescriptionError(
+                    f"block {self.name}: device {name} pin {pin} is on net {net!r}, "
+                    f"which is neither a port nor an inner net")
+            nets[pin] = net
+        for size, label in ((w, "W"), (l, "L")):
+            if not isinstance(size, (int, float)) or isinstance(size, bool) or size <= 0:
+                raise DescriptionError(f"block {self.name}: device {name} has no valid {label} ({size!r})")
+        if not isinstance(m, int) or isinstance(m, bool) or m < 1:
+            raise DescriptionError(f"block {self.name}: device {name} has multiplicity {m!r}, "
+                                   f"which is not a whole number of 1 or more")
+        device = Device(name, kind, nets, float(w), float(l), m)
+        if self.kit is not None:
+            self.kit.check_size(device, self.name)
+        self.devices[name] = device
+        return device
+
+    def match(self, *names, pattern="common_centroid", dummies=1, ring="ptap"):
+        if len(names) < 2:
+            raise DescriptionError(f"block {self.name}: a match group needs two or more devices")
+        for name in names:
+            if name not in self.devices:
+                raise DescriptionError(f"block {self.name}: match group names device {name}, "
+                                       f"which is not described")
+            for group in self.matches:
+                if name in group.devices:
+                    raise DescriptionError(f"block {self.name}: device {name} is in two match groups")
+        if pattern not in PATTERNS:
+            raise DescriptionError(
+                f"block {self.name}: match group {'/'.join(names)} asks for pattern {pattern!r}, "
+                f"which is not common centroid; an interdigitated row can never put the centroids "
+                f"within one grid step")
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+            raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} needs at least "
+                                   f"one dummy unit at each row end (got {dummies!r})")
+        if ring not in RINGS:
+            raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} has unknown ring "
+                                   f"{ring!r} (known: {', '.join(RINGS)})")
+        kinds = {self.devices[n].kind for n in names}
+        sizes = {(self.devices[n].w, self.devices[n].l) for n in names}
+        if len(kinds) > 1 or len(sizes) > 1:
+            raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} mixes device "
+                                   f"kinds or unit sizes")
+        group = Match(list(names), pattern, dummies, ring)
+        self.matches.append(group)
+        return group
+
+    def check(self, kit):
+        """Bind to a kit and check every device against its minimum sizes."""
+        self.kit = kits.load(kit) if isinstance(kit, str) else kit
+        for device in self.devices.values():
+            self.kit.check_size(device, self.name)
+        return self
+
+
+def _split(text):
+    if isinstance(text, (list, tuple)):
+        return [str(t) for t in text]
+    return str(text).split()
+
+
+def from_toml(path, kit=None):
+    """Read a block from a TOML description file."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DescriptionError(f"{path}: no such description file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"{path}: not a readable description ({error})") from None
+    try:
+        block = Block(data["name"], data["ports"], data.get("nets", ""), kit=kit)
+        for entry in data.get("device", []):
+            entry = dict(entry)
+            block.device(entry.pop("name"), entry.pop("kind"), **entry)
+        for entry in data.get("match", []):
+            entry = dict(entry)
+            block.match(*entry.pop("devices"), **entry)
+    except KeyError as error:
+        raise DescriptionError(f"{path}: missing key {error}") from None
+    except TypeError as error:
+        raise DescriptionError(f"{path}: {error}") from None
+    return block

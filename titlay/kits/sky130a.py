@@ -1,0 +1,111 @@
+"""sky130A kit table.
+
+All lengths are in nm on the 5 nm grid. Where a value is larger than the
+kit's minimum, the comment says why.
+"""
+
+from titlay.kits import KitError
+
+NAME = "sky130A"
+SIGNOFF_KIT = "sky130"
+GRID = 5
+
+# device kinds: libs.tech/ngspice model names, pin order d g s b
+DEVICES = {
+    "nmos_hv": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pmos_hv": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+# smallest W and L in um, from the bins of libs.ref/sky130_fd_pr/spice
+# sky130_fd_pr__nfet_g5v0d10v5.pm3.spice and ..._pfet_g5v0d10v5.pm3.spice
+MIN_W = {"nmos_hv": 0.42, "pmos_hv": 0.42}
+MIN_L = {"nmos_hv": 0.5, "pmos_hv": 0.5}
+
+# GDS layer/datatype, from libs.tech/klayout/tech/sky130A.lyp and the
+# calma lines of libs.tech/magic/sky130A.tech
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "hvi": (75, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvntm": (125, 20),
+    "boundary": (235, 4),
+}
+
+# Rules in nm. Minimums from libs.tech/klayout/drc/sky130A_mr.drc and the
+# drc section of libs.tech/magic/sky130A.tech (rule names in brackets).
+RULES = {
+    "licon": 170,                 # licon.1
+    "licon_space": 170,           # licon.2
+    "licon_diff_enclosure": 60,   # licon.5a 40 and 60 in one direction, 60 all round here
+    "licon_gate_space": 80,       # licon.11 55 on thin oxide, 80 here for the thick-oxide gate
+    "licon_poly_enclosure": 80,   # licon.8 50, licon.8a 80 in one direction
+    "poly_licon_diff_space": 300, # licon.14 190, larger for the thick-oxide device
+    "poly_endcap": 200,           # poly.8 130
+    "npc_enclosure": 100,         # licon.15 npc encloses poly licon by 100
+    "li_width": 170,              # li.1
+    "li_space": 170,              # li.3
+    "li_licon_enclosure": 80,     # li.5 80 in one direction
+    "mcon": 170,                  # ct.1
+    "mcon_space": 190,            # ct.2
+    "met1_mcon_enclosure": 60,    # ct.4 30, met1.5 60 in one direction
+    "met1_width": 140,            # met1.1
+    "met1_space": 140,            # met1.2
+    "via1": 150,                  # via.1a
+    "via1_space": 170,            # via.2
+    "via1_enclosure": 85,         # via.4a 55, via.5a 85 in one direction, 85 all round here
+    "met2_width": 140,            # met2.1
+    "met2_space": 140,            # met2.2
+    "diff_space": 300,            # difftap.3 270, hv diff spacing 300 (difftap.3 in hvi)
+    "diff_tap_space": 450,        # hv diff to tap 370 in Magic's mvdiff rules
+    "gate_tap_space": 450,        # poly to tap, kept equal to the diff spacing
+    "tap_width": 450,             # difftap.1 150; wide enough for licon, li and met1
+    "implant_enclosure": 125,     # nsd.4/psd.4 (nsdm, psdm around diff and tap)
+    "hvntm_enclosure": 185,       # hvntm.4 n+ diff in hvi
+    "hvi_enclosure": 250,         # hvi.4 185 around diff and tap
+    "nwell_tap_enclosure": 400,   # nwell.5 330 around hv n-tap
+    "nwell_diff_enclosure": 400,  # hvdifftap.? 330 around hv p-diff in n-well
+}
+
+# net kinds of the ring
+RINGS = {
+    "ptap": {"tap_implant": "psdm", "well": None},
+    "ntap": {"tap_implant": "nsdm", "well": "nwell"},
+}
+
+# source/drain implant and well of each device kind
+DEVICE_LAYERS = {
+    "nmos_hv": {"implant": "nsdm", "well": None, "hvntm": True, "ring": "ptap"},
+    "pmos_hv": {"implant": "psdm", "well": "nwell", "hvntm": False, "ring": "ntap"},
+}
+
+
+def check_size(device, block):
+    min_w = MIN_W[device.kind]
+    min_l = MIN_L[device.kind]
+    if device.w < min_w - 1e-9:
+        raise KitError(f"block {block}: device {device.name} has W = {device.w} um, under the "
+                       f"{NAME} minimum of {min_w} um for {DEVICES[device.kind]}")
+    if device.l < min_l - 1e-9:
+        raise KitError(f"block {block}: device {device.name} has L = {device.l} um, under the "
+                       f"{NAME} minimum of {min_l} um for {DEVICES[device.kind]}")
+    for size, label in ((device.w, "W"), (device.l, "L")):
+        nm = round(size * 1000)
+        if abs(size * 1000 - nm) > 1e-6 or nm % GRID:
+            raise KitError(f"block {block}: device {device.name} has {label} = {size} um, "
+                           f"which is off the {GRID} nm grid")

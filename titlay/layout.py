@@ -1,0 +1,83 @@
+"""Drawing on klayout.db in nm, snapped to the kit's grid."""
+
+import klayout.db as db
+
+from titlay import kits
+
+
+class LayoutError(ValueError):
+    pass
+
+
+class Canvas:
+    def __init__(self, kit, name):
+        self.kit = kits.load(kit)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.layers = {}
+        self.pins = []
+
+    def layer(self, name):
+        if name not in self.kit.LAYERS:
+            raise LayoutError(f"layer {name!r} is not in the {self.kit.NAME} kit table")
+        if name not in self.layers:
+            number, datatype = self.kit.LAYERS[name]
+            self.layers[name] = self.layout.layer(number, datatype)
+        return self.layers[name]
+
+    def snap(self, value):
+        grid = self.kit.GRID
+        return int(round(value / grid)) * grid
+
+    def box(self, name, left, bottom, right, top):
+        left, bottom, right, top = (self.snap(v) for v in (left, bottom, right, top))
+        if right <= left or top <= bottom:
+            raise LayoutError(f"{self.name}: empty {name} box {left},{bottom},{right},{top}")
+        self.cell.shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
+        return (left, bottom, right, top)
+
+    def region(self, name, region):
+        self.cell.shapes(self.layer(name)).insert(region)
+
+    def label(self, metal, net, left, bottom, right, top):
+        """A port: pin shape and text on the metal, in the top cell."""
+        self.box(f"{metal}_pin", left, bottom, right, top)
+        x = self.snap((left + right) / 2)
+        y = self.snap((bottom + top) / 2)
+        self.cell.shapes(self.layer(f"{metal}_label")).insert(db.Text(net, db.Trans(x, y)))
+        self.pins.append((net, metal, (self.snap(left), self.snap(bottom), self.snap(right), self.snap(top))))
+
+    def cuts(self, name, size, space, left, bottom, right, top):
+        """As many square cuts as fit, centred in the box; at least one."""
+        columns = max(1, int((right - left - size) // (size + space)) + 1)
+        rows = max(1, int((top - bottom - size) // (size + space)) + 1)
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        x0 = self.snap((left + right - width) / 2)
+        y0 = self.snap((bottom + top - height) / 2)
+        step = size + space
+        self.cell.insert(db.CellInstArray(self.cut_cell(name, size).cell_index(), db.Trans(x0, y0),
+                                          db.Vector(step, 0), db.Vector(0, step), columns, rows))
+        return (x0, y0, x0 + width, y0 + height)
+
+    def cut_cell(self, name, size):
+        """One cut as a subcell, so arrays of cuts stay small in the GDS."""
+        key = f"{self.name}_{name}_{size}"
+        cell = self.layout.cell(key)
+        if cell is None:
+            cell = self.layout.create_cell(key)
+            cell.shapes(self.layer(name)).insert(db.Box(0, 0, size, size))
+        return cell
+
+    def bbox(self, names=None):
+        box = db.Box()
+        for name, index in self.layers.items():
+            if names is None or name in names:
+                box += self.cell.bbox(index)
+        return box
+
+    def write(self, path):
+        self.layout.write(path)
+        return path

@@ -1,0 +1,37 @@
+"""LEF abstracts of drawn cells: size, pins on their metal, obstructions."""
+
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
+
+
+def write(canvas, block, path):
+    box = canvas.bbox()
+    dbu = canvas.layout.dbu
+    width = box.width() * dbu
+    height = box.height() * dbu
+
+    def rect(b):
+        return (f"RECT {(b[0] - box.left) * dbu:.3f} {(b[1] - box.bottom) * dbu:.3f} "
+                f"{(b[2] - box.left) * dbu:.3f} {(b[3] - box.bottom) * dbu:.3f} ;")
+
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {block.name}",
+             "  CLASS BLOCK ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {block.name} 0 0 ;",
+             f"  SIZE {width:.3f} BY {height:.3f} ;"]
+    for port in block.ports:
+        shapes = [(metal, b) for net, metal, b in canvas.pins if net == port]
+        if not shapes:
+            raise ValueError(f"cell {block.name}: port {port} has no pin in the layout")
+        lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
+        for metal, b in shapes:
+            lines += [f"      LAYER {LEF_LAYERS[metal]} ;", f"        {rect(b)}"]
+        lines += ["    END", f"  END {port}"]
+    lines.append("  OBS")
+    for layer, name in LEF_LAYERS.items():
+        if layer in canvas.layers and not canvas.cell.bbox(canvas.layers[layer]).empty():
+            lines += [f"    LAYER {name} ;", f"      {rect((box.left, box.bottom, box.right, box.top))}"]
+    lines += ["  END", f"END {block.name}", "", "END LIBRARY", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    return path

@@ -1,0 +1,1 @@
+"""Primitive cells drawn from a block description."""

@@ -1,0 +1,32 @@
+"""Common-centroid differential pair: ABBA over BAAB in two rows."""
+
+from titlay.description import DescriptionError
+from titlay.layout import Canvas
+from titlay.primitives import device_array
+
+
+def rows_for(block, group):
+    if len(group.devices) != 2:
+        raise DescriptionError(f"block {block.name}: a differential pair matches exactly two devices")
+    first, second = group.devices
+    m = block.devices[first].m
+    if block.devices[second].m != m:
+        raise DescriptionError(f"block {block.name}: devices {first} and {second} of the pair "
+                               f"have different multiplicity")
+    if m % 4:
+        raise DescriptionError(f"block {block.name}: a pair drawn ABBA over BAAB needs a "
+                               f"multiplicity that is a multiple of 4 (got {m})")
+    a, b = first, second
+    top = [a, b, b, a] * (m // 4)
+    bottom = [b, a, a, b] * (m // 4)
+    return [top, bottom]
+
+
+def build(block, kit):
+    block.check(kit)
+    if len(block.matches) != 1:
+        raise DescriptionError(f"block {block.name}: a differential pair cell holds one match group")
+    group = block.matches[0]
+    canvas = Canvas(kit, block.name)
+    device_array.draw(canvas, block, group, rows_for(block, group))
+    return canvas

@@ -1,0 +1,76 @@
+"""Closed tap rings with contacts and metal1 all round."""
+
+import klayout.db as db
+
+from titlay.description import Block
+from titlay.layout import Canvas, LayoutError
+
+
+def draw(canvas, inner, kind, net):
+    """Draw a ring whose hole is the box inner = (left, bottom, right, top).
+
+    Returns the outer box of the tap.
+    """
+    kit = canvas.kit
+    if kind not in kit.RINGS:
+        raise LayoutError(f"{canvas.name}: unknown ring {kind!r}")
+    rules = kit.RULES
+    width = rules["tap_width"]
+    left, bottom, right, top = (canvas.snap(v) for v in inner)
+    outer = (left - width, bottom - width, right + width, top + width)
+    hole = db.Region(db.Box(left, bottom, right, top))
+    ring = db.Region(db.Box(*outer)) - hole
+    canvas.region("tap", ring)
+
+    # implant and well
+    implant = rules["implant_enclosure"]
+    grown = db.Region(db.Box(*outer)).sized(implant) - hole.sized(-implant)
+    canvas.region(kit.RINGS[kind]["tap_implant"], grown)
+
+    # licon, li, mcon and metal1 along the centre line
+    inset = (width - 290) // 2
+    band = db.Region(db.Box(outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset))
+    band -= db.Region(db.Box(left - inset, bottom - inset, right + inset, top + inset))
+    canvas.region("li", band)
+    canvas.region("met1", band)
+    _side_cuts(canvas, "licon", rules["licon"], rules["licon_space"], left, bottom, right, top, width)
+    _side_cuts(canvas, "mcon", rules["mcon"], rules["mcon_space"], left, bottom, right, top, width)
+
+    # port on the left side
+    canvas.label("met1", net, outer[0] + inset, (bottom + top) // 2 - 145,
+                 left - inset, (bottom + top) // 2 + 145)
+    return outer
+
+
+def _side_cuts(canvas, layer, size, space, left, bottom, right, top, width):
+    margin = 60
+    canvas.cuts(layer, size, space, left - width, top, right + width, top + width)
+    canvas.cuts(layer, size, space, left - width, bottom - width, right + width, bottom)
+    canvas.cuts(layer, size, space, left - width, bottom + margin, left, top - margin)
+    canvas.cuts(layer, size, space, right, bottom + margin, right + width, top - margin)
+
+
+def ring_cell(kit, kind, width_um, height_um, name=None):
+    """A lone ring cell: a ring of the given hole size and its one port."""
+    canvas = Canvas(kit, name or f"ring_{kind}")
+    net = "vss" if kind == "ptap" else "vdd"
+    inner = (0, 0, round(width_um * 1000), round(height_um * 1000))
+    outer = draw(canvas, inner, kind, net)
+    _wells(canvas, outer, kind)
+    block = Block(canvas.name, ports=net, kit=kit)
+    return canvas, block
+
+
+def _wells(canvas, outer, kind):
+    rules = canvas.kit.RULES
+    well = canvas.kit.RINGS[kind]["well"]
+    if well:
+        box = db.Box(*outer).enlarged(rules["nwell_tap_enclosure"], rules["nwell_tap_enclosure"])
+        canvas.box(well, box.left, box.bottom, box.right, box.top)
+        canvas.box("hvi", box.left, box.bottom, box.right, box.top)
+    else:
+        grow = rules["hvi_enclosure"]
+        canvas.box("hvi", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+
+
+wells = _wells
