@@ -23,6 +23,7 @@ def build_cell(name, kit):
         canvas = diff_pair.build(block, kit)
     else:
         raise LayoutError(f"cell {name}: unknown primitive {primitive}")
+    canvas.finish()
     return canvas, block
 
 

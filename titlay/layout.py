@@ -78,6 +78,15 @@ class Canvas:
                 box += self.cell.bbox(index)
         return box
 
+    def finish(self):
+        """Move the cell so that its lower left corner is at the origin."""
+        box = self.bbox()
+        shift = db.Trans(-box.left, -box.bottom)
+        self.cell.transform(shift)
+        self.pins = [(net, metal, (b[0] - box.left, b[1] - box.bottom, b[2] - box.left, b[3] - box.bottom))
+                     for net, metal, b in self.pins]
+        return self
+
     def write(self, path):
         self.layout.write(path)
         return path

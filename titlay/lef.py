@@ -5,13 +5,14 @@ LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
 
 def write(canvas, block, path):
     box = canvas.bbox()
+    if box.left or box.bottom:
+        raise ValueError(f"cell {block.name}: the layout is not at the origin")
     dbu = canvas.layout.dbu
     width = box.width() * dbu
     height = box.height() * dbu
 
     def rect(b):
-        return (f"RECT {(b[0] - box.left) * dbu:.3f} {(b[1] - box.bottom) * dbu:.3f} "
-                f"{(b[2] - box.left) * dbu:.3f} {(b[3] - box.bottom) * dbu:.3f} ;")
+        return f"RECT {b[0] * dbu:.3f} {b[1] * dbu:.3f} {b[2] * dbu:.3f} {b[3] * dbu:.3f} ;"
 
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {block.name}",

@@ -111,7 +111,7 @@ def parse_offsets(output, count):
     """
     for line in output.splitlines():
         if ERROR_LINE.search(line):
-            raise MismatchError(f"ngspice reported: {line.strip()}")
+            raise MismatchError(f"ngspice reported {line.strip()!r}")
 
     offsets = []
     for line in output.splitlines():

@@ -259,8 +259,10 @@ def _draw_row(canvas, fingers, nets, width, length, strip, pitch, layers, sign, 
         box("met1", inner, head_box_lo, end, head_box_hi)
 
     # npc over the gate heads
-    box("npc", strip - rules["npc_enclosure"] - head_width, head_lo - rules["npc_enclosure"],
-        total - strip + rules["npc_enclosure"] + head_width, head_hi + rules["npc_enclosure"])
+    first = strip + length // 2 - head_width // 2
+    last = (count - 1) * pitch + strip + length // 2 - head_width // 2 + head_width
+    box("npc", first - rules["npc_enclosure"], head_lo - rules["npc_enclosure"],
+        last + rules["npc_enclosure"], head_hi + rules["npc_enclosure"])
 
     # buses across the row
     for net, y in bus_y.items():

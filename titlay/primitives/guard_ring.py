@@ -43,9 +43,11 @@ def draw(canvas, inner, kind, net):
 
 
 def _side_cuts(canvas, layer, size, space, left, bottom, right, top, width):
+    # the ends stay clear of the corners, where li and metal1 are inset
     margin = 60
-    canvas.cuts(layer, size, space, left - width, top, right + width, top + width)
-    canvas.cuts(layer, size, space, left - width, bottom - width, right + width, bottom)
+    end = 200
+    canvas.cuts(layer, size, space, left - width + end, top, right + width - end, top + width)
+    canvas.cuts(layer, size, space, left - width + end, bottom - width, right + width - end, bottom)
     canvas.cuts(layer, size, space, left - width, bottom + margin, left, top - margin)
     canvas.cuts(layer, size, space, right, bottom + margin, right + width, top - margin)
 

@@ -1,0 +1,3 @@
+name = "pair"
+ports = "da db
+[[device]

@@ -1,0 +1,99 @@
+import pytest
+
+from titlay import kits
+from titlay.description import Block, DescriptionError, from_toml
+
+CASES = "tests/cases"
+
+
+def pair():
+    block = Block("pair", ports="da db ga gb tail vss")
+    block.device("ma", "nmos_hv", d="da", g="ga", s="tail", b="vss", w=5, l=1, m=8)
+    block.device("mb", "nmos_hv", d="db", g="gb", s="tail", b="vss", w=5, l=1, m=8)
+    return block
+
+
+def test_good_pair():
+    block = pair()
+    block.match("ma", "mb")
+    block.check("sky130A")
+    assert block.devices["ma"].area_um2 == 40
+
+
+def test_unknown_kind_names_the_device():
+    block = pair()
+    with pytest.raises(DescriptionError, match="device mc has unknown kind 'nfet'"):
+        block.device("mc", "nfet", d="da", g="ga", s="tail", b="vss", w=5, l=1)
+
+
+def test_net_not_a_port_or_inner_net():
+    block = pair()
+    with pytest.raises(DescriptionError, match="device mc pin d is on net 'out'"):
+        block.device("mc", "nmos_hv", d="out", g="ga", s="tail", b="vss", w=5, l=1)
+
+
+def test_match_names_missing_device():
+    block = pair()
+    with pytest.raises(DescriptionError, match="names device mz, which is not described"):
+        block.match("ma", "mz")
+
+
+def test_interdigitated_pattern_is_refused():
+    block = pair()
+    with pytest.raises(DescriptionError, match="not common centroid"):
+        block.match("ma", "mb", pattern="interdigitated")
+
+
+@pytest.mark.parametrize("w, l, text", [(0.415, 1, "W = 0.415 um, under"),
+                                        (5, 0.495, "L = 0.495 um, under")])
+def test_size_just_under_the_kit_minimum(w, l, text):
+    block = Block("small", ports="d g s b", kit="sky130A")
+    with pytest.raises(kits.KitError, match=f"device m1 has {text}"):
+        block.device("m1", "nmos_hv", d="d", g="g", s="s", b="b", w=w, l=l)
+
+
+def test_size_at_the_kit_minimum():
+    block = Block("small", ports="d g s b", kit="sky130A")
+    block.device("m1", "nmos_hv", d="d", g="g", s="s", b="b", w=0.42, l=0.5)
+
+
+def test_size_checked_when_bound_later():
+    block = Block("small", ports="d g s b")
+    block.device("m1", "pmos_hv", d="d", g="g", s="s", b="b", w=5, l=0.45)
+    with pytest.raises(kits.KitError, match="device m1 has L = 0.45 um"):
+        block.check("sky130A")
+
+
+def test_off_grid_size():
+    block = Block("small", ports="d g s b", kit="sky130A")
+    with pytest.raises(kits.KitError, match="off the 5 nm grid"):
+        block.device("m1", "nmos_hv", d="d", g="g", s="s", b="b", w=5.002, l=1)
+
+
+def test_bad_multiplicity():
+    block = pair()
+    with pytest.raises(DescriptionError, match="multiplicity 0"):
+        block.device("mc", "nmos_hv", d="da", g="ga", s="tail", b="vss", w=5, l=1, m=0)
+
+
+def test_nokit():
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        pair().check("nokit")
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        Block("x", ports="a", kit="nokit")
+
+
+def test_description_file():
+    block = from_toml(f"{CASES}/pair_ok.toml", kit="sky130A")
+    assert list(block.devices) == ["ma", "mb"]
+    assert block.matches[0].devices == ["ma", "mb"]
+
+
+def test_garbled_description_file():
+    with pytest.raises(DescriptionError, match="not a readable description"):
+        from_toml(f"{CASES}/garbled.toml")
+
+
+def test_missing_description_file():
+    with pytest.raises(DescriptionError, match="no such description file"):
+        from_toml(f"{CASES}/absent.toml")

@@ -1,0 +1,46 @@
+# titlay
+
+titlay is a Python library of analog layout primitives. One block description (devices, multiplicity and matching groups) is drawn on sky130A and, later, on ihp-sg13g2 with klayout.db, with common-centroid placement, dummy units at both row ends and a closed guard ring around each matching group. The first primitives are the guard ring and the common-centroid differential pair, on sky130A, with the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5). The blocks built from them (the fully differential amplifier of the video-chain thesis, then the attenuator and the VGA) follow.
+
+## Set-up
+
+The tools come from the chip machine image: ngspice, Magic, Netgen, KLayout and its Python module, and a process kit under `$PDK_ROOT` with sky130A. Then:
+
+```sh
+python3 -m pip install -e ".[test]"
+```
+
+The project also needs `signoff`, the sign-off command on the machine's PATH. It judges the built cells (DRC, LVS, extraction, LEF and the specification's rows). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is listed in signoff/pending, which is not a sign-off.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds GDS, SPICE and LEF of every reference cell of every configured kit under build/KIT/ |
+| `make check` | the test command: prints signoff/pending, runs pytest, then `signoff run` on every configuration, and fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make lock` | copies the locked limits into signoff/ |
+
+Nothing under build/ is committed.
+
+## Describing a block
+
+```python
+from titlay.description import Block
+
+pair = Block("fda_pair", ports="da db ga gb tail vss")
+pair.device("ma", "nmos_hv", d="da", g="ga", s="tail", b="vss", w=5, l=1, m=8)
+pair.device("mb", "nmos_hv", d="db", g="gb", s="tail", b="vss", w=5, l=1, m=8)
+pair.match("ma", "mb", pattern="common_centroid", dummies=1, ring="ptap")
+```
+
+The netlist repeats the kit device m times, with W and L on each instance and never an m= or mult=. On sky130 an m= gives all fingers one mismatch draw. tests/test_mismatch.py shows the difference with 24 fixed-seed tt_mm samples.
+
+A description can also be a TOML file (tests/cases/pair_ok.toml), read with `titlay.description.from_toml`. A bad description stops with an error that names the block and the device or group.
+
+## Layout of the pair
+
+A pair is drawn in two rows, ABBA over BAAB, with neighbouring fingers sharing source or drain. Each row starts and ends with dummy fingers whose gate, source and drain sit on the net of the row's end strip. Sources and drains are collected on metal2 buses across the diffusion, the gates are contacted above the upper row and below the lower one, and the rows are joined by metal1 at the left side. A p-tap ring (NMOS) or an n-tap ring in the n-well (PMOS) closes around it, with licon, li, mcon and metal1 all round. Each port is labelled on metal in the top cell.
+
+## Status
+
+See signoff/pending for every open item. The reference set on sky130A and the results of its last signoff run are in doc/status.md.
