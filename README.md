@@ -43,4 +43,4 @@ A pair is drawn in two rows, ABBA over BAAB, with neighbouring fingers sharing s
 
 ## Status
 
-See signoff/pending for every open item. The reference set on sky130A and the results of its last signoff run are in doc/status.md.
+See signoff/pending for every open item. The sky130A reference set and the figures of its last signoff run are in doc/status.md.
