@@ -1,8 +1,8 @@
 Design review
 =============
 
-The architecture was reviewed for four kinds of fault: ordinary operation,
-behaviour at limits, errors and mode changes, and the budgets. The review gave
+The design review of the architecture looked for four kinds of fault: ordinary
+operation, behaviour at limits, errors and mode changes, and the budgets. It gave
 13 findings, and the architecture now carries a fix for each. This table keeps
 every finding with the test or run that covers it. The amplifier is not built
 yet, so each row that needs it stands in signoff/pending under
