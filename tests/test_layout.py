@@ -20,6 +20,8 @@ def ring_ok(canvas):
         if len(polygons) != 1 or polygons[0].holes() != 1:
             return False
     metal = region(canvas, "met1")
+    if not canvas.pins:
+        return False
     return all(metal.interacting(db.Region(db.Box(*b))).count() == 1 for _, _, b in canvas.pins)
 
 
@@ -38,6 +40,12 @@ def test_ring_with_a_gap_fails():
         flat = db.Region(canvas.cell.begin_shapes_rec(index)) - cut
         canvas.cell.shapes(index).clear()
         canvas.cell.shapes(index).insert(flat)
+    assert not ring_ok(canvas)
+
+
+def test_ring_without_a_port_fails():
+    canvas, _ = build.build_cell("ring_ptap", KIT)
+    canvas.pins = []
     assert not ring_ok(canvas)
 
 

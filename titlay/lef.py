@@ -1,12 +1,14 @@
 """LEF abstracts of drawn cells: size, pins on their metal, obstructions."""
 
+from titlay.layout import LayoutError
+
 LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
 
 
 def write(canvas, block, path):
     box = canvas.bbox()
     if box.left or box.bottom:
-        raise ValueError(f"cell {block.name}: the layout is not at the origin")
+        raise LayoutError(f"cell {block.name}: the layout is not at the origin")
     dbu = canvas.layout.dbu
     width = box.width() * dbu
     height = box.height() * dbu
@@ -23,7 +25,7 @@ def write(canvas, block, path):
     for port in block.ports:
         shapes = [(metal, b) for net, metal, b in canvas.pins if net == port]
         if not shapes:
-            raise ValueError(f"cell {block.name}: port {port} has no pin in the layout")
+            raise LayoutError(f"cell {block.name}: port {port} has no pin in the layout")
         lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
         for metal, b in shapes:
             lines += [f"      LAYER {LEF_LAYERS[metal]} ;", f"        {rect(b)}"]
