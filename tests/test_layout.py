@@ -1,8 +1,11 @@
+import os
+
 import klayout.db as db
 import pytest
 
-from titlay import build, kits
-from titlay.primitives import guard_ring
+from titlay import build, kits, reference
+from titlay.layout import LayoutError
+from titlay.primitives import diff_pair
 
 KIT = kits.load("sky130A")
 
@@ -49,7 +52,49 @@ def test_ring_without_a_port_fails():
     assert not ring_ok(canvas)
 
 
-@pytest.mark.parametrize("name", ["pair_nmos_w5_l1_m8", "pair_pmos_w5_l1_m8", "pair_nmos_w5_l1_m24"])
+PAIRS = [name for name, (primitive, _) in reference.CELLS.items() if primitive == "diff_pair"]
+
+
+@pytest.mark.parametrize("name", PAIRS)
 def test_pair_ports_are_labelled(name):
     canvas, block = build.build_cell(name, KIT)
     assert sorted(net for net, _, _ in canvas.pins) == sorted(block.ports)
+
+
+def gates(canvas, cell=None):
+    poly = canvas.layout.layer(*KIT.LAYERS["poly"])
+    diff = canvas.layout.layer(*KIT.LAYERS["diff"])
+    cell = cell or canvas.cell
+    return (db.Region(cell.begin_shapes_rec(poly)) & db.Region(cell.begin_shapes_rec(diff))).merged()
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_every_finger_and_dummy_is_drawn(name):
+    canvas, block = build.build_cell(name, KIT)
+    m = block.devices["ma"].m + block.devices["mb"].m
+    dummies = 2 * 2 * block.matches[0].dummies
+    assert gates(canvas).count() == m + dummies
+
+    # the fingers sit in subcells, so a reader of the top cell's own shapes sees none
+    poly = canvas.layout.layer(*KIT.LAYERS["poly"])
+    assert canvas.cell.shapes(poly).is_empty()
+
+
+def test_pair_gds_hardly_grows_with_fingers(tmp_path):
+    sizes = {}
+    for m in (8, 64):
+        block = reference.pair(f"pair_m{m}", "pmos_hv", 5, 1, m)
+        canvas = diff_pair.build(block, KIT)
+        canvas.finish()
+        sizes[m] = os.path.getsize(canvas.write(str(tmp_path / f"pair_m{m}.gds")))
+    assert sizes[64] - sizes[8] < 200, sizes
+
+
+@pytest.mark.parametrize("w, fits", [(1.915, False), (1.92, True)])
+def test_narrowest_pair(w, fits):
+    block = reference.pair("narrow", "nmos_hv", w, 1, 8)
+    if fits:
+        assert gates(diff_pair.build(block, KIT)).count() == 20
+    else:
+        with pytest.raises(LayoutError, match="1.92 um is the least that is drawn"):
+            diff_pair.build(block, KIT)

@@ -31,15 +31,33 @@ class Canvas:
         grid = self.kit.GRID
         return int(round(value / grid)) * grid
 
-    def box(self, name, left, bottom, right, top):
+    def box(self, name, left, bottom, right, top, cell=None):
         left, bottom, right, top = (self.snap(v) for v in (left, bottom, right, top))
         if right <= left or top <= bottom:
             raise LayoutError(f"{self.name}: empty {name} box {left},{bottom},{right},{top}")
-        self.cell.shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
+        (self.cell if cell is None else cell).shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
         return (left, bottom, right, top)
 
-    def region(self, name, region):
-        self.cell.shapes(self.layer(name)).insert(region)
+    def region(self, name, region, cell=None):
+        (self.cell if cell is None else cell).shapes(self.layer(name)).insert(region)
+
+    def subcell(self, suffix):
+        """A new cell of this layout, named after the top cell; None if it exists."""
+        name = f"{self.name}_{suffix}"
+        if self.layout.cell(name) is not None:
+            return None
+        return self.layout.create_cell(name)
+
+    def place(self, child, x=0, y=0, mirror=False, columns=1, step=0, into=None):
+        """Place child at (x, y), mirrored about the x axis if asked, as a row of columns."""
+        x, y, step = self.snap(x), self.snap(y), self.snap(step)
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)
+        parent = self.cell if into is None else into
+        if columns == 1:
+            parent.insert(db.CellInstArray(child.cell_index(), trans))
+        else:
+            parent.insert(db.CellInstArray(child.cell_index(), trans, db.Vector(step, 0),
+                                           db.Vector(0, 0), columns, 1))
 
     def label(self, metal, net, left, bottom, right, top):
         """A port: pin shape and text on the metal, in the top cell."""
@@ -49,7 +67,7 @@ class Canvas:
         self.cell.shapes(self.layer(f"{metal}_label")).insert(db.Text(net, db.Trans(x, y)))
         self.pins.append((net, metal, (self.snap(left), self.snap(bottom), self.snap(right), self.snap(top))))
 
-    def cuts(self, name, size, space, left, bottom, right, top):
+    def cuts(self, name, size, space, left, bottom, right, top, cell=None):
         """As many square cuts as fit, centred in the box; at least one."""
         columns = max(1, int((right - left - size) // (size + space)) + 1)
         rows = max(1, int((top - bottom - size) // (size + space)) + 1)
@@ -58,7 +76,7 @@ class Canvas:
         x0 = self.snap((left + right - width) / 2)
         y0 = self.snap((bottom + top - height) / 2)
         step = size + space
-        self.cell.insert(db.CellInstArray(self.cut_cell(name, size).cell_index(), db.Trans(x0, y0),
+        (self.cell if cell is None else cell).insert(db.CellInstArray(self.cut_cell(name, size).cell_index(), db.Trans(x0, y0),
                                           db.Vector(step, 0), db.Vector(0, step), columns, rows))
         return (x0, y0, x0 + width, y0 + height)
 

@@ -21,4 +21,11 @@ CELLS = {
     "pair_pmos_w5_l1_m8": ("diff_pair", {"kind": "pmos_hv", "w": 5, "l": 1, "m": 8}),
     # offset budget, near 120 um2 a device
     "pair_nmos_w5_l1_m24": ("diff_pair", {"kind": "nmos_hv", "w": 5, "l": 1, "m": 24}),
+    # edges of the accepted sizes: the narrowest W, the kit's shortest L, and both
+    "pair_nmos_w1p92_l1_m8": ("diff_pair", {"kind": "nmos_hv", "w": 1.92, "l": 1, "m": 8}),
+    "pair_nmos_w5_l0p5_m8": ("diff_pair", {"kind": "nmos_hv", "w": 5, "l": 0.5, "m": 8}),
+    "pair_pmos_w1p92_l0p5_m8": ("diff_pair", {"kind": "pmos_hv", "w": 1.92, "l": 0.5, "m": 8}),
+    # the size the class-AB output devices may reach, its netlist in period subcircuits
+    "pair_pmos_w5_l1_m64": ("diff_pair", {"kind": "pmos_hv", "w": 5, "l": 1, "m": 64,
+                                          "netlist": "periods"}),
 }

@@ -1,7 +1,5 @@
 """Matched MOS devices in rows of shared diffusion, dummies at both ends, one ring."""
 
-import klayout.db as db
-
 from titlay.layout import LayoutError
 from titlay.primitives import guard_ring
 
@@ -19,6 +17,9 @@ class Finger:
         self.left = left
         self.right = right
         self.dummy = dummy
+
+    def key(self):
+        return (self.device, self.gate, self.left, self.right, self.dummy)
 
 
 def strips_for(row, block):
@@ -49,12 +50,56 @@ def strips_for(row, block):
                       f"source or drain, so its diffusion can't be shared")
 
 
-def add_dummies(fingers, count):
-    start = fingers[0].left
-    end = fingers[-1].right
-    head = [Finger(None, start, start, start, dummy=True) for _ in range(count)]
-    tail = [Finger(None, end, end, end, dummy=True) for _ in range(count)]
-    return head + fingers + tail
+def period_of(fingers):
+    """The fewest fingers after which the row repeats itself."""
+    count = len(fingers)
+    for period in range(1, count + 1):
+        if count % period == 0 and all(fingers[i].key() == fingers[i - period].key()
+                                       for i in range(period, count)):
+            return period
+    return count
+
+
+class Row:
+    """One row of active fingers with its dummies, buses and repeating period.
+
+    Heights are measured away from the gap between the rows, from the
+    diffusion edge nearest to it, so a lower row is the same drawing mirrored.
+    """
+
+    def __init__(self, fingers, dummies, width):
+        self.fingers = fingers
+        self.dummies = dummies
+        self.start = fingers[0].left
+        self.end = fingers[-1].right
+        self.period = period_of(fingers)
+        self.repeat = len(fingers) // self.period
+
+        self.sd_nets = []
+        self.gate_nets = []
+        for finger in fingers:
+            for net in (finger.left, finger.right):
+                if net not in self.sd_nets:
+                    self.sd_nets.append(net)
+            if finger.gate not in self.gate_nets:
+                self.gate_nets.append(finger.gate)
+        self.bus_y = {}
+        for k, net in enumerate(self.sd_nets):
+            offset = (k - (len(self.sd_nets) - 1) / 2) * BUS_PITCH
+            self.bus_y[net] = round(width / 2 + offset)
+        self.gate_y = {net: width + 1000 + k * BUS_PITCH for k, net in enumerate(self.gate_nets)}
+
+    def signature(self):
+        """What the drawing depends on: bus places by index, never net names."""
+        sd = self.sd_nets.index
+        gate = self.gate_nets.index
+        period = tuple((sd(f.left), gate(f.gate)) for f in self.fingers[:self.period])
+        return (period, self.repeat, self.dummies, sd(self.start), sd(self.end),
+                len(self.sd_nets), len(self.gate_nets))
+
+    @property
+    def count(self):
+        return len(self.fingers) + 2 * self.dummies
 
 
 def draw(canvas, block, group, rows):
@@ -79,37 +124,30 @@ def draw(canvas, block, group, rows):
     if group.ring != layers["ring"]:
         raise LayoutError(f"block {block.name}: a {kind} group needs a {layers['ring']} ring, "
                           f"not {group.ring}")
-
-    strip = rules["licon"] + 2 * rules["licon_gate_space"]
-    pitch = strip + length
-    planned = [add_dummies(strips_for(row, block), group.dummies) for row in rows]
     if len(rows) > 2:
         raise LayoutError(f"block {block.name}: at most two rows a group are drawn so far")
 
-    # buses inside each row's diffusion
-    row_nets = []
-    for fingers in planned:
-        sd = []
-        gates = []
-        for finger in fingers:
-            for net in (finger.left, finger.right):
-                if net not in sd:
-                    sd.append(net)
-            if not finger.dummy and finger.gate not in gates:
-                gates.append(finger.gate)
-        row_nets.append((sd, gates))
-    need = max(len(sd) for sd, _ in row_nets) * BUS_PITCH + 2 * rules["licon_diff_enclosure"]
+    planned = [Row(strips_for(row, block), group.dummies, width) for row in rows]
+    buses = max(len(row.sd_nets) for row in planned)
+    need = buses * BUS_PITCH + 2 * rules["licon_diff_enclosure"]
     if width < need:
         raise LayoutError(f"block {block.name}: W = {width / 1000} um is too narrow for "
-                          f"{max(len(sd) for sd, _ in row_nets)} source/drain buses across the "
-                          f"row; {need / 1000} um is the least drawn so far")
+                          f"{buses} source/drain buses across the row; {need / 1000} um is the "
+                          f"least that is drawn")
 
+    # rows, the lower one mirrored
+    shapes = Shapes(canvas, width, length)
+    cells = {}
+    base = ROW_GAP // 2
     bus_y = {}
-    for index, fingers in enumerate(planned):
+    for index, row in enumerate(planned):
+        signature = row.signature()
+        if signature not in cells:
+            cells[signature] = shapes.row_cell(row, len(cells))
         sign = 1 if index == 0 else -1
-        base = ROW_GAP // 2
-        bus_y[index] = _draw_row(canvas, fingers, row_nets[index], width, length, strip, pitch,
-                                 layers, sign, base)
+        canvas.place(cells[signature], 0, sign * base, mirror=sign < 0)
+        bus_y[index] = {net: sign * (base + y)
+                        for net, y in list(row.bus_y.items()) + list(row.gate_y.items())}
 
     # connect the rows at the left
     left_edge = 0
@@ -125,7 +163,7 @@ def draw(canvas, block, group, rows):
         for index in bus_y:
             if net in bus_y[index]:
                 y = bus_y[index][net]
-                _via(canvas, x, y)
+                _via(canvas, None, x, y)
                 canvas.box("met2", x - PAD_WIDTH // 2, y - BUS_WIDTH // 2, 0, y + BUS_WIDTH // 2)
 
     # ports on the top row's buses
@@ -134,13 +172,13 @@ def draw(canvas, block, group, rows):
         for net, y in bus_y[index].items():
             if net in block.ports and net not in labelled:
                 k = needed.index(net) if net in needed else 0
-                x = left_edge - 700 - k * CONNECTOR_PITCH if net in needed else strip // 2
+                x = left_edge - 700 - k * CONNECTOR_PITCH if net in needed else shapes.strip // 2
                 canvas.label("met2", net, x - PAD_WIDTH // 2, y - BUS_WIDTH // 2,
                              x + PAD_WIDTH // 2, y + BUS_WIDTH // 2)
                 labelled.add(net)
 
     # implants over the diffusion
-    diff = canvas.cell.bbox(canvas.layer("diff"))
+    diff = canvas.bbox(["diff"])
     implant = rules["implant_enclosure"]
     canvas.box(layers["implant"], diff.left - implant, diff.bottom - implant,
                diff.right + implant, diff.top + implant)
@@ -163,111 +201,121 @@ def draw(canvas, block, group, rows):
     return outer
 
 
-def _via(canvas, x, y):
+def _via(canvas, cell, x, y):
     half = canvas.kit.RULES["via1"] // 2
-    canvas.box("via1", x - half, y - half, x + half, y + half)
+    canvas.box("via1", x - half, y - half, x + half, y + half, cell=cell)
 
 
-def _draw_row(canvas, fingers, nets, width, length, strip, pitch, layers, sign, base):
-    """One row; y is measured away from the gap, sign flips it for the lower row."""
-    rules = canvas.kit.RULES
-    sd_nets, gate_nets = nets
+class Shapes:
+    """Strips, gates and rows of one unit size, drawn into cells of their own.
 
-    def box(layer, left, y0, right, y1):
-        a = base + y0
-        b = base + y1
-        if sign < 0:
-            a, b = -b, -a
-        return canvas.box(layer, left, a, right, b)
+    A row cell holds its diffusion, npc and buses, one cell of dummies at each
+    end and one period of the pattern placed as an array, so a row's GDS does
+    not grow with the number of fingers.
+    """
 
-    def at(y):
-        return sign * (base + y)
+    def __init__(self, canvas, width, length):
+        rules = canvas.kit.RULES
+        self.canvas = canvas
+        self.rules = rules
+        self.width = width
+        self.length = length
+        self.strip = rules["licon"] + 2 * rules["licon_gate_space"]
+        self.pitch = self.strip + length
+        self.head_width = max(length, rules["licon"] + 2 * rules["licon_poly_enclosure"])
+        self.head_lo = width + rules["poly_licon_diff_space"]
+        self.head_hi = self.head_lo + rules["licon"]
+        self.pad_lo = self.head_lo - rules["met1_mcon_enclosure"]
+        self.pad_hi = self.head_hi + rules["met1_mcon_enclosure"]
 
-    count = len(fingers)
-    total = (count + 1) * strip + count * length
-    box("diff", 0, 0, total, width)
+    def box(self, cell, layer, left, bottom, right, top):
+        return self.canvas.box(layer, left, bottom, right, top, cell=cell)
 
-    # bus positions, centred in the diffusion
-    bus_y = {}
-    for k, net in enumerate(sd_nets):
-        offset = (k - (len(sd_nets) - 1) / 2) * BUS_PITCH
-        bus_y[net] = round(width / 2 + offset)
-    gate_y = {net: width + 1000 + k * BUS_PITCH for k, net in enumerate(gate_nets)}
+    def row_cell(self, row, number):
+        canvas = self.canvas
+        cell = canvas.subcell(f"row{number}")
+        period = canvas.subcell(f"row{number}_period")
+        head = canvas.subcell(f"row{number}_head")
+        tail = canvas.subcell(f"row{number}_tail")
+        pitch = self.pitch
+        dummies = row.dummies
+        top_gate = max(row.gate_y.values()) + BUS_WIDTH // 2
 
-    # source and drain strips
-    strip_nets = [fingers[0].left] + [f.right for f in fingers]
-    enclosure = rules["licon_diff_enclosure"]
-    for i, net in enumerate(strip_nets):
-        x0 = i * pitch
-        centre = x0 + strip // 2
+        # one period of the pattern
+        for i, finger in enumerate(row.fingers[:row.period]):
+            self.strip_shapes(period, i * pitch, row.bus_y[finger.left], outermost=False)
+            self.gate_shapes(period, i * pitch + self.strip, row.gate_y[finger.gate], top_gate)
+
+        # dummies at the start, outermost strip first
+        for i in range(dummies):
+            self.strip_shapes(head, i * pitch, row.bus_y[row.start], outermost=i == 0)
+            self.gate_shapes(head, i * pitch + self.strip, None, top_gate)
+        inner = (dummies - 1) * pitch + self.strip + self.length // 2 + PAD_WIDTH // 2
+        self.box(head, "met1", self.strip // 2 - PAD_WIDTH // 2, self.pad_lo, inner, self.pad_hi)
+
+        # dummies at the end, then the last strip
+        for i in range(dummies):
+            self.strip_shapes(tail, i * pitch, row.bus_y[row.end], outermost=False)
+            self.gate_shapes(tail, i * pitch + self.strip, None, top_gate)
+        self.strip_shapes(tail, dummies * pitch, row.bus_y[row.end], outermost=True)
+        inner = self.strip + self.length // 2 - PAD_WIDTH // 2
+        end = dummies * pitch + self.strip // 2 + PAD_WIDTH // 2
+        self.box(tail, "met1", inner, self.pad_lo, end, self.pad_hi)
+
+        # the row itself
+        active = len(row.fingers)
+        canvas.place(head, 0, 0, into=cell)
+        canvas.place(period, dummies * pitch, 0, columns=row.repeat, step=row.period * pitch, into=cell)
+        canvas.place(tail, (dummies + active) * pitch, 0, into=cell)
+        total = row.count * pitch + self.strip
+        self.box(cell, "diff", 0, 0, total, self.width)
+        rules = self.rules
+        first = self.strip + self.length // 2 - self.head_width // 2
+        last = (row.count - 1) * pitch + self.strip + self.length // 2 - self.head_width // 2 + self.head_width
+        self.box(cell, "npc", first - rules["npc_enclosure"], self.head_lo - rules["npc_enclosure"],
+                 last + rules["npc_enclosure"], self.head_hi + rules["npc_enclosure"])
+        for y in list(row.bus_y.values()) + list(row.gate_y.values()):
+            self.box(cell, "met2", 0, y - BUS_WIDTH // 2, total, y + BUS_WIDTH // 2)
+        return cell
+
+    def strip_shapes(self, cell, x0, bus, outermost):
+        """A source or drain strip with its via to the bus at height bus."""
+        rules = self.rules
+        canvas = self.canvas
+        centre = x0 + self.strip // 2
         half = rules["licon"] // 2
-        cut_lo, cut_hi = enclosure, width - enclosure
-        y0 = base + cut_lo
-        y1 = base + cut_hi
-        if sign < 0:
-            y0, y1 = -y1, -y0
-        span = canvas.cuts("licon", rules["licon"], rules["licon_space"], centre - half, y0, centre + half, y1)
-        li = (centre - half, span[1] - rules["li_licon_enclosure"], centre + half, span[3] + rules["li_licon_enclosure"])
-        if sign < 0:
-            pass
-        canvas.box("li", *li)
-        mspan = canvas.cuts("mcon", rules["mcon"], rules["mcon_space"], centre - half, span[1], centre + half, span[3])
-        m1 = [centre - PAD_WIDTH // 2, mspan[1] - rules["met1_mcon_enclosure"],
-              centre + PAD_WIDTH // 2, mspan[3] + rules["met1_mcon_enclosure"]]
-        outermost = i in (0, len(strip_nets) - 1)
+        enclosure = rules["licon_diff_enclosure"]
+        span = canvas.cuts("licon", rules["licon"], rules["licon_space"], centre - half, enclosure,
+                           centre + half, self.width - enclosure, cell=cell)
+        self.box(cell, "li", centre - half, span[1] - rules["li_licon_enclosure"],
+                 centre + half, span[3] + rules["li_licon_enclosure"])
+        mspan = canvas.cuts("mcon", rules["mcon"], rules["mcon_space"], centre - half, span[1],
+                            centre + half, span[3], cell=cell)
+
+        # metal1 encloses the mcons and the via, which sits near the diffusion
+        # edge on a narrow row
+        reach = rules["via1"] // 2 + rules["via1_enclosure"]
+        bottom = min(mspan[1] - rules["met1_mcon_enclosure"], bus - reach)
+        top = max(mspan[3] + rules["met1_mcon_enclosure"], bus + reach)
         if outermost:
-            reach = at(width + 530)
-            m1[1] = min(m1[1], reach)
-            m1[3] = max(m1[3], reach)
-        canvas.box("met1", *m1)
-        _via(canvas, centre, at(bus_y[net]))
+            top = max(top, self.pad_hi)
+        self.box(cell, "met1", centre - PAD_WIDTH // 2, bottom, centre + PAD_WIDTH // 2, top)
+        _via(canvas, cell, centre, bus)
 
-    # gates, heads and gate pads
-    head_width = max(length, rules["licon"] + 2 * rules["licon_poly_enclosure"])
-    head_lo = width + rules["poly_licon_diff_space"]
-    head_hi = head_lo + rules["licon"]
-    top_gate = max(gate_y.values()) + BUS_WIDTH // 2 if gate_y else width + 530
-    for i, finger in enumerate(fingers):
-        x0 = i * pitch + strip
-        centre = x0 + length // 2
-        box("poly", x0, -rules["poly_endcap"], x0 + length, head_hi + rules["licon_poly_enclosure"])
-        box("poly", centre - head_width // 2, head_lo - rules["licon_poly_enclosure"],
-            centre - head_width // 2 + head_width, head_hi + rules["licon_poly_enclosure"])
+    def gate_shapes(self, cell, x0, bus, top_gate):
+        """A gate with its contacted head; a dummy (bus None) stops at the head."""
+        rules = self.rules
+        centre = x0 + self.length // 2
+        self.box(cell, "poly", x0, -rules["poly_endcap"], x0 + self.length,
+                 self.head_hi + rules["licon_poly_enclosure"])
+        self.box(cell, "poly", centre - self.head_width // 2, self.head_lo - rules["licon_poly_enclosure"],
+                 centre - self.head_width // 2 + self.head_width, self.head_hi + rules["licon_poly_enclosure"])
         half = rules["licon"] // 2
-        box("licon", centre - half, head_lo, centre + half, head_hi)
-        box("li", centre - half - rules["li_licon_enclosure"], head_lo,
-            centre + half + rules["li_licon_enclosure"], head_hi)
-        box("mcon", centre - half, head_lo, centre + half, head_hi)
-        pad_top = head_hi + rules["met1_mcon_enclosure"] if finger.dummy else top_gate
-        box("met1", centre - PAD_WIDTH // 2, head_lo - rules["met1_mcon_enclosure"],
-            centre + PAD_WIDTH // 2, pad_top)
-        if not finger.dummy:
-            _via(canvas, centre, at(gate_y[finger.gate]))
-
-    # dummy gates tied to the outermost strip
-    head_box_lo = head_lo - rules["met1_mcon_enclosure"]
-    head_box_hi = head_hi + rules["met1_mcon_enclosure"]
-    dummies = [i for i, f in enumerate(fingers) if f.dummy]
-    left_dummies = [i for i in dummies if i < count // 2]
-    right_dummies = [i for i in dummies if i >= count // 2]
-    if left_dummies:
-        inner = max(left_dummies) * pitch + strip + length // 2 + PAD_WIDTH // 2
-        box("met1", strip // 2 - PAD_WIDTH // 2, head_box_lo, inner, head_box_hi)
-    if right_dummies:
-        inner = min(right_dummies) * pitch + strip + length // 2 - PAD_WIDTH // 2
-        end = count * pitch + strip // 2 + PAD_WIDTH // 2
-        box("met1", inner, head_box_lo, end, head_box_hi)
-
-    # npc over the gate heads
-    first = strip + length // 2 - head_width // 2
-    last = (count - 1) * pitch + strip + length // 2 - head_width // 2 + head_width
-    box("npc", first - rules["npc_enclosure"], head_lo - rules["npc_enclosure"],
-        last + rules["npc_enclosure"], head_hi + rules["npc_enclosure"])
-
-    # buses across the row
-    for net, y in bus_y.items():
-        box("met2", 0, y - BUS_WIDTH // 2, total, y + BUS_WIDTH // 2)
-    for net, y in gate_y.items():
-        box("met2", 0, y - BUS_WIDTH // 2, total, y + BUS_WIDTH // 2)
-
-    return {net: at(y) for net, y in list(bus_y.items()) + list(gate_y.items())}
+        self.box(cell, "licon", centre - half, self.head_lo, centre + half, self.head_hi)
+        self.box(cell, "li", centre - half - rules["li_licon_enclosure"], self.head_lo,
+                 centre + half + rules["li_licon_enclosure"], self.head_hi)
+        self.box(cell, "mcon", centre - half, self.head_lo, centre + half, self.head_hi)
+        pad_top = self.pad_hi if bus is None else top_gate
+        self.box(cell, "met1", centre - PAD_WIDTH // 2, self.pad_lo, centre + PAD_WIDTH // 2, pad_top)
+        if bus is not None:
+            _via(self.canvas, cell, centre, bus)
