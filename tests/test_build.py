@@ -42,3 +42,20 @@ def test_nokit_fails_the_build(tmp_path, capsys):
 def test_unknown_cell_fails_the_build(tmp_path, capsys):
     assert build.main(["--kit", "sky130A", "--out", str(tmp_path), "no_such_cell"]) == 2
     assert "no reference cell no_such_cell" in capsys.readouterr().err
+
+
+def test_period_netlist_of_the_largest_pair(built):
+    text = (built / "spice" / "pair_pmos_w5_l1_m64.spice").read_text()
+    assert ".subckt pair_pmos_w5_l1_m64_period0 da db ga gb tail vdd\n" in text
+    calls = [line for line in text.splitlines() if line.startswith("X") and line.endswith(" pair_pmos_w5_l1_m64_period0")]
+    assert len(calls) == 16
+    assert text.count("sky130_fd_pr__pfet_g5v0d10v5 W=5 L=1\n") == 8
+    assert (built / "spice" / "pair_pmos_w5_l1_m8.spice").read_text().count("W=5 L=1\n") == 16
+
+
+def test_unknown_netlist_style(monkeypatch):
+    cells = dict(reference.CELLS)
+    cells["odd"] = ("guard_ring", {"kind": "ptap", "width_um": 10, "height_um": 6, "netlist": "periods"})
+    monkeypatch.setattr(reference, "CELLS", cells)
+    with pytest.raises(LayoutError, match="no periods netlist is written for a guard_ring"):
+        build.netlist_periods("odd", None)

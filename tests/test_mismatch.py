@@ -10,11 +10,11 @@ from titlay.description import Block
 SAMPLES = 24
 
 
-def pair(name, w, m):
+def pair(name, w, m, periods=None):
     block = Block(name, ports="da db ga gb tail vss")
     block.device("ma", "nmos_hv", d="da", g="ga", s="tail", b="vss", w=w, l=1, m=m)
     block.device("mb", "nmos_hv", d="db", g="gb", s="tail", b="vss", w=w, l=1, m=m)
-    return netlist.subcircuit(block, "sky130A")
+    return netlist.subcircuit(block, "sky130A", periods)
 
 
 def instance_lines(text):
@@ -26,6 +26,9 @@ def sigmas():
     repeated = pair("pair8", w=5, m=8)
     wide = pair("pair40", w=40, m=1)
 
+    # the same 8 fingers a side as two ABBA/BAAB periods of 4
+    period = pair("pair8p", w=5, m=8, periods=[{"ma": 4, "mb": 4}])
+
     # the same W=5 pair with m=8 on its one line per side
     single = pair("pair8m", w=5, m=1)
     multiplied = "\n".join(line + " m=8" if line.startswith("X") else line
@@ -35,13 +38,16 @@ def sigmas():
     assert all(re.search(r"\bW=5 L=1$", line) for line in instance_lines(repeated))
     assert len(instance_lines(wide)) == 2
     assert len(instance_lines(multiplied)) == 2
-    for text in (repeated, wide):
+    assert len([line for line in instance_lines(period) if "W=5 L=1" in line]) == 8
+    assert len([line for line in instance_lines(period) if line.endswith(" pair8p_period0")]) == 2
+    for text in (repeated, wide, period):
         assert not re.search(r"\b(m|mult)\s*=", text, re.IGNORECASE)
 
     results = {}
     for label, text, seed in (("repeated", repeated, 1000),
                               ("wide", wide, 2000),
-                              ("multiplied", multiplied, 3000)):
+                              ("multiplied", multiplied, 3000),
+                              ("period", period, 4000)):
         offsets = mismatch.offset_samples(text, "sky130A", samples=SAMPLES, seed=seed)
         assert len(offsets) == SAMPLES
         assert len(set(offsets)) == SAMPLES
@@ -51,11 +57,35 @@ def sigmas():
     print(f"  8 x W=5 L=1 repeated     {results['repeated'] * 1e3:.3f} mV")
     print(f"  1 x W=40 L=1             {results['wide'] * 1e3:.3f} mV")
     print(f"  1 x W=5 L=1 with m=8     {results['multiplied'] * 1e3:.3f} mV")
+    print(f"  2 periods of 4 x W=5 L=1 {results['period'] * 1e3:.3f} mV")
     return results
 
 
 def test_repeated_instances_match_one_wide_device(sigmas):
     assert mismatch.within_ratio(sigmas["repeated"], sigmas["wide"])
+
+
+def test_periods_match_repeated_and_wide(sigmas):
+    assert mismatch.within_ratio(sigmas["period"], sigmas["repeated"])
+    assert mismatch.within_ratio(sigmas["period"], sigmas["wide"])
+
+
+def test_every_finger_of_every_period_draws_its_own_mismatch():
+    # ngspice draws in finger order, so a flat netlist in the period's order
+    # (ma 0-3, mb 0-3, ma 4-7, mb 4-7) must give the very same samples
+    period = pair("pair8p", w=5, m=8, periods=[{"ma": 4, "mb": 4}])
+    flat = pair("pair8p", w=5, m=8).splitlines()
+    lines = {line.split()[0]: line for line in flat if line.startswith("X")}
+    order = [f"X{device}_{i}" for half in (0, 4) for device in ("ma", "mb") for i in range(half, half + 4)]
+    reordered = "\n".join([flat[0]] + [lines[name] for name in order] + [flat[-1]]) + "\n"
+    assert sorted(order) == sorted(lines)
+
+    first = mismatch.offset_samples(period, "sky130A", samples=6, seed=5000)
+    second = mismatch.offset_samples(reordered, "sky130A", samples=6, seed=5000)
+    assert first == second
+
+    # and a flat netlist in its own order draws other values
+    assert mismatch.offset_samples("\n".join(flat) + "\n", "sky130A", samples=6, seed=5000) != first
 
 
 def test_m_parameter_overstates_offset(sigmas):
@@ -133,6 +163,24 @@ def test_missing_kit_library(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(mismatch.MismatchError, match="does not exist"):
         mismatch.offset_samples(pair("pair40", w=40, m=1), samples=2)
+
+
+def test_pair_is_last_subcircuit():
+    text = pair("pair8p", w=5, m=8, periods=[{"ma": 4, "mb": 4}])
+    assert mismatch.pair_name(text) == ("pair8p", ["da", "db", "ga", "gb", "tail", "vss"])
+
+    # a period with ports the bench lacks is not taken for the pair
+    half = pair("pair8h", w=5, m=8, periods=[{"ma": 4}])
+    assert half.startswith(".subckt pair8h_period0 da ga tail vss\n")
+    assert mismatch.pair_name(half)[0] == "pair8h"
+
+    wrong = text.replace(".subckt pair8p da db ga gb tail vss", ".subckt pair8p da db ga gb tail sub")
+    assert wrong != text
+    with pytest.raises(mismatch.MismatchError, match="pair8p has ports"):
+        mismatch.pair_name(wrong)
+
+    with pytest.raises(mismatch.MismatchError, match="no .subckt"):
+        mismatch.pair_name("Xma_0 da ga tail vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1\n")
 
 
 def test_pair_ports_checked():

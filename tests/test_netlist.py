@@ -1,7 +1,9 @@
 import re
 
+import pytest
+
 from titlay import netlist
-from titlay.description import Block
+from titlay.description import Block, DescriptionError
 
 
 def test_pair_netlist():
@@ -25,3 +27,91 @@ def test_no_multiplier_anywhere():
     block.device("m1", "nmos_hv", d="d", g="g", s="s", b="b", w=5, l=1, m=8)
     text = netlist.subcircuit(block, "sky130A")
     assert not re.search(r"\b(m|mult)\s*=", text, re.I)
+
+
+KIT_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def eight_finger_pair():
+    block = Block("pair", ports="da db ga gb tail vss", nets="x")
+    block.device("ma", "nmos_hv", d="da", g="ga", s="tail", b="vss", w=5, l=1, m=8)
+    block.device("mb", "nmos_hv", d="db", g="gb", s="tail", b="vss", w=5, l=1, m=8)
+    return block
+
+
+def subcircuits(text):
+    """Name, ports and body lines of every subcircuit, in file order."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith(".subckt"):
+            found.append((words[1], words[2:], []))
+        elif line.startswith(".ends"):
+            assert words[1] == found[-1][0]
+        elif line.startswith("X"):
+            found[-1][2].append(words)
+    return found
+
+
+def test_period_form_of_pair():
+    text = netlist.subcircuit(eight_finger_pair(), "sky130A", periods=[{"ma": 4, "mb": 4}])
+    assert not re.search(r"\b(m|mult)\s*=", text, re.I)
+
+    (period, period_ports, fingers), (top, top_ports, calls) = subcircuits(text)
+    assert text.rstrip().splitlines()[-1] == ".ends pair"
+    assert (period, top) == ("pair_period0", "pair")
+    assert period_ports == ["da", "db", "ga", "gb", "tail", "vss"]
+    assert top_ports == ["da", "db", "ga", "gb", "tail", "vss"]
+
+    assert len(fingers) == 8
+    assert all(words[5:] == [KIT_MODEL, "W=5", "L=1"] for words in fingers)
+    assert [words[0] for words in fingers] == [f"X{name}_{index}" for name in ("ma", "mb")
+                                               for index in range(4)]
+    assert fingers[0][1:5] == ["da", "ga", "tail", "vss"]
+    assert fingers[4][1:5] == ["db", "gb", "tail", "vss"]
+
+    assert calls == [["Xpair_period0_0"] + period_ports + ["pair_period0"],
+                     ["Xpair_period0_1"] + period_ports + ["pair_period0"]]
+    assert len(fingers) * len(calls) == 16
+
+
+def test_device_outside_period_stays_flat():
+    block = eight_finger_pair()
+    block.device("mc", "nmos_hv", d="x", g="ga", s="tail", b="vss", w=5, l=1, m=2)
+    text = netlist.subcircuit(block, "sky130A", periods=[{"ma": 4, "mb": 4}])
+    (_, _, fingers), (_, _, top) = subcircuits(text)
+    assert not any(words[0].startswith("Xmc") for words in fingers)
+    assert top[:2] == [["Xmc_0", "x", "ga", "tail", "vss", KIT_MODEL, "W=5", "L=1"],
+                       ["Xmc_1", "x", "ga", "tail", "vss", KIT_MODEL, "W=5", "L=1"]]
+    assert [words[0] for words in top[2:]] == ["Xpair_period0_0", "Xpair_period0_1"]
+
+
+def test_flat_stays_default(tmp_path):
+    block = eight_finger_pair()
+    assert netlist.subcircuit(block, "sky130A", periods=None) == netlist.subcircuit(block, "sky130A")
+    path = netlist.write(block, "sky130A", tmp_path / "pair.spice", periods=[{"ma": 4, "mb": 4}])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "* pair, written by titlay.netlist for sky130A"
+    assert lines[1] == ".subckt pair_period0 da db ga gb tail vss"
+
+
+@pytest.mark.parametrize("periods, device", [
+    ([{"ma": 4, "mz": 4}], "mz"),
+    ([{"ma": 4}, {"ma": 4, "mb": 4}], "ma"),
+    ([{"ma": 0, "mb": 4}], "ma"),
+    ([{"ma": 4, "mb": -4}], "mb"),
+    ([{"ma": 4, "mb": 4.0}], "mb"),
+    ([{"ma": True, "mb": 4}], "ma"),
+    ([{"ma": 4, "mb": 3}], "mb"),
+    ([{"ma": 4, "mb": 2}], "mb"),
+])
+def test_bad_periods(periods, device):
+    with pytest.raises(DescriptionError, match=rf"block pair: .*\b{device}\b"):
+        netlist.subcircuit(eight_finger_pair(), "sky130A", periods=periods)
+
+
+def test_flat_name_clashing_with_period_instance():
+    block = eight_finger_pair()
+    block.device("pair_period0", "nmos_hv", d="x", g="ga", s="tail", b="vss", w=5, l=1, m=1)
+    with pytest.raises(DescriptionError, match="Xpair_period0_0"):
+        netlist.subcircuit(block, "sky130A", periods=[{"ma": 4, "mb": 4}])

@@ -14,6 +14,7 @@ SIZE_LIMIT = 50 * 1024
 
 def build_cell(name, kit):
     primitive, arguments = reference.CELLS[name]
+    arguments = {key: value for key, value in arguments.items() if key != "netlist"}
     if primitive == "guard_ring":
         canvas, block = guard_ring.ring_cell(kit, arguments["kind"], arguments["width_um"],
                                              arguments["height_um"], name=name)
@@ -25,6 +26,16 @@ def build_cell(name, kit):
         raise LayoutError(f"cell {name}: unknown primitive {primitive}")
     canvas.finish()
     return canvas, block
+
+
+def netlist_periods(name, block):
+    primitive, arguments = reference.CELLS[name]
+    style = arguments.get("netlist", "flat")
+    if style == "flat":
+        return None
+    if style == "periods" and primitive == "diff_pair":
+        return diff_pair.periods(block)
+    raise LayoutError(f"cell {name}: no {style} netlist is written for a {primitive}")
 
 
 def check_size(path, limit=SIZE_LIMIT):
@@ -50,7 +61,8 @@ def main(argv=None):
                 raise LayoutError(f"no reference cell {name}")
             canvas, block = build_cell(name, kit)
             paths = [canvas.write(os.path.join(args.out, "gds", f"{name}.gds")),
-                     netlist.write(block, kit, os.path.join(args.out, "spice", f"{name}.spice")),
+                     netlist.write(block, kit, os.path.join(args.out, "spice", f"{name}.spice"),
+                                   netlist_periods(name, block)),
                      lef.write(canvas, block, os.path.join(args.out, "lef", f"{name}.lef"))]
             for path in paths:
                 check_size(path)

@@ -52,11 +52,15 @@ def library(kit):
 
 
 def pair_name(subcircuit):
-    """Name of the pair subcircuit, after checking its ports."""
+    """Name of the pair subcircuit, after checking its ports.
+
+    The pair is the last .subckt in the text, because the netlist writes
+    any period subcircuits before the top one.
+    """
     found = SUBCKT_LINE.findall(subcircuit)
-    if len(found) != 1:
-        raise MismatchError(f"expected one .subckt in the pair netlist, found {len(found)}")
-    name, ports = found[0]
+    if not found:
+        raise MismatchError("the pair netlist has no .subckt")
+    name, ports = found[-1]
     if sorted(ports.split()) != sorted(BENCH_NETS):
         raise MismatchError(f"pair {name} has ports {ports.split()}, "
                             f"the bench needs {' '.join(BENCH_NETS)}")

@@ -22,6 +22,12 @@ def rows_for(block, group):
     return [top, bottom]
 
 
+def periods(block):
+    """Fingers of each device in one column period of ABBA over BAAB, for the netlist."""
+    first, second = block.matches[0].devices
+    return [{first: 4, second: 4}]
+
+
 def build(block, kit):
     block.check(kit)
     if len(block.matches) != 1:
