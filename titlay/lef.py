@@ -1,8 +1,8 @@
 """LEF abstracts of drawn cells: size, pins on their metal, obstructions."""
 
-from titlay.layout import LayoutError
+import klayout.db as db
 
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
+from titlay.layout import LayoutError
 
 
 def write(canvas, block, path):
@@ -28,11 +28,15 @@ def write(canvas, block, path):
             raise LayoutError(f"cell {block.name}: port {port} has no pin in the layout")
         lines += [f"  PIN {port}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT"]
         for metal, b in shapes:
-            lines += [f"      LAYER {LEF_LAYERS[metal]} ;", f"        {rect(b)}"]
+            if metal not in canvas.kit.LEF_LAYERS:
+                raise LayoutError(f"cell {block.name}: port {port} is on {metal}, which has no LEF layer")
+            lines += [f"      LAYER {canvas.kit.LEF_LAYERS[metal]} ;", f"        {rect(b)}"]
         lines += ["    END", f"  END {port}"]
+    # metal anywhere in the hierarchy is covered
     lines.append("  OBS")
-    for layer, name in LEF_LAYERS.items():
-        if layer in canvas.layers and not canvas.cell.bbox(canvas.layers[layer]).empty():
+    for layer, name in canvas.kit.LEF_LAYERS.items():
+        index = canvas.layout.find_layer(*canvas.kit.LAYERS[layer])
+        if index is not None and not db.Region(canvas.cell.begin_shapes_rec(index)).is_empty():
             lines += [f"    LAYER {name} ;", f"      {rect((box.left, box.bottom, box.right, box.top))}"]
     lines += ["  END", f"END {block.name}", "", "END LIBRARY", ""]
     with open(path, "w") as handle:

@@ -47,6 +47,9 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
+# routing layers of the LEF abstract, from libs.ref/sky130_fd_sc_hd/techlef
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
+
 # Rules in nm. Minimums from libs.tech/klayout/drc/sky130A_mr.drc and the
 # drc section of libs.tech/magic/sky130A.tech (rule names in brackets).
 RULES = {
@@ -109,3 +112,7 @@ def check_size(device, block):
         if abs(size * 1000 - nm) > 1e-6 or nm % GRID:
             raise KitError(f"block {block}: device {device.name} has {label} = {size} um, "
                            f"which is off the {GRID} nm grid")
+
+# kit cells of the original check
+ORIGINAL_LIBRARIES = ("sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds",)
+ORIGINAL_LAYERS = ("diff", "poly", "met1")
