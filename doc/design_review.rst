@@ -3,11 +3,12 @@ Design review
 
 The design review of the architecture looked for four kinds of fault: ordinary
 operation, behaviour at limits, errors and mode changes, and the budgets. It gave
-13 findings, and the architecture now carries a fix for each. This table keeps
-every finding with the test or run that covers it. The amplifier is not built
-yet, so each row that needs it stands in signoff/pending under
-``fda_sky130:*``, and the geometric checks that are still missing stand there
-under ``views:geometry``.
+13 findings. A second reading of the plan added findings 14 to 16, and probes
+of the first cells added finding 17. The architecture carries a fix for each.
+This table keeps every finding with the test or run that covers it. The
+amplifier is not built yet, so each row that needs it stands in signoff/pending
+under ``fda_sky130:*`` or a row of its own, and the geometric checks that are
+still missing stand there under ``views:geometry``.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +170,55 @@ under ``views:geometry``.
        build/ after ``signoff run``.
      - The model's comparison test on a clean clone in CI. Not built yet, and
        listed in signoff/pending under ``fda_sky130:*``.
+   * - 14\. The dummy check passes with dummies missing
+     - A check that only asks each row to begin and end with a dummy passes a
+       row with two dummies at each end (D D A B B A D D) whose outer dummy is
+       removed, and a MIM array whose whole top dummy row is removed. We
+       tried the first on sky130A. An NMOS pair of 8 fingers a side with two
+       dummies at each row end, and a copy with the outer dummy gate of every
+       row end removed (24 gates down to 20), both passed drc and lvs of
+       ``signoff run --only drc,lvs``, with the same area of 361.13 um2.
+       Nothing but our own dummy check can see it.
+     - high
+     - The dummy check compares the count and places of the dummies with the
+       description: the stated number at each row end, and every perimeter
+       site of a MIM array.
+     - In part. tests/test_layout.py counts the gates of every reference pair
+       through the cell hierarchy, active fingers and dummies together, so
+       the generator can't drop a dummy. The GDS check and its must-fail
+       cases (the outer dummy of a two-dummy row, a MIM array's top dummy
+       row) are not built yet and are listed under ``views:geometry``.
+   * - 15\. The supply bench ran the amplifier open loop
+     - Open loop, 0.1 mV of extracted offset at 85 dB of gain asks for 1.8 V
+       of differential output, and a little more rails the outputs. Each
+       class-AB stage then has one device in triode and the other near its
+       least current, so a block that draws 3.3 mA can read near 2 mA and
+       pass the 3 mA row.
+     - high
+     - The supply bench runs in unity feedback like the offset bench, and the
+       run fails when OUTP minus OUTM is more than 20 mV from zero.
+     - The supply bench. Not built yet, listed in signoff/pending under
+       ``fda_sky130:spec:supply_current``.
+   * - 16\. The corner crossings ran a bench that can't see most rows
+     - Only the shortest bench ran at the crossings, which for the amplifier
+       is the supply bench, a single operating point. A phase margin of 40
+       degrees or a THD of -50 dB at sf, -55 C and 2.97 V would go unseen.
+     - medium
+     - At every crossing the loop, step, thd and supply benches run once each,
+       outside CI, and every figure is compared with its binding row.
+     - ``make crossings``. Not built yet, listed in signoff/pending under
+       ``study:crossings``.
+   * - 17\. Flat views can't hold the amplifier under 50 KB
+     - Drawn flat with only the contact cuts arrayed, an NMOS pair of 24
+       fingers a side wrote 45.9 KB of GDS and a PMOS pair of 64 fingers a
+       side 108.3 KB, about 0.78 KB a finger. The amplifier has several
+       hundred fingers besides its MIM and resistor units.
+     - high
+     - Each row is drawn as one period of its pattern, written once as a cell
+       and placed as an array, with the dummies and row ends as cells of
+       their own. The netlist can repeat a period subcircuit by instance
+       lines, never by m=.
+     - pair_pmos_w5_l1_m64 in signoff/primitives_sky130.toml (drc, lvs, pex,
+       lef and its offset row), every view of every cell under 50 KB in
+       tests/test_build.py, and the growth of a pair's GDS with m in
+       tests/test_layout.py. doc/status.md gives the bytes a finger.

@@ -41,6 +41,12 @@ A description can also be a TOML file (tests/cases/pair_ok.toml), read with `tit
 
 A pair is drawn in two rows, ABBA over BAAB, with neighbouring fingers sharing source or drain. Each row starts and ends with dummy fingers whose gate, source and drain sit on the net of the row's end strip. Sources and drains are collected on metal2 buses across the diffusion, the gates are contacted above the upper row and below the lower one, and the rows are joined by metal1 at the left side. A p-tap ring (NMOS) or an n-tap ring in the n-well (PMOS) closes around it, with licon, li, mcon and metal1 all round. Each port is labelled on metal in the top cell.
 
+The GDS is hierarchical, so it hardly grows with m. One period of a row (ABBA with its strips, gate heads, pads and vias) is a cell placed as an array, the dummies at each row end are cells of their own, and the lower row is the upper row's cell mirrored. The diffusion, buses, implants and ring are single shapes. A pair of W = 5 um writes about 10 KB of GDS whether it has 8 or 64 fingers a side. W may go down to 1.92 um, where the three source and drain buses just fit across the diffusion, and L down to the kit's 0.5 um.
+
+The netlist keeps one kit device line a finger. `titlay.netlist.write(block, kit, path, periods=[{"ma": 4, "mb": 4}])` puts the fingers of one period into a subcircuit of their own and repeats it by instance lines, which pair_pmos_w5_l1_m64 uses.
+
 ## Status
 
 See signoff/pending for every open item. The sky130A reference set and the figures of its last signoff run are in doc/status.md.
+
+signoff's 'original' check (no cell equals a kit cell in diffusion, poly and first metal) runs only for cell libraries, not for our analog configurations. Until it does, `python3 -m titlay.original --kit sky130A GDS CELL...` stands in, and tests/test_original.py runs it on every reference cell.

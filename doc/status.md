@@ -1,31 +1,59 @@
 # Status of the sky130A reference set
 
-The figures below come from `signoff run signoff/primitives_sky130.toml` on a clean clone through .ci/run (signoff 1.6c, 2026-12-22, 8 cores).
+The figures below come from `signoff run signoff/primitives_sky130.toml` on the built reference set (signoff 1.6c, 2026-12-22, 8 cores), the run that closed the pair repairs.
 
-| cell | drawn | area (um2) | drc | lvs | pex | lef |
-|---|---|---|---|---|---|---|
-| ring_ptap | p-tap ring, hole 10 by 6 um | 84.36 | pass | open, see below | pass | pass |
-| ring_ntap | n-tap ring in an n-well, hole 10 by 6 um | 90.09 | pass | open, see below | pass | pass |
-| pair_nmos_w5_l1_m8 | NMOS pair, W = 5 um, L = 1 um, 8 a side | 317.18 | pass | pass | pass | pass |
-| pair_pmos_w5_l1_m8 | PMOS pair, W = 5 um, L = 1 um, 8 a side | 327.99 | pass | pass | pass | pass |
-| pair_nmos_w5_l1_m24 | NMOS pair, 120 um2 a device | 668.73 | pass | pass | pass | pass |
+| cell | drawn | area (um2) | wiring (fF) | drc | lvs | pex | lef |
+|---|---|---|---|---|---|---|---|
+| ring_ptap | p-tap ring, hole 10 by 6 um | 84.36 | 0.0 | pass | open, see below | pass | pass |
+| ring_ntap | n-tap ring in an n-well, hole 10 by 6 um | 90.09 | 13.0 | pass | open, see below | pass | pass |
+| pair_nmos_w5_l1_m8 | NMOS pair, W = 5 um, L = 1 um, 8 a side | 317.18 | 44.8 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m8 | PMOS pair, W = 5 um, L = 1 um, 8 a side | 327.99 | 91.3 | pass | pass | pass | pass |
+| pair_nmos_w5_l1_m24 | NMOS pair, 120 um2 a device | 668.73 | 106.1 | pass | pass | pass | pass |
+| pair_nmos_w1p92_l1_m8 | NMOS pair at the narrowest W, 1.92 um | 198.91 | 33.4 | pass | pass | pass | pass |
+| pair_nmos_w5_l0p5_m8 | NMOS pair at the kit's shortest L, 0.5 um | 234.58 | 37.9 | pass | pass | pass | pass |
+| pair_pmos_w1p92_l0p5_m8 | PMOS pair at both edges | 154.57 | 48.7 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m64 | PMOS pair, W = 5 um, L = 1 um, 64 a side, netlist in period subcircuits | 1580.74 | 482.8 | pass | pass | pass | pass |
 
 The run ends SIGNOFF OPEN, not PASS. signoff's lvs refuses a cell whose schematic holds no device, and a lone ring has none, so both ring cells stand in signoff/pending with a 'tool:' reason. tests/test_layout.py stands in for them. It checks that the tap, li and metal1 of each ring are each one polygon with one hole and that the port lies on the metal, and that a gap of one grid step fails.
 
-Our own rows in the configuration hold the extracted pairs, diode-connected at 200 uA a side, to a systematic offset within 0.1 mV at tt, ss_hot and ff_cold. Both pairs gave under 1e-9 mV at every corner, which is what a complete common-centroid pair with capacitance-only extraction should give. A finger lost on one side would show as several mV. The area of the 120 um2 pair is held under 1000 um2.
+signoff also has an 'original' check (no cell equals a kit cell in diffusion, poly and first metal), but it runs only for kind cells, and our locked kind is analog. titlay.original stands in for it. tests/test_original.py compares every reference cell with the 266 cells of the kit's sky130_fd_pr.gds in all eight orientations and finds no twin, and it finds a copied kit cell whether it is turned, mirrored, shifted or split into subcells. The row stands in signoff/pending as views:original.
+
+Our own rows in the configuration hold the extracted pairs, diode-connected at 200 uA a side, to a systematic offset within 0.1 mV at tt, ss_hot and ff_cold. That covers the NMOS pair of 24 fingers a side and the PMOS pairs of 8 and of 64 fingers a side. Each gave under 2e-9 mV at every corner, which is what a complete common-centroid pair with capacitance-only extraction should give. A finger lost on one side would show as several mV. The area of the 120 um2 pair is held under 1000 um2.
+
+## Size of the views
+
+A pair is written as a hierarchy: one period of a row (ABBA with its strips, gate heads, pads and vias) is a cell placed as an array, the dummies at each row end are cells of their own, and the lower row is the upper row's cell mirrored. The table compares the GDS of pairs at W = 5 um, L = 1 um, built with `diff_pair.build` on `reference.pair` at commit b4499db (flat, with only the contact cuts arrayed) and at the commit of this page.
+
+| pair | flat GDS (bytes) | hierarchical GDS (bytes) |
+|---|---|---|
+| NMOS, 8 a side | 20,880 | 9,688 |
+| NMOS, 24 a side | 45,894 | 9,718 |
+| PMOS, 40 a side | 70,854 | 9,718 |
+| PMOS, 64 a side | 108,294 | 9,718 |
+
+The flat form grew by about 780 bytes a finger. The hierarchical form does not grow with the fingers at all, and the 30 bytes between 8 and 24 a side come from the longer cell names. The flattened shapes of the two forms were compared layer by layer for all four pairs, and their XOR was empty. tests/test_layout.py holds the growth from 8 to 64 fingers a side under 200 bytes.
+
+The netlist keeps one kit device line a finger, about 58 bytes each, so the flat netlist of the 64-finger pair is 7.7 KB. Written with period subcircuits (eight kit device lines in one period, repeated by 16 instance lines) it is 2.0 KB. The build's view check stops any view of 50 KB or more.
+
+## Accepted sizes
+
+The narrowest pair is W = 1.92 um, where three source and drain buses fit across the diffusion at 0.6 um pitch. A narrower W is refused with an error that names that minimum. At that width the via from a strip to its outer bus sits near the diffusion edge, outside the metal1 that covers the strip's mcons, and the first pairs drawn there failed KLayout's via.4a and Magic's via.5a - via.4a. The strip's metal1 now reaches to enclose the via as well. The shortest L is the kit's 0.5 um. The reference set holds a pair at each edge and one at both.
 
 ## Mismatch
 
-tests/test_mismatch.py runs 24 fixed-seed samples with the kit's tt_mm models, both sides diode-connected at 200 uA. In the run that wrote this page it gave these sigmas of the VGS difference.
+tests/test_mismatch.py runs 24 fixed-seed samples with the kit's tt_mm models, both sides diode-connected at 200 uA. In the pytest run of this commit it gave these sigmas of the VGS difference.
 
 | netlist | sigma (mV) |
 |---|---|
 | W = 5 um, L = 1 um, 8 repeated instances a side (titlay.netlist) | 2.23 |
+| the same 8 a side as two period subcircuits of 4 | 1.62 |
 | W = 40 um, L = 1 um, one instance a side | 1.67 |
 | W = 5 um, L = 1 um, one instance with m=8 (written by the test) | 5.69 |
 
-The kit's Pelgrom term for nfet_g5v0d10v5 (8.2 mV um over the square root of the area, one draw per instance) gives 1.83 mV for both of the first two and 5.19 mV for the third, so the simulation agrees with that hand figure within the scatter of 24 samples. The ratio of the first two, 1.33, passes the factor of 1.5. Note that a sigma from 24 samples scatters by about 15 %, so that limit is only about two standard deviations of the ratio. The seeds are fixed and were not changed after the first run.
+The kit's Pelgrom term for nfet_g5v0d10v5 (8.2 mV um over the square root of the area, one draw per instance) gives 1.83 mV for the first three and 5.19 mV for the last, so the simulation agrees with that hand figure within the scatter of 24 samples. The repeated and period forms each pass the factor of 1.5 against the single wide device. Note that a sigma from 24 samples scatters by about 15 %, so that limit is only about two standard deviations of the ratio. The seeds are fixed and were not changed after the first run.
+
+A second test shows that the period form gives every finger its own draw. ngspice draws in the order of the expanded fingers, so the period netlist and a flat netlist written in the same order (ma 0 to 3, mb 0 to 3, ma 4 to 7, mb 4 to 7) give exactly the same six samples from one seed, and the flat netlist in its own order gives other values.
 
 ## What the pair does not do yet
 
-A pair's W must leave room for its three source and drain buses across the diffusion, so W under 1.92 um is refused with an error for now. The rows are joined at the left side only, so the two gate nets have slightly different wiring, which the capacitance-only extraction does not show in the DC offset row.
+The rows are joined at the left side only, so the two gate nets have slightly different wiring, which the capacitance-only extraction does not show in the DC offset row.
