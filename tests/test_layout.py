@@ -61,11 +61,8 @@ def test_pair_ports_are_labelled(name):
     assert sorted(net for net, _, _ in canvas.pins) == sorted(block.ports)
 
 
-def gates(canvas, cell=None):
-    poly = canvas.layout.layer(*KIT.LAYERS["poly"])
-    diff = canvas.layout.layer(*KIT.LAYERS["diff"])
-    cell = cell or canvas.cell
-    return (db.Region(cell.begin_shapes_rec(poly)) & db.Region(cell.begin_shapes_rec(diff))).merged()
+def gates(canvas):
+    return (region(canvas, "poly") & region(canvas, "diff")).merged()
 
 
 @pytest.mark.parametrize("name", PAIRS)
@@ -98,3 +95,9 @@ def test_narrowest_pair(w, fits):
     else:
         with pytest.raises(LayoutError, match="1.92 um is the least that is drawn"):
             diff_pair.build(block, KIT)
+
+
+def test_a_subcell_name_is_drawn_once():
+    canvas, _ = build.build_cell("pair_nmos_w5_l1_m8", KIT)
+    with pytest.raises(LayoutError, match="pair_nmos_w5_l1_m8_row0 is drawn twice"):
+        canvas.subcell("row0")

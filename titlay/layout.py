@@ -35,24 +35,27 @@ class Canvas:
         left, bottom, right, top = (self.snap(v) for v in (left, bottom, right, top))
         if right <= left or top <= bottom:
             raise LayoutError(f"{self.name}: empty {name} box {left},{bottom},{right},{top}")
-        (self.cell if cell is None else cell).shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
+        self._target(cell).shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
         return (left, bottom, right, top)
 
     def region(self, name, region, cell=None):
-        (self.cell if cell is None else cell).shapes(self.layer(name)).insert(region)
+        self._target(cell).shapes(self.layer(name)).insert(region)
+
+    def _target(self, cell):
+        return self.cell if cell is None else cell
 
     def subcell(self, suffix):
-        """A new cell of this layout, named after the top cell; None if it exists."""
+        """A new cell of this layout, named after the top cell."""
         name = f"{self.name}_{suffix}"
         if self.layout.cell(name) is not None:
-            return None
+            raise LayoutError(f"{self.name}: cell {name} is drawn twice")
         return self.layout.create_cell(name)
 
     def place(self, child, x=0, y=0, mirror=False, columns=1, step=0, into=None):
         """Place child at (x, y), mirrored about the x axis if asked, as a row of columns."""
         x, y, step = self.snap(x), self.snap(y), self.snap(step)
         trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)
-        parent = self.cell if into is None else into
+        parent = self._target(into)
         if columns == 1:
             parent.insert(db.CellInstArray(child.cell_index(), trans))
         else:
@@ -76,8 +79,8 @@ class Canvas:
         x0 = self.snap((left + right - width) / 2)
         y0 = self.snap((bottom + top - height) / 2)
         step = size + space
-        (self.cell if cell is None else cell).insert(db.CellInstArray(self.cut_cell(name, size).cell_index(), db.Trans(x0, y0),
-                                          db.Vector(step, 0), db.Vector(0, step), columns, rows))
+        self._target(cell).insert(db.CellInstArray(self.cut_cell(name, size).cell_index(), db.Trans(x0, y0),
+                                                   db.Vector(step, 0), db.Vector(0, step), columns, rows))
         return (x0, y0, x0 + width, y0 + height)
 
     def cut_cell(self, name, size):

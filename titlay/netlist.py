@@ -10,24 +10,16 @@ def _number(value):
 
 
 def _finger_lines(device, kit, count):
+    """The kit device instance repeated count times, with W and L on each.
+
+    Neither m= nor mult= is written: on sky130 an m= gives all fingers one
+    mismatch draw, and signoff's LVS multiplies only by m.
+    """
     model = kit.DEVICES[device.kind]
     pins = " ".join(device.nets[pin] for pin in kits.KINDS[device.kind])
     return [f"X{device.name}_{index} {pins} {model} "
             f"W={_number(device.w)} L={_number(device.l)}"
             for index in range(count)]
-
-
-def device_lines(block, kit):
-    """The kit device instance repeated m times, with W and L on each.
-
-    Neither m= nor mult= is written: on sky130 an m= gives all fingers one
-    mismatch draw, and signoff's LVS multiplies only by m.
-    """
-    kit = kits.load(kit)
-    lines = []
-    for device in block.devices.values():
-        lines += _finger_lines(device, kit, device.m)
-    return lines
 
 
 def _check_periods(block, periods):

@@ -11,15 +11,14 @@ CONNECTOR_PITCH = 640
 
 
 class Finger:
-    def __init__(self, device, gate, left, right, dummy=False):
+    def __init__(self, device, gate, left, right):
         self.device = device
         self.gate = gate
         self.left = left
         self.right = right
-        self.dummy = dummy
 
     def key(self):
-        return (self.device, self.gate, self.left, self.right, self.dummy)
+        return (self.device, self.gate, self.left, self.right)
 
 
 def strips_for(row, block):
@@ -143,7 +142,7 @@ def draw(canvas, block, group, rows):
     for index, row in enumerate(planned):
         signature = row.signature()
         if signature not in cells:
-            cells[signature] = shapes.row_cell(row, len(cells))
+            cells[signature] = shapes.row_cell(row)
         sign = 1 if index == 0 else -1
         canvas.place(cells[signature], 0, sign * base, mirror=sign < 0)
         bus_y[index] = {net: sign * (base + y)
@@ -231,8 +230,11 @@ class Shapes:
     def box(self, cell, layer, left, bottom, right, top):
         return self.canvas.box(layer, left, bottom, right, top, cell=cell)
 
-    def row_cell(self, row, number):
+    def row_cell(self, row):
         canvas = self.canvas
+        number = 0
+        while canvas.layout.cell(f"{canvas.name}_row{number}") is not None:
+            number += 1
         cell = canvas.subcell(f"row{number}")
         period = canvas.subcell(f"row{number}_period")
         head = canvas.subcell(f"row{number}_head")
