@@ -3,7 +3,7 @@ KITS := sky130A
 CONFIGS := signoff/primitives_sky130.toml signoff/fda_sky130.toml
 SOURCES := $(shell find titlay -name '*.py')
 
-.PHONY: all check test signoff pending lock clean tables sizes
+.PHONY: all check test geometry signoff pending lock clean tables sizes
 
 all: $(foreach kit,$(KITS),build/$(kit)/.built) build/sky130A/spice/fda.spice
 
@@ -22,6 +22,10 @@ sizes:
 test: all
 	$(PYTHON) -m pytest -q
 
+# rings, dummies and centroids of every built cell against its description
+geometry: all
+	$(foreach kit,$(KITS),$(PYTHON) -m titlay.geometry --kit $(kit) build/$(kit)/gds/*.gds &&) true
+
 # every configuration runs even when one fails, and the target fails after
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -36,7 +40,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-check: pending test signoff
+check: pending test geometry signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

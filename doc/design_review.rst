@@ -9,10 +9,10 @@ This table keeps every finding with the test or run that covers it. The
 amplifier exists as a sized schematic netlist with its loop, step, offset,
 supply and startup benches, and has no layout yet. Each row that needs a part
 not built yet stands in signoff/pending under ``fda_sky130:*`` or a row of its
-own, and the geometric checks that are still missing stand there under
-``views:geometry``. The figures of the amplifier come from ``signoff run
-signoff/fda_sky130.toml`` of 2026-12-22 on the schematic, unless a row names
-another run.
+own. The geometric checks work on MOS cells, and what they still lack for the
+resistor and MIM arrays stands there under ``views:geometry``. The figures of
+the amplifier come from ``signoff run signoff/fda_sky130.toml`` of 2026-12-22
+on the schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -67,10 +67,20 @@ another run.
        hole that holds all the units of that group (gates, resistor bodies,
        MIM top plates and dummies) and none of another. No two rings share a
        side.
-     - Ring check with must-fail cases for a deleted resistor-array ring, a
-       deleted MIM-array ring and a group ring deleted under an enclosing
-       ring. Not built yet, and listed in signoff/pending under
-       ``views:geometry``.
+     - For MOS cells, ``python3 -m titlay.geometry`` (``make geometry``, and
+       tests/test_geometry.py on a fresh build of every reference cell). It
+       finds each group's ring as a tap polygon with one hole, of the group's
+       kind, with licon on all four sides and a closed metal1 loop, whose
+       hole holds every unit of the group and its dummies, no unit of another
+       group and no other tap. Must-fail cases in tests/cases/geometry: a
+       pair's ring deleted, a slit of one grid step in the tap, a side
+       without licon, a slit in the metal1, a ring deleted under a larger
+       ring that encloses two pairs, and one of the three rings of a cascode
+       mirror deleted. The fault ``ring_deleted`` of
+       signoff/primitives_sky130.toml (tests/faults/ring_deleted.patch)
+       drops the ring of pair_nmos_w5_l1_m8, and ``signoff run`` shows the
+       ring check catching it. The resistor-array and MIM-array cases come
+       with those arrays and stand under ``views:geometry``.
    * - 4\. Centroid and dummy checks fit only MOS, and ABAB can never pass
      - Centroids were taken from gate areas and dummies were found only as MOS
        fingers, so resistor and MIM arrays escaped both checks. An
@@ -80,11 +90,16 @@ another run.
      - Units are MOS gates, resistor bodies and MIM top plates, and dummies
        are found by their tied terminals. Matched groups are placed only in
        common-centroid patterns, and ABAB is refused.
-     - In part. tests/test_description.py checks that the description refuses
-       any pattern but common centroid. The centroid and dummy checks on the
-       GDS, with must-fail cases for a MIM array split into a left and a right
-       half and for one dummy unit removed, are not built yet and are listed
-       in signoff/pending under ``views:geometry``.
+     - For MOS cells. tests/test_description.py checks that the description
+       refuses any pattern but common centroid. titlay.geometry takes units
+       as MOS gates (poly over diffusion) with their nets from klayout.db's
+       LayoutToNetlist, finds dummies by gate, source and drain on one net,
+       and maps the other units onto the description's devices. Its centroid
+       check fails a pair with one device's gates moved by 10 nm in x or in
+       y and passes the same move of 5 nm (tests/test_geometry.py), and its
+       dummy check fails a pair with one dummy removed. The resistor bodies
+       and MIM top plates, and the case of a MIM array split into a left and
+       a right half, come with the arrays under ``views:geometry``.
    * - 5\. The input pair is too small for the offset row
      - With the kit's tt_mm models, 60 diode-connected W = 40 L = 1 pairs at
        200 uA gave a sigma of VGS difference of 1.95 mV. The pair alone then
@@ -216,11 +231,14 @@ another run.
      - The dummy check compares the count and places of the dummies with the
        description: the stated number at each row end, and every perimeter
        site of a MIM array.
-     - In part. tests/test_layout.py counts the gates of every reference pair
-       through the cell hierarchy, active fingers and dummies together, so
-       the generator can't drop a dummy. The GDS check and its must-fail
-       cases (the outer dummy of a two-dummy row, a MIM array's top dummy
-       row) are not built yet and are listed under ``views:geometry``.
+     - For MOS rows. The dummy check of titlay.geometry counts the dummies
+       in from each row end and compares them with the group's stated
+       number, and refuses a dummy between active units. A pair drawn with
+       two dummies at each end passes, and the same pair with only the outer
+       dummy of one row end removed fails with 1 found of 2 stated
+       (tests/test_geometry.py). tests/test_layout.py also counts the gates
+       of every reference cell through the hierarchy. The MIM array's top
+       dummy row comes with the array under ``views:geometry``.
    * - 15\. The supply bench ran the amplifier open loop
      - Open loop, 0.1 mV of extracted offset at 85 dB of gain asks for 1.8 V
        of differential output, and a little more rails the outputs. Each

@@ -130,3 +130,36 @@ def test_passive_just_under_its_minimum(kind, w, l, text):
     pins = {"r0": "a", "r1": "b", "b": "vss"} if kind == "res_poly" else {"top": "a", "bottom": "b"}
     with pytest.raises(kits.KitError, match=f"device x1 has {text}"):
         block.device("x1", kind, w=w, l=l, **pins)
+
+
+def test_isolated_device_has_a_group_of_its_own():
+    block = pair()
+    block.device("mc", "nmos_hv", d="da", g="da", s="vss", b="vss", w=5, l=4, m=2)
+    block.match("ma", "mb")
+    group = block.isolate("mc", dummies=1, ring="ptap")
+    assert group.devices == ["mc"] and group.pattern == "alone"
+    assert block.groups() == block.matches + [group]
+
+
+@pytest.mark.parametrize("name, dummies, ring, message", [
+    ("mz", 1, "ptap", "names device mz, which is not described"),
+    ("ma", 1, "ptap", "device ma is in two groups"),
+    ("mc", 0, "ptap", "at least one dummy unit"),
+    ("mc", 1, "nwell", "unknown ring 'nwell'"),
+])
+def test_isolated_device_errors(name, dummies, ring, message):
+    block = pair()
+    block.device("mc", "nmos_hv", d="da", g="da", s="vss", b="vss", w=5, l=4, m=2)
+    block.match("ma", "mb")
+    with pytest.raises(DescriptionError, match=message):
+        block.isolate(name, dummies=dummies, ring=ring)
+
+
+def test_isolated_device_from_file(tmp_path):
+    text = open(f"{CASES}/pair_ok.toml").read()
+    text += '\n[[device]]\nname = "mc"\nkind = "nmos_hv"\nd = "da"\ng = "da"\ns = "vss"\nb = "vss"\n' \
+            'w = 5\nl = 4\nm = 2\n\n[[isolate]]\ndevice = "mc"\ndummies = 1\nring = "ptap"\n'
+    path = tmp_path / "isolated.toml"
+    path.write_text(text)
+    block = from_toml(str(path))
+    assert [group.devices for group in block.groups()] == [["ma", "mb"], ["mc"]]

@@ -5,27 +5,42 @@ import os
 import sys
 
 from titlay import kits, lef, netlist, reference
-from titlay.description import DescriptionError
+from titlay.description import Block, DescriptionError
 from titlay.layout import LayoutError
-from titlay.primitives import diff_pair, guard_ring
+from titlay.primitives import cascode_mirror, diff_pair, guard_ring
 
 SIZE_LIMIT = 50 * 1024
 
 
+DRAW = {"diff_pair": diff_pair.build, "cascode_mirror": cascode_mirror.build}
+
+
 def build_cell(name, kit):
+    block = describe(name, kit)
+    primitive, arguments = reference.CELLS[name]
+    if primitive == "guard_ring":
+        canvas, _ = guard_ring.ring_cell(kit, arguments["kind"], arguments["width_um"],
+                                         arguments["height_um"], name=name)
+    else:
+        canvas = DRAW[primitive](block, kit)
+    canvas.finish()
+    return canvas, block
+
+
+def describe(name, kit):
+    """The description of a reference cell, without drawing it."""
+    if name not in reference.CELLS:
+        raise LayoutError(f"no reference cell {name}")
     primitive, arguments = reference.CELLS[name]
     arguments = {key: value for key, value in arguments.items() if key != "netlist"}
     if primitive == "guard_ring":
-        canvas, block = guard_ring.ring_cell(kit, arguments["kind"], arguments["width_um"],
-                                             arguments["height_um"], name=name)
-        block.check(kit)
-    elif primitive == "diff_pair":
-        block = reference.pair(name, **arguments)
-        canvas = diff_pair.build(block, kit)
-    else:
-        raise LayoutError(f"cell {name}: unknown primitive {primitive}")
-    canvas.finish()
-    return canvas, block
+        net = "vss" if arguments["kind"] == "ptap" else "vdd"
+        return Block(name, ports=net, kit=kit)
+    if primitive == "diff_pair":
+        return reference.pair(name, **arguments).check(kit)
+    if primitive == "cascode_mirror":
+        return reference.mirror(name, **arguments).check(kit)
+    raise LayoutError(f"cell {name}: unknown primitive {primitive}")
 
 
 def netlist_periods(name, block):

@@ -61,6 +61,7 @@ class Block:
             raise DescriptionError(f"block {name}: net {sorted(repeated)[0]} is named twice")
         self.devices = {}
         self.matches = []
+        self.isolated = []
         self.kit = kits.load(kit) if kit is not None else None
 
     def device(self, name, kind, w=None, l=None, m=1, **given):
@@ -103,23 +104,13 @@ class Block:
         if len(names) < 2:
             raise DescriptionError(f"block {self.name}: a match group needs two or more devices")
         for name in names:
-            if name not in self.devices:
-                raise DescriptionError(f"block {self.name}: match group names device {name}, "
-                                       f"which is not described")
-            for group in self.matches:
-                if name in group.devices:
-                    raise DescriptionError(f"block {self.name}: device {name} is in two match groups")
+            self._free(name, "match group")
         if pattern not in PATTERNS:
             raise DescriptionError(
                 f"block {self.name}: match group {'/'.join(names)} asks for pattern {pattern!r}, "
                 f"which is not common centroid; an interdigitated row can never put the centroids "
                 f"within one grid step")
-        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
-            raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} needs at least "
-                                   f"one dummy unit at each row end (got {dummies!r})")
-        if ring not in RINGS:
-            raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} has unknown ring "
-                                   f"{ring!r} (known: {', '.join(RINGS)})")
+        self._check_guard(f"match group {'/'.join(names)}", dummies, ring)
         kinds = {self.devices[n].kind for n in names}
         sizes = {(self.devices[n].w, self.devices[n].l) for n in names}
         if len(kinds) > 1 or len(sizes) > 1:
@@ -128,6 +119,34 @@ class Block:
         group = Match(list(names), pattern, dummies, ring)
         self.matches.append(group)
         return group
+
+    def isolate(self, name, dummies=1, ring="ptap"):
+        """An unmatched device in a row of its own, with dummies and a ring of its own."""
+        self._free(name, "ring of its own")
+        self._check_guard(f"device {name}", dummies, ring)
+        group = Match([name], "alone", dummies, ring)
+        self.isolated.append(group)
+        return group
+
+    def groups(self):
+        """Every group that is drawn in a ring of its own, matched ones first."""
+        return self.matches + self.isolated
+
+    def _free(self, name, what):
+        if name not in self.devices:
+            raise DescriptionError(f"block {self.name}: {what} names device {name}, "
+                                   f"which is not described")
+        for group in self.groups():
+            if name in group.devices:
+                raise DescriptionError(f"block {self.name}: device {name} is in two groups")
+
+    def _check_guard(self, what, dummies, ring):
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+            raise DescriptionError(f"block {self.name}: {what} needs at least "
+                                   f"one dummy unit at each row end (got {dummies!r})")
+        if ring not in RINGS:
+            raise DescriptionError(f"block {self.name}: {what} has unknown ring "
+                                   f"{ring!r} (known: {', '.join(RINGS)})")
 
     def check(self, kit):
         """Bind to a kit and check every device against its minimum sizes."""
@@ -160,6 +179,9 @@ def from_toml(path, kit=None):
         for entry in data.get("match", []):
             entry = dict(entry)
             block.match(*entry.pop("devices"), **entry)
+        for entry in data.get("isolate", []):
+            entry = dict(entry)
+            block.isolate(entry.pop("device"), **entry)
     except KeyError as error:
         raise DescriptionError(f"{path}: missing key {error}") from None
     except TypeError as error:

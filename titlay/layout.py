@@ -51,6 +51,17 @@ class Canvas:
             raise LayoutError(f"{self.name}: cell {name} is drawn twice")
         return self.layout.create_cell(name)
 
+    def part(self, suffix):
+        """A canvas on a new subcell of this layout, to be placed as one piece."""
+        part = Canvas.__new__(Canvas)
+        part.kit = self.kit
+        part.layout = self.layout
+        part.cell = self.subcell(suffix)
+        part.name = self.name
+        part.layers = self.layers
+        part.pins = []
+        return part
+
     def place(self, child, x=0, y=0, mirror=False, columns=1, step=0, into=None):
         """Place child at (x, y), mirrored about the x axis if asked, as a row of columns."""
         x, y, step = self.snap(x), self.snap(y), self.snap(step)

@@ -1,6 +1,7 @@
 """The reference set of primitive cells drawn on each kit."""
 
 from titlay.description import Block
+from titlay.primitives import cascode_mirror
 
 
 def pair(name, kind, w, l, m):
@@ -11,6 +12,11 @@ def pair(name, kind, w, l, m):
     block.device("mb", kind, d="db", g="gb", s="tail", b=body, w=w, l=l, m=m)
     block.match("ma", "mb", pattern="common_centroid", dummies=1, ring=ring)
     return block
+
+
+def mirror(name, kind, w, l, m, ratio):
+    """A wide-swing cascode mirror at the thesis's widest swing, alpha = 1 and n = 1."""
+    return cascode_mirror.describe(name, kind, w, l, m, ratio, alpha=1.0, n=1)
 
 
 # name: (primitive, arguments)
@@ -28,4 +34,9 @@ CELLS = {
     # the size the class-AB output devices may reach, its netlist in period subcircuits
     "pair_pmos_w5_l1_m64": ("diff_pair", {"kind": "pmos_hv", "w": 5, "l": 1, "m": 64,
                                           "netlist": "periods"}),
+    # wide-swing cascode mirrors, 4 input fingers, output at 1 and 2 times the input
+    "mirror_nmos_w5_l2_r1": ("cascode_mirror", {"kind": "nmos_hv", "w": 5, "l": 2, "m": 4, "ratio": 1}),
+    "mirror_nmos_w5_l2_r2": ("cascode_mirror", {"kind": "nmos_hv", "w": 5, "l": 2, "m": 4, "ratio": 2}),
+    "mirror_pmos_w5_l2_r1": ("cascode_mirror", {"kind": "pmos_hv", "w": 5, "l": 2, "m": 4, "ratio": 1}),
+    "mirror_pmos_w5_l2_r2": ("cascode_mirror", {"kind": "pmos_hv", "w": 5, "l": 2, "m": 4, "ratio": 2}),
 }

@@ -52,6 +52,10 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "hvi": (75, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -61,7 +65,19 @@ LAYERS = {
 }
 
 # routing layers of the LEF abstract, from libs.ref/sky130_fd_sc_hd/techlef
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
+
+# conductors joined through their cuts, and the text layer of each, for our
+# own extraction in titlay.geometry
+CONNECTIONS = [
+    ("diff", "licon", "li"),
+    ("tap", "licon", "li"),
+    ("poly", "licon", "li"),
+    ("li", "mcon", "met1"),
+    ("met1", "via1", "met2"),
+    ("met2", "via2", "met3"),
+]
+TEXTS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label", "met3": "met3_label"}
 
 # Rules in nm. Minimums from libs.tech/klayout/drc/sky130A_mr.drc and the
 # drc section of libs.tech/magic/sky130A.tech (rule names in brackets).
@@ -87,6 +103,12 @@ RULES = {
     "via1_enclosure": 85,         # via.4a 55, via.5a 85 in one direction, 85 all round here
     "met2_width": 140,            # met2.1
     "met2_space": 140,            # met2.2
+    "via2": 200,                  # via2.1a
+    "via2_space": 200,            # via2.2
+    "via2_enclosure": 85,         # via2.4 40, via2.5 85 in one direction, 85 all round here
+    "met3_width": 300,            # met3.1
+    "met3_space": 300,            # met3.2
+    "met3_via2_enclosure": 65,    # met3.4
     "diff_space": 300,            # difftap.3 270, hv diff spacing 300 (difftap.3 in hvi)
     "diff_tap_space": 450,        # hv diff to tap 370 in Magic's mvdiff rules
     "gate_tap_space": 450,        # poly to tap, kept equal to the diff spacing

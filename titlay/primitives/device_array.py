@@ -8,6 +8,7 @@ BUS_PITCH = 600
 BUS_WIDTH = 320
 PAD_WIDTH = 320
 CONNECTOR_PITCH = 640
+EXIT_RISE = 500
 
 
 class Finger:
@@ -24,10 +25,12 @@ class Finger:
 def strips_for(row, block):
     """Orient each finger so that neighbours share a strip.
 
-    Returns the fingers with their left and right strip nets. A row whose
-    neighbours have no net in common can't share diffusion and is refused.
+    Returns the fingers with their left and right strip nets. A row that can
+    start on a source does, so its dummies sit on the source rather than on a
+    drain that may be a high-impedance output. A row whose neighbours have no
+    net in common can't share diffusion and is refused.
     """
-    for first_left in ("d", "s"):
+    for first_left in ("s", "d"):
         fingers = []
         device = block.devices[row[0]]
         left = device.nets[first_left]
@@ -101,12 +104,17 @@ class Row:
         return len(self.fingers) + 2 * self.dummies
 
 
-def draw(canvas, block, group, rows):
-    """Draw the rows of one match group and its ring; returns the ring's outer box.
+def draw(canvas, block, group, rows, exits=(), label=True):
+    """Draw the rows of one group and its ring.
 
-    rows: lists of device names, one list a row, top row first. Row k > 0 is
-    mirrored about the gap below the row above, so the gate contacts of the
-    top row point up and those of the bottom row point down.
+    rows: lists of device names, one list a row, top row first. Rows go in
+    pairs, the lower row of a pair mirrored about the gap between them, so
+    the gate contacts of the upper row point up and those of the lower row
+    down. A further pair is placed below, and a row shorter than the longest
+    is centred on it. Each net in exits gets a connector at the left that
+    ends in a via1 and a metal2 pad above everything else in the ring's hole.
+
+    Returns the ring's outer box and {net: (x, y)} of the exit vias.
     """
     kit = canvas.kit
     rules = kit.RULES
@@ -123,8 +131,11 @@ def draw(canvas, block, group, rows):
     if group.ring != layers["ring"]:
         raise LayoutError(f"block {block.name}: a {kind} group needs a {layers['ring']} ring, "
                           f"not {group.ring}")
-    if len(rows) > 2:
-        raise LayoutError(f"block {block.name}: at most two rows a group are drawn so far")
+    nets = {net for d in devices for pin, net in d.nets.items() if pin != "b"}
+    strangers = [net for net in exits if net not in nets]
+    if strangers:
+        raise LayoutError(f"block {block.name}: net {strangers[0]} leaves group "
+                          f"{'/'.join(group.devices)}, which has no device on it")
 
     planned = [Row(strips_for(row, block), group.dummies, width) for row in rows]
     buses = max(len(row.sd_nets) for row in planned)
@@ -134,44 +145,63 @@ def draw(canvas, block, group, rows):
                           f"{buses} source/drain buses across the row; {need / 1000} um is the "
                           f"least that is drawn")
 
-    # rows, the lower one mirrored
+    # row cells, and each row's left end when centred on the longest
     shapes = Shapes(canvas, width, length)
     cells = {}
-    base = ROW_GAP // 2
-    bus_y = {}
-    for index, row in enumerate(planned):
+    for row in planned:
         signature = row.signature()
         if signature not in cells:
             cells[signature] = shapes.row_cell(row)
-        sign = 1 if index == 0 else -1
-        canvas.place(cells[signature], 0, sign * base, mirror=sign < 0)
-        bus_y[index] = {net: sign * (base + y)
-                        for net, y in list(row.bus_y.items()) + list(row.gate_y.items())}
+    longest = max(shapes.row_width(row) for row in planned)
+    starts = []
+    for row in planned:
+        spare = longest - shapes.row_width(row)
+        if spare % (2 * kit.GRID):
+            raise LayoutError(f"block {block.name}: a row of {row.count} units can't be centred "
+                              f"on the grid under the longest row")
+        starts.append(spare // 2)
 
-    # connect the rows at the left
-    left_edge = 0
-    needed = []
-    for net in block.ports + block.inner:
-        if sum(1 for index in bus_y if net in bus_y[index]) > 1:
-            needed.append(net)
-    for k, net in enumerate(needed):
-        x = left_edge - 700 - k * CONNECTOR_PITCH
-        ys = [bus_y[index][net] for index in bus_y if net in bus_y[index]]
+    # rows in mirrored pairs, each pair below the one before
+    base = ROW_GAP // 2
+    gap = 0
+    placed = []
+    for index, row in enumerate(planned):
+        cell = cells[row.signature()]
+        if index % 2 == 0 and index:
+            above = cells[planned[index - 1].signature()].bbox().top
+            gap -= base + above + ROW_GAP + base + cell.bbox().top
+        sign = 1 if index % 2 == 0 else -1
+        canvas.place(cell, starts[index], gap + sign * base, mirror=sign < 0)
+        for net, y in list(row.bus_y.items()) + list(row.gate_y.items()):
+            placed.append((net, gap + sign * (base + y), starts[index]))
+
+    # connectors at the left join a net's buses and take it out of the group
+    content_top = canvas.bbox(["diff", "poly", "li", "met1", "met2"]).top
+    exit_y = content_top + EXIT_RISE
+    needed = [net for net in block.ports + block.inner
+              if sum(1 for n, _, _ in placed if n == net) > 1 or net in exits]
+    connector_x = {net: -700 - k * CONNECTOR_PITCH for k, net in enumerate(needed)}
+    for net in needed:
+        x = connector_x[net]
+        ys = [y for n, y, _ in placed if n == net]
+        top = exit_y if net in exits else max(ys)
         canvas.box("met1", x - PAD_WIDTH // 2, min(ys) - BUS_WIDTH // 2,
-                   x + PAD_WIDTH // 2, max(ys) + BUS_WIDTH // 2)
-        for index in bus_y:
-            if net in bus_y[index]:
-                y = bus_y[index][net]
+                   x + PAD_WIDTH // 2, top + BUS_WIDTH // 2)
+        for n, y, start in placed:
+            if n == net:
                 _via(canvas, None, x, y)
-                canvas.box("met2", x - PAD_WIDTH // 2, y - BUS_WIDTH // 2, 0, y + BUS_WIDTH // 2)
+                canvas.box("met2", x - PAD_WIDTH // 2, y - BUS_WIDTH // 2, start, y + BUS_WIDTH // 2)
+        if net in exits:
+            _via(canvas, None, x, exit_y)
+            canvas.box("met2", x - PAD_WIDTH // 2, exit_y - BUS_WIDTH // 2,
+                       x + PAD_WIDTH // 2, exit_y + BUS_WIDTH // 2)
 
     # ports on the top row's buses
-    labelled = set()
-    for index in sorted(bus_y):
-        for net, y in bus_y[index].items():
+    if label:
+        labelled = set()
+        for net, y, _ in placed:
             if net in block.ports and net not in labelled:
-                k = needed.index(net) if net in needed else 0
-                x = left_edge - 700 - k * CONNECTOR_PITCH if net in needed else shapes.strip // 2
+                x = connector_x[net] if net in connector_x else shapes.strip // 2
                 canvas.label("met2", net, x - PAD_WIDTH // 2, y - BUS_WIDTH // 2,
                              x + PAD_WIDTH // 2, y + BUS_WIDTH // 2)
                 labelled.add(net)
@@ -189,7 +219,8 @@ def draw(canvas, block, group, rows):
     front = canvas.bbox(["diff", "poly"]).enlarged(rules["diff_tap_space"], rules["diff_tap_space"])
     metal = canvas.bbox(["li", "met1", "met2"]).enlarged(300, 300)
     hole = front + metal
-    outer = guard_ring.draw(canvas, (hole.left, hole.bottom, hole.right, hole.top), group.ring, body)
+    outer = guard_ring.draw(canvas, (hole.left, hole.bottom, hole.right, hole.top), group.ring, body,
+                            label=label)
     if layers["well"]:
         grow = rules["nwell_tap_enclosure"]
         canvas.box(layers["well"], outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
@@ -197,7 +228,7 @@ def draw(canvas, block, group, rows):
     else:
         grow = rules["hvi_enclosure"]
         canvas.box("hvi", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    return outer
+    return outer, {net: (connector_x[net], exit_y) for net in exits}
 
 
 def _via(canvas, cell, x, y):
@@ -269,7 +300,7 @@ class Shapes:
         canvas.place(head, 0, 0, into=cell)
         canvas.place(period, dummies * pitch, 0, columns=row.repeat, step=row.period * pitch, into=cell)
         canvas.place(tail, (dummies + active) * pitch, 0, into=cell)
-        total = row.count * pitch + self.strip
+        total = self.row_width(row)
         self.box(cell, "diff", 0, 0, total, self.width)
         rules = self.rules
         first = self.strip + self.length // 2 - self.head_width // 2
@@ -279,6 +310,9 @@ class Shapes:
         for y in list(row.bus_y.values()) + list(row.gate_y.values()):
             self.box(cell, "met2", 0, y - BUS_WIDTH // 2, total, y + BUS_WIDTH // 2)
         return cell
+
+    def row_width(self, row):
+        return row.count * self.pitch + self.strip
 
     def strip_shapes(self, cell, x0, bus, outermost):
         """A source or drain strip with its via to the bus at height bus."""

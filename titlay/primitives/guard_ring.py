@@ -6,10 +6,11 @@ from titlay.description import Block
 from titlay.layout import Canvas, LayoutError
 
 
-def draw(canvas, inner, kind, net):
+def draw(canvas, inner, kind, net, label=True):
     """Draw a ring whose hole is the box inner = (left, bottom, right, top).
 
-    Returns the outer box of the tap.
+    Returns the outer box of the tap. A ring inside a larger cell is drawn
+    without a label and joined to its net by the cell.
     """
     kit = canvas.kit
     if kind not in kit.RINGS:
@@ -37,8 +38,9 @@ def draw(canvas, inner, kind, net):
     _side_cuts(canvas, "mcon", rules["mcon"], rules["mcon_space"], left, bottom, right, top, width)
 
     # port on the left side
-    canvas.label("met1", net, outer[0] + inset, (bottom + top) // 2 - 145,
-                 left - inset, (bottom + top) // 2 + 145)
+    if label:
+        canvas.label("met1", net, outer[0] + inset, (bottom + top) // 2 - 145,
+                     left - inset, (bottom + top) // 2 + 145)
     return outer
 
 

@@ -1,0 +1,432 @@
+import importlib.util
+import pathlib
+import shutil
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from titlay import build, geometry, kits, reference
+from titlay.description import from_toml
+from titlay.layout import Canvas
+from titlay.primitives import diff_pair, guard_ring
+
+KIT = kits.load("sky130A")
+CASES = "tests/cases/geometry"
+PAIR = "pair_nmos_w5_l1_m8"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sky130A")
+    assert build.main(["--kit", "sky130A", "--out", str(out)]) == 0
+    return out / "gds"
+
+
+def script(name):
+    if CASES not in sys.path:
+        sys.path.insert(0, CASES)
+    spec = importlib.util.spec_from_file_location(name, f"{CASES}/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def edited(source, tmp_path, fault, **options):
+    """A copy of a built GDS with one deliberate fault applied."""
+    path = tmp_path / source.name
+    shutil.copy(source, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    script(fault).edit(layout, **options)
+    layout.write(str(path))
+    return path
+
+
+def run(capsys, *arguments):
+    status = geometry.main(["--kit", "sky130A", *(str(a) for a in arguments)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def verdict(out, name):
+    return [line for line in out.splitlines() if line.startswith(f"{name}: ")][-1]
+
+
+def figure(out, check):
+    return next(line.strip() for line in out.splitlines() if line.strip().startswith(f"{check}: "))
+
+
+# reference cells
+
+@pytest.mark.parametrize("name", list(reference.CELLS))
+def test_reference_cell_passes(built, capsys, name):
+    status, out, err = run(capsys, built / f"{name}.gds")
+    assert status == 0, out + err
+    assert verdict(out, name) == f"{name}: pass"
+    for check in geometry.CHECKS:
+        assert figure(out, check)
+
+
+def test_pair_figures(built, capsys):
+    status, out, _ = run(capsys, built / f"{PAIR}.gds")
+    assert status == 0
+    assert figure(out, "rings") == "rings: 1 of 1 groups in a ring of their own"
+    assert figure(out, "dummies").startswith("dummies: worst row end 1 found of 1 stated")
+    assert figure(out, "centroids") == "centroids: worst spread 0.0 nm in x, 0.0 nm in y (group ma/mb)"
+
+
+def test_only_the_asked_checks_run(built, tmp_path, capsys):
+    path = edited(built / f"{PAIR}.gds", tmp_path, "ring_deleted")
+    status, out, _ = run(capsys, "--only", "dummies,centroids", path)
+    assert status == 0
+    assert "rings:" not in out
+
+
+# deliberate faults
+
+def test_pair_without_its_ring_fails(built, tmp_path, capsys):
+    path = edited(built / f"{PAIR}.gds", tmp_path, "ring_deleted")
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, PAIR) == f"{PAIR}: miss in rings"
+    assert figure(out, "rings") == "rings: 0 of 1 groups in a ring of their own"
+
+
+def test_ring_with_a_slit_of_one_grid_step_fails(built, tmp_path, capsys):
+    path = edited(built / f"{PAIR}.gds", tmp_path, "ring_gap")
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, PAIR) == f"{PAIR}: miss in rings"
+    assert "no closed tap ring encloses all 20 of its units" in out
+
+
+@pytest.mark.parametrize("fault, reason", [("ring_side_bare", "no licon on its left side"),
+                                           ("ring_metal_slit", "its metal1 is not one closed loop")])
+def test_ring_without_cuts_or_metal_on_one_side_fails(built, tmp_path, capsys, fault, reason):
+    path = edited(built / f"{PAIR}.gds", tmp_path, fault)
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, PAIR) == f"{PAIR}: miss in rings"
+    assert f"group ma/mb: the ring around it: {reason}" in out
+
+
+def test_lone_ring_with_a_slit_fails(built, tmp_path, capsys):
+    path = edited(built / "ring_ptap.gds", tmp_path, "ring_gap")
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, "ring_ptap") == "ring_ptap: miss in rings"
+
+
+def test_missing_dummy_fails(built, tmp_path, capsys):
+    path = edited(built / f"{PAIR}.gds", tmp_path, "dummy_removed")
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, PAIR) == f"{PAIR}: miss in dummies"
+    assert figure(out, "dummies").startswith("dummies: worst row end 0 found of 1 stated")
+
+
+@pytest.fixture(scope="module")
+def two_dummies(tmp_path_factory):
+    description = f"{CASES}/pair_two_dummies.toml"
+    block = from_toml(description, kit=KIT)
+    canvas = diff_pair.build(block, KIT)
+    canvas.finish()
+    path = tmp_path_factory.mktemp("two_dummies") / f"{block.name}.gds"
+    return pathlib.Path(canvas.write(str(path))), description
+
+
+def test_pair_with_two_dummies_passes(two_dummies, capsys):
+    path, description = two_dummies
+    status, out, _ = run(capsys, "--description", description, path)
+    assert status == 0, out
+    assert figure(out, "dummies").startswith("dummies: worst row end 2 found of 2 stated")
+
+
+def test_outer_of_two_dummies_removed_fails(two_dummies, tmp_path, capsys):
+    path, description = two_dummies
+    path = edited(path, tmp_path, "dummy_removed")
+    status, out, _ = run(capsys, "--description", description, path)
+    assert status == 1
+    assert verdict(out, "pair_two_dummies") == "pair_two_dummies: miss in dummies"
+    assert figure(out, "dummies").startswith("dummies: worst row end 1 found of 2 stated")
+
+
+@pytest.mark.parametrize("dx, dy, passes", [(10, 0, False), (5, 0, True), (0, 10, False), (0, 5, True)])
+def test_shifted_device_and_its_centroids(built, tmp_path, capsys, dx, dy, passes):
+    path = edited(built / f"{PAIR}.gds", tmp_path, "centroid_shift", dx=dx, dy=dy)
+    status, out, _ = run(capsys, path)
+    assert figure(out, "centroids") == (f"centroids: worst spread {dx:.1f} nm in x, "
+                                        f"{dy:.1f} nm in y (group ma/mb)")
+    if passes:
+        assert status == 0, out
+    else:
+        assert status == 1
+        assert verdict(out, PAIR) == f"{PAIR}: miss in centroids"
+
+
+# a cell of two groups, each in its own ring, inside a larger ring
+
+GAP = 3000
+MARGIN = 2000
+
+
+@pytest.fixture(scope="module")
+def two_pairs(tmp_path_factory):
+    canvas = Canvas(KIT, "two_pairs")
+    left = 0
+    for number in (1, 2):
+        block = reference.pair(f"two_pairs_{number}", "nmos_hv", 5, 1, 8)
+        pair = diff_pair.build(block, KIT).finish()
+        child = canvas.layout.create_cell(block.name)
+        child.copy_tree(pair.cell)
+        canvas.place(child, left, 0)
+
+        # ports renamed in the top cell, where the check reads labels, and vss
+        # left to the outer ring
+        for net, metal, (x0, y0, x1, y1) in pair.pins:
+            if net != "vss":
+                canvas.label(metal, f"{net}{number}", x0 + left, y0, x1 + left, y1)
+        left += pair.cell.bbox().width() + GAP
+
+    hole = canvas.cell.bbox().enlarged(MARGIN, MARGIN)
+    outer = guard_ring.draw(canvas, (hole.left, hole.bottom, hole.right, hole.top), "ptap", "vss")
+    guard_ring.wells(canvas, outer, "ptap")
+    canvas.finish()
+    path = tmp_path_factory.mktemp("two_pairs") / "two_pairs.gds"
+    return pathlib.Path(canvas.write(str(path))), f"{CASES}/two_pairs.toml"
+
+
+def test_two_pairs_in_a_larger_ring_pass(two_pairs, capsys):
+    path, description = two_pairs
+    status, out, _ = run(capsys, "--description", description, path)
+    assert status == 0, out
+    assert figure(out, "rings") == "rings: 2 of 2 groups in a ring of their own"
+
+
+def test_ring_deleted_under_a_larger_ring_fails(two_pairs, tmp_path, capsys):
+    path, description = two_pairs
+    path = edited(path, tmp_path, "ring_deleted")
+    status, out, _ = run(capsys, "--description", description, path)
+    assert status == 1
+    assert verdict(out, "two_pairs") == "two_pairs: miss in rings"
+    assert figure(out, "rings") == "rings: 1 of 2 groups in a ring of their own"
+    assert "group ma1/mb1: the ring around it: it also holds units of ma2/mb2" in out
+
+
+def test_mirror_ring_deleted_fails(built, tmp_path, capsys):
+    name = "mirror_nmos_w5_l2_r1"
+    path = edited(built / f"{name}.gds", tmp_path, "ring_deleted")
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, name) == f"{name}: miss in rings"
+    assert figure(out, "rings") == "rings: 2 of 3 groups in a ring of their own"
+    assert "group m5: no closed tap ring encloses all 4 of its units" in out
+
+
+def test_pair_description_that_fits_two_pairs_is_ambiguous(two_pairs, capsys):
+    path, _ = two_pairs
+    status, out, _ = run(capsys, "--description", "tests/cases/pair_ok.toml", "--cell", "two_pairs", path)
+    assert status == 1
+    assert "fit the layout in more than one way" in out
+    assert verdict(out, "two_pairs").startswith("two_pairs: miss in units")
+
+
+def test_nmos_description_on_a_pmos_pair_fails_the_ring_kind(built, capsys):
+    name = "pair_pmos_w5_l1_m8"
+    status, out, _ = run(capsys, "--description", "tests/cases/pair_ok.toml", "--cell", name,
+                         built / f"{name}.gds")
+    assert status == 1
+    assert verdict(out, name) == f"{name}: miss in rings"
+    assert "it is not a ptap ring" in out
+
+
+# input the check can't run on
+
+def test_missing_gds(tmp_path, capsys):
+    status, _, err = run(capsys, tmp_path / f"{PAIR}.gds")
+    assert status == 2
+    assert "no such GDS file" in err
+
+
+def test_unknown_layer(built, tmp_path, capsys):
+    path = edited(built / f"{PAIR}.gds", tmp_path, "unknown_layer")
+    status, _, err = run(capsys, path)
+    assert status == 2
+    assert "layers that the sky130A kit table does not name: 1/0" in err
+
+
+def test_cell_not_in_the_file(built, capsys):
+    status, _, err = run(capsys, "--cell", "pair_nmos_w5_l1_m24", built / f"{PAIR}.gds")
+    assert status == 2
+    assert f"cell pair_nmos_w5_l1_m24 is not in {built / PAIR}.gds" in err
+
+
+@pytest.mark.parametrize("content", ["garbage", "truncated"])
+def test_unreadable_gds(built, tmp_path, capsys, content):
+    path = tmp_path / f"{PAIR}.gds"
+    data = (built / f"{PAIR}.gds").read_bytes()
+    path.write_bytes(b"not a stream file\n" * 8 if content == "garbage" else data[:len(data) // 2])
+    status, _, err = run(capsys, path)
+    assert status == 2
+    assert "can't be read" in err
+
+
+def test_description_error(built, capsys):
+    status, _, err = run(capsys, "--description", "tests/cases/garbled.toml", built / f"{PAIR}.gds")
+    assert status == 2
+    assert "titlay.geometry: tests/cases/garbled.toml" in err
+
+
+def test_no_description_for_a_cell_that_is_no_reference(two_pairs, capsys):
+    path, _ = two_pairs
+    status, _, err = run(capsys, path)
+    assert status == 2
+    assert "two_pairs is not a reference cell" in err
+
+
+def test_device_kind_without_units_yet(built, tmp_path, capsys):
+    description = tmp_path / "with_resistor.toml"
+    description.write_text(open("tests/cases/pair_ok.toml").read() + """
+[[device]]
+name = "r1"
+kind = "res_poly"
+r0 = "da"
+r1 = "db"
+b = "vss"
+w = 0.69
+l = 10
+""")
+    status, _, err = run(capsys, "--description", description, "--cell", PAIR, built / f"{PAIR}.gds")
+    assert status == 2
+    assert "device r1 is a res_poly, whose units are not found in a layout yet" in err
+
+
+def test_a_crash_is_no_pass(built, capsys, monkeypatch):
+    def broken(extraction):
+        raise RuntimeError("made to fail")
+
+    monkeypatch.setattr(geometry, "find_units", broken)
+    status, out, err = run(capsys, built / f"{PAIR}.gds")
+    assert status == 2
+    assert "pass" not in out
+    assert "crashed on" in err and "made to fail" in err
+
+
+def test_one_unreadable_file_among_good_ones(built, tmp_path, capsys):
+    status, out, err = run(capsys, built / f"{PAIR}.gds", tmp_path / "ring_ptap.gds")
+    assert status == 2
+    assert f"{PAIR}: pass" in out
+    assert "no such GDS file" in err
+
+
+# picking the worst figure
+
+@pytest.mark.parametrize("spreads", [
+    [("ma/mb", 1, 0), ("mc/md", 7, 2)],
+    [("mc/md", 7, 2), ("ma/mb", 1, 0)],
+    [("ma/mb", 0, 3), ("mc/md", 0, 7)],
+    [("mc/md", 7, 0), ("ma/mb", 0, 3)],
+    [("ma/mb", 0, 3), ("mc/md", 7, 0)],
+])
+def test_worst_spread(spreads):
+    assert geometry.worst_spread(spreads)[0] == "mc/md"
+
+
+@pytest.mark.parametrize("ends", [
+    [(1, 1, "top left"), (0, 1, "bottom right")],
+    [(0, 1, "bottom right"), (1, 1, "top left")],
+    [(2, 2, "top left"), (3, 2, "top right"), (0, 2, "bottom right")],
+    [(0, 2, "bottom right"), (3, 2, "top right"), (2, 2, "top left")],
+])
+def test_worst_row_end(ends):
+    assert geometry.worst_row_end(ends)[2] == "bottom right"
+
+
+@pytest.mark.parametrize("found", [
+    [("ma/mb", None), ("m5", "no closed tap ring encloses all 4 of its units")],
+    [("m5", "no closed tap ring encloses all 4 of its units"), ("ma/mb", None)],
+])
+def test_count_rings(found):
+    assert geometry.count_rings(found) == (1, 2, ["group m5: no closed tap ring encloses all 4 of its units"])
+
+
+def test_worst_of_nothing():
+    assert geometry.worst_spread([]) is None
+    assert geometry.worst_row_end([]) is None
+
+
+@pytest.mark.parametrize("row, ends", [
+    ("DDABBADD", (2, 2, 0)),
+    ("DABBADD", (1, 2, 0)),
+    ("DDABBAD", (2, 1, 0)),
+    ("ABBA", (0, 0, 0)),
+    ("DABDBAD", (1, 1, 1)),
+    ("DDD", (3, 3, 0)),
+])
+def test_row_ends(row, ends):
+    assert geometry.row_ends([letter == "D" for letter in row]) == ends
+
+
+# made-up units and devices
+
+def test_centroid_of_an_l_and_of_a_ring():
+    corner = db.Polygon([db.Point(0, 0), db.Point(0, 30), db.Point(10, 30), db.Point(10, 10),
+                         db.Point(30, 10), db.Point(30, 0)])
+    area, (x, y) = geometry.area_and_centroid(corner)
+    assert area == 500
+    assert (x, y) == (Fraction(11), Fraction(11))
+
+    frame = db.Polygon(db.Box(0, 0, 40, 20))
+    frame.insert_hole(db.Box(20, 5, 30, 15))
+    area, (x, y) = geometry.area_and_centroid(frame)
+    assert area == 700
+    assert (x, y) == (Fraction(20 * 800 - 25 * 100, 700), Fraction(10))
+
+
+def test_short_row_of_wide_fingers_runs_along_its_units():
+    # three gates of L = 1 um across a diffusion 5 um wide and 4.32 um long
+    outline = db.Polygon(db.Box(0, 0, 4320, 5000))
+    row = geometry.Row("mos", outline, (2.16, 2.5))
+    for left, nets in ((2660, ((1,), (2, 2))), (330, ((1,), (1, 1))), (1660, ((3,), (1, 2)))):
+        row.units.append(geometry.Unit("mos", db.Polygon(db.Box(left, 0, left + 1000, 5000)), nets, row))
+    row.order()
+    assert [unit.centroid[0] for unit in row.units] == [830, 2160, 3160]
+    assert row.name == "row at y = 2.500 um"
+
+
+PAIR_DEVICES = {"ma": ("mos", (("ga",), ("da", "tail"))), "mb": ("mos", (("gb",), ("db", "tail")))}
+
+
+def test_assign_with_ports_fixed():
+    classes = {("mos", ((1,), (3, 5))): [], ("mos", ((2,), (4, 5))): []}
+    chosen = geometry.assign(PAIR_DEVICES, classes, {"ga": 1, "gb": 2, "da": 3, "db": 4, "tail": 5})
+    assert chosen == {"ma": ("mos", ((1,), (3, 5))), "mb": ("mos", ((2,), (4, 5)))}
+
+
+def test_assign_finds_inner_nets():
+    devices = {"m1": ("mos", (("in",), ("x", "vss"))), "m4": ("mos", (("bias",), ("in", "x"))),
+               "m5": ("mos", (("bias",), ("bias", "vss")))}
+    classes = {("mos", ((7,), (9, 2))): [], ("mos", ((8,), (7, 9))): [], ("mos", ((8,), (2, 8))): []}
+    chosen = geometry.assign(devices, classes, {"in": 7, "vss": 2, "bias": 8})
+    assert chosen["m4"] == ("mos", ((8,), (7, 9)))
+
+
+def test_assign_refuses_two_fits():
+    classes = {("mos", ((1,), (3, 5))): [], ("mos", ((2,), (4, 5))): []}
+    with pytest.raises(geometry.Unassigned, match="devices ma, mb fit the layout in more than one way"):
+        geometry.assign(PAIR_DEVICES, classes, {"tail": 5})
+
+
+def test_assign_refuses_no_fit():
+    classes = {("mos", ((1,), (3, 6))): [], ("mos", ((2,), (4, 5))): []}
+    with pytest.raises(geometry.Unassigned, match="device ma .* matches no class of units"):
+        geometry.assign(PAIR_DEVICES, classes, {"ga": 1, "gb": 2, "da": 3, "db": 4, "tail": 5})
+
+
+def test_assign_keeps_the_map_one_to_one():
+    # da and db would both land on net 3
+    classes = {("mos", ((1,), (3, 5))): [], ("mos", ((2,), (3, 5))): []}
+    with pytest.raises(geometry.Unassigned):
+        geometry.assign(PAIR_DEVICES, classes, {"ga": 1, "gb": 2, "tail": 5})

@@ -1,0 +1,731 @@
+"""Ring, dummy and centroid checks of a built cell against its description."""
+
+import argparse
+import itertools
+import os
+import sys
+import traceback
+from fractions import Fraction
+
+import klayout.db as db
+
+from titlay import build, kits, reference
+from titlay.description import DescriptionError, from_toml
+from titlay.layout import LayoutError
+
+CHECKS = ("rings", "dummies", "centroids")
+
+# unit kind of each description kind, and its pins in groups whose order the
+# layout can't tell (source and drain of a MOS are interchangeable)
+UNIT_KINDS = {"nmos_hv": "mos", "pmos_hv": "mos"}
+PIN_GROUPS = {"mos": (("g",), ("d", "s"))}
+
+# Source and drain are the diffusion outside the gate, so we cut the poly out
+# of it before extraction to keep a transistor from joining them.
+CHANNELS = {"diff": "poly"}
+
+
+class GeometryError(ValueError):
+    """The check can't run on this input."""
+
+
+class Unassigned(ValueError):
+    """No single map from the description's nets onto the layout's."""
+
+
+class Unit:
+    """One drawn unit: a MOS gate for now, a resistor body or MIM plate later.
+
+    terminals holds the nets of each pin group of the kind, in PIN_GROUPS order.
+    """
+
+    def __init__(self, kind, polygon, terminals, row):
+        self.kind = kind
+        self.polygon = polygon
+        self.terminals = terminals
+        self.row = row
+        self.area, self.centroid = area_and_centroid(polygon)
+
+    @property
+    def nets(self):
+        return [net for group in self.terminals for net in group]
+
+    @property
+    def dummy(self):
+        return len(set(self.nets)) == 1
+
+
+class Row:
+    """Units on one shared piece (a diffusion for MOS), ordered along it.
+
+    The row runs the way its units are spread, not the way its outline is
+    longer, because a short row of wide fingers is taller than it is long.
+    """
+
+    def __init__(self, kind, outline, centre):
+        self.kind = kind
+        self.outline = outline
+        self.centre = centre
+        self.units = []
+        self.axis = 0
+        self.group = None
+
+    def order(self):
+        if self.units:
+            spreads = [max(unit.centroid[axis] for unit in self.units)
+                       - min(unit.centroid[axis] for unit in self.units) for axis in (0, 1)]
+            self.axis = 0 if spreads[0] >= spreads[1] else 1
+        self.units.sort(key=lambda unit: unit.centroid[self.axis])
+
+    @property
+    def name(self):
+        x, y = self.centre
+        return f"row at y = {y:.3f} um" if self.axis == 0 else f"row at x = {x:.3f} um"
+
+
+class Ring:
+    def __init__(self, polygon, kinds, faults):
+        self.polygon = polygon
+        self.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        self.kinds = kinds
+        self.faults = faults
+
+
+class Result:
+    def __init__(self, check, figure, misses=(), judged=True):
+        self.check = check
+        self.figure = figure
+        self.misses = list(misses)
+        self.judged = judged
+
+    @property
+    def passed(self):
+        return self.judged and not self.misses
+
+
+# geometry helpers
+
+def area_and_centroid(polygon):
+    """Exact area and area-weighted centroid of a polygon with holes, in dbu."""
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(n)) for n in range(polygon.holes())]
+    area2 = 0
+    moment_x6 = 0
+    moment_y6 = 0
+    for index, points in enumerate(contours):
+        a = mx = my = 0
+        for p, q in zip(points, points[1:] + points[:1]):
+            cross = p.x * q.y - q.x * p.y
+            a += cross
+            mx += (p.x + q.x) * cross
+            my += (p.y + q.y) * cross
+        sign = 1 if (a > 0) == (index == 0) else -1
+        area2 += sign * a
+        moment_x6 += sign * mx
+        moment_y6 += sign * my
+    if area2 == 0:
+        return 0, (Fraction(0), Fraction(0))
+    return Fraction(area2, 2), (Fraction(moment_x6, 3 * area2), Fraction(moment_y6, 3 * area2))
+
+
+def inside_point(polygon):
+    """A point inside the polygon: the vertex mean of its largest trapezoid."""
+    pieces = polygon.decompose_trapezoids()
+    largest = max(pieces, key=lambda piece: piece.area())
+    points = list(largest.each_point())
+    return db.Point(round(sum(p.x for p in points) / len(points)),
+                    round(sum(p.y for p in points) / len(points)))
+
+
+def count(number, thing):
+    return f"{number} {thing}" if number == 1 else f"{number} {thing}s"
+
+
+def covers(region, polygon):
+    return (db.Region(polygon) - region).is_empty()
+
+
+# reading and extraction
+
+def read_cell(path, name, kit):
+    if not os.path.isfile(path):
+        raise GeometryError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GeometryError(f"{path} can't be read ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise GeometryError(f"cell {name} is not in {path}")
+    known = set(kit.LAYERS.values())
+    unknown = sorted({(info.layer, info.datatype) for info in layout.layer_infos()} - known)
+    if unknown:
+        listed = ", ".join(f"{layer}/{datatype}" for layer, datatype in unknown)
+        raise GeometryError(f"{path} has layers that the {kit.NAME} kit table does not name: {listed}")
+    return layout, cell
+
+
+class Extraction:
+    """Flat regions and nets of one cell, with the port nets named by its labels."""
+
+    def __init__(self, layout, cell, kit):
+        self.layout = layout
+        self.cell = cell
+        self.kit = kit
+        self.nm = Fraction(str(layout.dbu)) * 1000
+        self._flat = {}
+
+        # labels of the top cell only, before the subcells' own are flattened in
+        texts = []
+        for conductor, text_layer in kit.TEXTS.items():
+            index = layout.find_layer(*kit.LAYERS[text_layer])
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    texts.append((shape.text.string, db.Point(shape.text.x, shape.text.y), conductor))
+        cell.flatten(True)
+
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.layers = {}
+        for bottom, cut, top in kit.CONNECTIONS:
+            for name in (bottom, cut, top):
+                self._deep(name)
+        for conductor, blocker in CHANNELS.items():
+            if conductor in self.layers:
+                self.layers[conductor] = self.layers[conductor] - self._deep(blocker)
+                self.l2n.register(self.layers[conductor], f"{conductor}_outside_{blocker}")
+        for bottom, cut, top in kit.CONNECTIONS:
+            for name in (bottom, cut, top):
+                self.l2n.connect(self.layers[name])
+            self.l2n.connect(self.layers[bottom], self.layers[cut])
+            self.l2n.connect(self.layers[cut], self.layers[top])
+        self.l2n.extract_netlist()
+
+        # port nets by label
+        self.labels = {}
+        self.names = {}
+        self.loose = []
+        for text, point, conductor in texts:
+            net = self.net(conductor, point)
+            if net is None:
+                self.loose.append(f"label {text} touches no {conductor}")
+                continue
+            self.labels.setdefault(text, set()).add(net)
+            self.names.setdefault(net, []).append(text)
+
+    def _deep(self, name):
+        if name not in self.layers:
+            index = self.layout.find_layer(*self.kit.LAYERS[name])
+            if index is None:
+                self.layers[name] = self.l2n.make_layer(name)
+            else:
+                self.layers[name] = self.l2n.make_layer(index, name)
+        return self.layers[name]
+
+    def region(self, name):
+        """Merged flat shapes of a kit layer."""
+        if name not in self._flat:
+            index = self.layout.find_layer(*self.kit.LAYERS[name])
+            region = db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
+            self._flat[name] = region.merged()
+        return self._flat[name]
+
+    def net(self, conductor, point):
+        net = self.l2n.probe_net(self.layers[conductor], point)
+        return None if net is None else net.cluster_id
+
+    def name(self, net):
+        return "/".join(sorted(self.names[net])) if net in self.names else f"${net}"
+
+    def um(self, value):
+        return float(value * self.nm) / 1000
+
+
+# units
+
+def mos_units(extraction):
+    """Every gate (poly over diffusion) with its gate net and the nets either side."""
+    poly = extraction.region("poly")
+    diff = extraction.region("diff")
+    gates = (poly & diff).merged()
+    sides = (diff - poly).merged()
+    rows = []
+    for polygon in diff.each():
+        centre = polygon.bbox().center()
+        rows.append(Row("mos", polygon, (extraction.um(centre.x), extraction.um(centre.y))))
+
+    units = []
+    for gate in gates.each():
+        centre = inside_point(gate)
+        gate_net = extraction.net("poly", centre)
+        pieces = sides.interacting(db.Region(gate))
+        side_nets = tuple(sorted(extraction.net("diff", inside_point(piece)) for piece in pieces.each()))
+        row = next(row for row in rows if row.outline.inside(centre))
+        unit = Unit("mos", gate, ((gate_net,), side_nets), row)
+        row.units.append(unit)
+        units.append(unit)
+    return units, [row for row in rows if row.units]
+
+
+UNIT_FINDERS = (mos_units,)
+
+
+def find_units(extraction):
+    units = []
+    rows = []
+    for finder in UNIT_FINDERS:
+        found, found_rows = finder(extraction)
+        units += found
+        rows += found_rows
+    for row in rows:
+        row.order()
+    return units, rows
+
+
+# units to description devices
+
+def device_terminals(block):
+    terminals = {}
+    for name, device in block.devices.items():
+        kind = UNIT_KINDS.get(device.kind)
+        if kind is None:
+            raise GeometryError(f"block {block.name}: device {name} is a {device.kind}, "
+                                f"whose units are not found in a layout yet")
+        groups = tuple(tuple(device.nets[pin] for pin in pins) for pins in PIN_GROUPS[kind])
+        terminals[name] = (kind, groups)
+    return terminals
+
+
+def unify(names, nets, netmap):
+    """Every extension of netmap that maps the pin groups names onto nets one-to-one."""
+    if len(names) != len(nets) or any(len(a) != len(b) for a, b in zip(names, nets)):
+        return []
+    maps = [netmap]
+    for group, found in zip(names, nets):
+        extended = []
+        for mapping in maps:
+            for order in sorted(set(itertools.permutations(found))):
+                candidate = bind(mapping, group, order)
+                if candidate is not None and candidate not in extended:
+                    extended.append(candidate)
+        maps = extended
+    return maps
+
+
+def bind(netmap, names, nets):
+    mapping = dict(netmap)
+    for name, net in zip(names, nets):
+        if name in mapping:
+            if mapping[name] != net:
+                return None
+        elif net in mapping.values():
+            return None
+        else:
+            mapping[name] = net
+    return mapping
+
+
+def assign(devices, classes, fixed, show=str):
+    """Map each device onto one class of units, one-to-one, with one consistent net map.
+
+    devices: name -> (kind, pin groups of description nets); classes: the
+    (kind, pin groups of extracted nets) of the active units; fixed: the
+    description nets known by their labels. Returns device -> class, or
+    raises Unassigned when no map or more than one fits.
+    """
+    found = []
+    stuck = {"depth": -1, "device": None}
+
+    def options(device, netmap, taken):
+        kind, names = devices[device]
+        return [(key, extended) for key in classes if key not in taken and key[0] == kind
+                for extended in unify(names, key[1], netmap)]
+
+    def search(netmap, chosen):
+        if len(found) > 1:
+            return
+        remaining = [device for device in devices if device not in chosen]
+        if not remaining:
+            if chosen not in found:
+                found.append(dict(chosen))
+            return
+
+        # most constrained device first
+        taken = set(chosen.values())
+        choices = {device: options(device, netmap, taken) for device in remaining}
+        device = min(remaining, key=lambda name: (len(choices[name]), name))
+        if not choices[device] and len(chosen) > stuck["depth"]:
+            stuck["depth"] = len(chosen)
+            stuck["device"] = device
+        for key, extended in choices[device]:
+            chosen[device] = key
+            search(extended, chosen)
+            del chosen[device]
+
+    search(dict(fixed), {})
+    if not found:
+        device = stuck["device"]
+        kind, names = devices[device]
+        raise Unassigned(f"device {device} ({kind} on nets {pin_nets(names)}) matches no class of "
+                         f"units in the layout under any consistent map of the nets")
+    if len(found) > 1:
+        differ = sorted(device for device in devices if found[0][device] != found[1][device])
+        ways = " or ".join(", ".join(f"{device} on {pin_nets(found[n][device][1], show)}"
+                                     for device in differ) for n in range(2))
+        raise Unassigned(f"devices {', '.join(differ)} fit the layout in more than one way ({ways})")
+    return found[0]
+
+
+def pin_nets(groups, show=str):
+    return ", ".join(" ".join(show(net) for net in group) for group in groups)
+
+
+def fixed_nets(devices, extraction):
+    """Unit nets known by a label, refusing two ports on one net or one port on two."""
+    used = {net for _, groups in devices.values() for group in groups for net in group}
+    fixed = {}
+    for net in sorted(used):
+        found = extraction.labels.get(net)
+        if not found:
+            continue
+        if len(found) > 1:
+            raise Unassigned(f"label {net} sits on {len(found)} separate nets")
+        fixed[net] = next(iter(found))
+    shorted = {}
+    for net, extracted in fixed.items():
+        shorted.setdefault(extracted, []).append(net)
+    for names in shorted.values():
+        if len(names) > 1:
+            raise Unassigned(f"ports {' and '.join(names)} are on one net")
+    return fixed
+
+
+def match_units(block, extraction, units):
+    """Device of each active unit; returns (unit -> device, misses)."""
+    devices = device_terminals(block)
+    active = [unit for unit in units if not unit.dummy]
+    classes = {}
+    for unit in active:
+        classes.setdefault((unit.kind, unit.terminals), []).append(unit)
+    chosen = assign(devices, classes, fixed_nets(devices, extraction), extraction.name)
+
+    device_of = {}
+    for device, key in chosen.items():
+        for unit in classes[key]:
+            device_of[unit] = device
+    misses = []
+    for (kind, terminals), members in classes.items():
+        if (kind, terminals) not in chosen.values():
+            misses.append(f"no device matches the {count(len(members), 'active ' + kind + ' unit')} "
+                          f"on nets {pin_nets(terminals, extraction.name)}")
+    return device_of, misses
+
+
+# groups
+
+def group_name(group):
+    return "/".join(group.devices)
+
+
+def place_rows(block, rows, device_of):
+    """Give each row the group of its active units; returns the misses."""
+    group_of = {device: group for group in block.groups() for device in group.devices}
+    misses = []
+    for row in rows:
+        groups = []
+        active = [unit for unit in row.units if not unit.dummy]
+        for unit in active:
+            group = group_of.get(device_of.get(unit))
+            if group is not None and group not in groups:
+                groups.append(group)
+        if len(groups) == 1:
+            row.group = groups[0]
+        elif len(groups) > 1:
+            misses.append(f"{row.name} holds active units of groups "
+                          f"{' and '.join(group_name(group) for group in groups)}")
+        elif not active:
+            misses.append(f"{row.name} holds {count(len(row.units), 'dummy unit')} and no active unit, "
+                          f"so it belongs to no group")
+    return misses
+
+
+def group_of_unit(unit, device_of, group_of):
+    if unit.dummy:
+        return unit.row.group
+    return group_of.get(device_of.get(unit))
+
+
+# rings
+
+def find_rings(extraction):
+    """Every tap polygon with exactly one hole, with the ring kinds it qualifies as and its faults."""
+    kit = extraction.kit
+    wells = {spec["well"] for spec in kit.RINGS.values() if spec["well"]}
+    licon = extraction.region("licon")
+    metal = extraction.region("met1")
+    rings = []
+    for polygon in extraction.region("tap").each():
+        if polygon.holes() != 1:
+            continue
+        tap = db.Region(polygon)
+        kinds = []
+        for kind, spec in kit.RINGS.items():
+            if not covers(extraction.region(spec["tap_implant"]), polygon):
+                continue
+            if spec["well"] and not covers(extraction.region(spec["well"]), polygon):
+                continue
+            if not spec["well"] and any(not (tap & extraction.region(well)).is_empty() for well in wells):
+                continue
+            kinds.append(kind)
+
+        faults = []
+        outer = polygon.bbox()
+        hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+        sides = {
+            "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+            "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+            "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+            "top": db.Box(hole.left, hole.top, hole.right, outer.top),
+        }
+        bare = [side for side, box in sides.items() if (licon & tap & db.Region(box)).is_empty()]
+        if bare:
+            faults.append(f"no licon on its {', '.join(bare)} side")
+        loops = list((metal & tap).merged().each())
+        if len(loops) != 1 or loops[0].holes() != 1:
+            faults.append("its metal1 is not one closed loop")
+        rings.append(Ring(polygon, kinds, faults))
+    return rings
+
+
+def ring_of_group(group, members, others, rings, taps):
+    """The ring of one group, or None and the reason there is none.
+
+    members: the group's units; others: (group name, unit) of every other
+    unit. Of the rings around all members, the innermost fault is reported.
+    """
+    around = [ring for ring in rings if all(covers(ring.hole, unit.polygon) for unit in members)]
+    if not around:
+        return None, f"no closed tap ring encloses all {len(members)} of its units"
+    around.sort(key=lambda ring: ring.hole.area())
+    reasons = []
+    for ring in around:
+        faults = list(ring.faults)
+        if group.ring not in ring.kinds:
+            faults.append(f"it is not a {group.ring} ring")
+        foreign = sorted({name for name, unit in others
+                          if not (ring.hole & db.Region(unit.polygon)).is_empty()})
+        if foreign:
+            faults.append(f"it also holds units of {', '.join(foreign)}")
+        inner = taps.overlapping(ring.hole)
+        if not inner.is_empty():
+            faults.append(f"it holds {count(inner.count(), 'other tap shape')}")
+        if not faults:
+            return ring, None
+        reasons.append("the ring around it: " + ", ".join(faults))
+    return None, reasons[0]
+
+
+def count_rings(found):
+    """found: (group name, fault or None) a group; returns (in a ring, groups, misses)."""
+    misses = [f"group {name}: {fault}" for name, fault in found if fault is not None]
+    return len(found) - len(misses), len(found), misses
+
+
+def check_rings(block, extraction, units, device_of):
+    rings = find_rings(extraction)
+    if not block.devices:
+        good = [ring for ring in rings if ring.kinds and not ring.faults]
+        figure = f"{count(len(good), 'closed ring')} in a cell with no devices"
+        misses = [] if len(good) == 1 else [f"a cell with no devices holds exactly one ring, "
+                                             f"not {len(good)}"]
+        for ring in rings:
+            if ring not in good:
+                faults = ring.faults + ([] if ring.kinds else ["it is neither ptap nor ntap"])
+                misses.append("a tap with one hole is no ring: " + ", ".join(faults))
+        return Result("rings", figure, misses)
+
+    group_of = {device: group for group in block.groups() for device in group.devices}
+    owner = {unit: group_of_unit(unit, device_of, group_of) for unit in units}
+    taps = extraction.region("tap")
+    found = []
+    for group in block.groups():
+        members = [unit for unit in units if owner[unit] is group]
+        others = [(group_name(owner[unit]) if owner[unit] else "no group", unit)
+                  for unit in units if owner[unit] is not group]
+        _, fault = ring_of_group(group, members, others, rings, taps)
+        found.append((group_name(group), fault))
+    inside, total, misses = count_rings(found)
+    return Result("rings", f"{inside} of {total} groups in a ring of their own", misses)
+
+
+# dummies
+
+def row_ends(dummies):
+    """Dummies counted in from each end, and those between the active units."""
+    length = len(dummies)
+    start = next((i for i, dummy in enumerate(dummies) if not dummy), length)
+    end = next((i for i, dummy in enumerate(reversed(dummies)) if not dummy), length)
+    if start == length:
+        return length, length, 0
+    inner = sum(dummies[start:length - end])
+    return start, end, inner
+
+
+def worst_row_end(ends):
+    """ends: (found, stated, where); the one furthest from its stated count, the first on a tie."""
+    return max(ends, key=lambda end: abs(end[0] - end[1])) if ends else None
+
+
+def check_dummies(rows, row_misses):
+    ends = []
+    misses = list(row_misses)
+    for row in rows:
+        if row.group is None:
+            continue
+        stated = row.group.dummies
+        start, end, inner = row_ends([unit.dummy for unit in row.units])
+        low, high = ("left", "right") if row.axis == 0 else ("bottom", "top")
+        where = f"group {group_name(row.group)}, {row.name}"
+        for found, side in ((start, low), (end, high)):
+            ends.append((found, stated, f"{where}, {side} end"))
+            if found != stated:
+                misses.append(f"{where}: {count(found, 'dummy unit')} at the {side} end, {stated} stated")
+        if inner:
+            misses.append(f"{where}: {count(inner, 'dummy unit')} between its active units")
+    worst = worst_row_end(ends)
+    if worst is None:
+        return Result("dummies", "no row of a group", misses)
+    return Result("dummies", f"worst row end {worst[0]} found of {worst[1]} stated ({worst[2]})", misses)
+
+
+# centroids
+
+def weighted_centroid(units):
+    area = sum(unit.area for unit in units)
+    x = sum(unit.area * unit.centroid[0] for unit in units) / area
+    y = sum(unit.area * unit.centroid[1] for unit in units) / area
+    return x, y
+
+
+def spread(centroids):
+    xs = [x for x, _ in centroids]
+    ys = [y for _, y in centroids]
+    return max(xs) - min(xs), max(ys) - min(ys)
+
+
+def worst_spread(spreads):
+    """spreads: (group, dx, dy); the one whose larger spread is largest, the first on a tie."""
+    return max(spreads, key=lambda entry: max(entry[1], entry[2])) if spreads else None
+
+
+def check_centroids(block, units, device_of, nm, grid):
+    spreads = []
+    for group in block.matches:
+        centroids = []
+        for device in group.devices:
+            members = [unit for unit in units if device_of.get(unit) == device]
+            centroids.append(weighted_centroid(members))
+        dx, dy = spread(centroids)
+        spreads.append((group_name(group), dx * nm, dy * nm))
+    worst = worst_spread(spreads)
+    if worst is None:
+        return Result("centroids", "no match group")
+    misses = [f"group {name}: centroids {float(dx):.1f} nm apart in x and {float(dy):.1f} nm in y, "
+              f"over the {grid} nm grid step" for name, dx, dy in spreads if dx > grid or dy > grid]
+    figure = f"worst spread {float(worst[1]):.1f} nm in x, {float(worst[2]):.1f} nm in y (group {worst[0]})"
+    return Result("centroids", figure, misses)
+
+
+# one cell
+
+def judge(layout, cell, block, kit, checks=CHECKS):
+    """Results of one cell, flattened in place: the unit assignment first, then each asked check."""
+    extraction = Extraction(layout, cell, kit)
+    units, rows = find_units(extraction)
+    dummies = sum(1 for unit in units if unit.dummy)
+    summary = f"{len(units)} found in {len(rows)} rows, {dummies} of them dummies"
+
+    try:
+        device_of, misses = match_units(block, extraction, units)
+    except Unassigned as error:
+        results = [Result("units", summary, [str(error)])]
+        reason = "not judged, the units could not be assigned to devices"
+        return results + [Result(check, reason, judged=False) for check in checks]
+    results = [Result("units", summary, misses)]
+
+    row_misses = place_rows(block, rows, device_of)
+    for check in checks:
+        if check == "rings":
+            results.append(check_rings(block, extraction, units, device_of))
+        elif check == "dummies":
+            results.append(check_dummies(rows, row_misses))
+        elif check == "centroids":
+            results.append(check_centroids(block, units, device_of, extraction.nm, kit.GRID))
+    for note in extraction.loose:
+        results[0].figure += f" ({note})"
+    return results
+
+
+def reference_description(name, kit):
+    if name not in reference.CELLS:
+        raise GeometryError(f"{name} is not a reference cell, so its description must be "
+                            f"given with --description")
+    return build.describe(name, kit)
+
+
+def check_list(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in CHECKS]
+    if unknown or not names:
+        raise argparse.ArgumentTypeError(f"checks are {', '.join(CHECKS)} (got {text!r})")
+    return names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--only", type=check_list, default=list(CHECKS))
+    parser.add_argument("--description")
+    parser.add_argument("--cell")
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args(argv)
+
+    status = 0
+    for path in args.gds:
+        name = args.cell or os.path.splitext(os.path.basename(path))[0]
+        try:
+            kit = kits.load(args.kit)
+            layout, cell = read_cell(path, name, kit)
+            if args.description:
+                block = from_toml(args.description, kit=kit)
+            else:
+                block = reference_description(name, kit)
+            results = judge(layout, cell, block, kit, args.only)
+        except (GeometryError, DescriptionError, LayoutError, kits.KitError) as error:
+            print(f"titlay.geometry: {error}", file=sys.stderr)
+            status = 2
+            continue
+        except Exception as error:
+            traceback.print_exc()
+            print(f"titlay.geometry: crashed on {path} ({type(error).__name__}: {error})", file=sys.stderr)
+            status = 2
+            continue
+
+        print(f"{name} ({path})")
+        for result in results:
+            print(f"  {result.check}: {result.figure}")
+            for miss in result.misses:
+                print(f"    miss: {miss}")
+        failed = [result.check for result in results if not result.passed]
+        if failed:
+            print(f"{name}: miss in {', '.join(failed)}")
+            status = max(status, 1)
+        else:
+            print(f"{name}: pass")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

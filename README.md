@@ -1,6 +1,6 @@
 # titlay
 
-titlay is a Python library of analog layout primitives. One block description (devices, multiplicity and matching groups) is drawn on sky130A and, later, on ihp-sg13g2 with klayout.db, with common-centroid placement, dummy units at both row ends and a closed guard ring around each matching group. The first primitives are the guard ring and the common-centroid differential pair, on sky130A, with the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5). The blocks built from them (the fully differential amplifier of the video-chain thesis, then the attenuator and the VGA) follow.
+titlay is a Python library of analog layout primitives. One block description (devices, multiplicity and matching groups) is drawn on sky130A and, later, on ihp-sg13g2 with klayout.db, with common-centroid placement, dummy units at both row ends and a closed guard ring around each matching group. The first primitives are the guard ring, the common-centroid differential pair and the wide-swing cascode mirror, on sky130A, with the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5). The blocks built from them (the fully differential amplifier of the video-chain thesis, then the attenuator and the VGA) follow.
 
 ## Set-up
 
@@ -17,7 +17,8 @@ The project also needs `signoff`, the sign-off command on the machine's PATH. It
 | command | what it does |
 |---|---|
 | `make` | builds GDS, SPICE and LEF of every reference cell of every configured kit under build/KIT/ |
-| `make check` | the test command: prints signoff/pending, runs pytest, then `signoff run` on every configuration, and fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make check` | the test command: prints signoff/pending, runs pytest and the geometric checks, then `signoff run` on every configuration, and fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make geometry` | checks the rings, dummies and centroids of every built cell against its description (`python3 -m titlay.geometry`) |
 | `make lock` | copies the locked limits into signoff/ |
 | `make tables` | sweeps the device tables under tables/sky130A/ with ngspice (committed, about 90 s with `make -j8`) |
 | `make sizes` | sizes the amplifier from the tables and writes blocks/fda/sizes_sky130A.toml (committed) |
@@ -46,6 +47,14 @@ A pair is drawn in two rows, ABBA over BAAB, with neighbouring fingers sharing s
 The GDS is hierarchical, so it hardly grows with m. One period of a row (ABBA with its strips, gate heads, pads and vias) is a cell placed as an array, the dummies at each row end are cells of their own, and the lower row is the upper row's cell mirrored. The diffusion, buses, implants and ring are single shapes. A pair of W = 5 um writes about 10 KB of GDS whether it has 8 or 64 fingers a side. W may go down to 1.92 um, where the three source and drain buses just fit across the diffusion, and L down to the kit's 0.5 um.
 
 The netlist keeps one kit device line a finger. `titlay.netlist.write(block, kit, path, periods=[{"ma": 4, "mb": 4}])` puts the fingers of one period into a subcircuit of their own and repeats it by instance lines, which pair_pmos_w5_l1_m64 uses.
+
+## The cascode mirror
+
+`titlay.primitives.cascode_mirror` draws the improved wide-swing cascode mirror of the video-chain thesis (chapter 5, section 1.3.3, Fig. 5.12) from the same row code as the pair. `cascode_mirror.describe(name, kind, w, l, m, ratio, alpha, n)` sizes it by the thesis's Tab. 5-1: M3 and M4 at (W/L) / alpha^2 and the bias diode M5 at (W/L) / (n (alpha + 1)^2). The mirror pair M1/M2 (ABBA over BAAB, or BBAABB over ABBBBA for a ratio of 2) and the cascode pair M4/M3 (four rows of one device each, M3, M4, M4, M3) are each common centroid with a ring of their own, and M5 sits alone in a third ring (`Block.isolate`). The ports are `in out bias vss` (NMOS) or `in out bias vdd` (PMOS), on metal3 tracks above the rings. Ratios of 1 and 2 are drawn.
+
+## Geometric checks
+
+LVS and R-C extraction can't see a missing ring or dummy, so `python3 -m titlay.geometry --kit sky130A GDS...` reads each built cell with its description and checks that every group has a closed, contacted ring of its own around all its units and no other, that every row has the stated number of dummies at each end, and that the centroids of matched devices lie within one grid step. It prints the worst figure of each check and exits 1 on a miss and 2 when it can't run. `--description FILE.toml` checks a cell that is not in the reference set. doc/status.md has the details.
 
 ## The amplifier
 

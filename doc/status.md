@@ -1,6 +1,6 @@
 # Status of the sky130A reference set
 
-The figures below come from `signoff run signoff/primitives_sky130.toml` on the built reference set (signoff 1.6c, 2026-12-22, 8 cores), the run that closed the pair repairs.
+The figures below come from `signoff run signoff/primitives_sky130.toml` on the built reference set (signoff 1.6c, 2026-12-22, 8 cores), the run that added the cascode mirrors. The pairs' figures are the same as in the run before, because their drawing did not change (the flattened shapes of all seven pairs were compared with the earlier build layer by layer, and their XOR was empty).
 
 | cell | drawn | area (um2) | wiring (fF) | drc | lvs | pex | lef |
 |---|---|---|---|---|---|---|---|
@@ -13,6 +13,10 @@ The figures below come from `signoff run signoff/primitives_sky130.toml` on the 
 | pair_nmos_w5_l0p5_m8 | NMOS pair at the kit's shortest L, 0.5 um | 234.58 | 37.9 | pass | pass | pass | pass |
 | pair_pmos_w1p92_l0p5_m8 | PMOS pair at both edges | 154.57 | 48.7 | pass | pass | pass | pass |
 | pair_pmos_w5_l1_m64 | PMOS pair, W = 5 um, L = 1 um, 64 a side, netlist in period subcircuits | 1580.74 | 482.8 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r1 | NMOS wide-swing cascode mirror, 1 to 1 | 2106.54 | 102.9 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r2 | NMOS wide-swing cascode mirror, 1 to 2 | 2435.07 | 120.4 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r1 | PMOS wide-swing cascode mirror, 1 to 1 | 2147.36 | 236.2 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r2 | PMOS wide-swing cascode mirror, 1 to 2 | 2477.29 | 279.5 | pass | pass | pass | pass |
 
 The run ends SIGNOFF OPEN, not PASS. signoff's lvs refuses a cell whose schematic holds no device, and a lone ring has none, so both ring cells stand in signoff/pending with a 'tool:' reason. tests/test_layout.py stands in for them. It checks that the tap, li and metal1 of each ring are each one polygon with one hole and that the port lies on the metal, and that a gap of one grid step fails.
 
@@ -53,6 +57,45 @@ tests/test_mismatch.py runs 24 fixed-seed samples with the kit's tt_mm models, b
 The kit's Pelgrom term for nfet_g5v0d10v5 (8.2 mV um over the square root of the area, one draw per instance) gives 1.83 mV for the first three and 5.19 mV for the last, so the simulation agrees with that hand figure within the scatter of 24 samples. The repeated and period forms each pass the factor of 1.5 against the single wide device. Note that a sigma from 24 samples scatters by about 15 %, so that limit is only about two standard deviations of the ratio. The seeds are fixed and were not changed after the first run.
 
 A second test shows that the period form gives every finger its own draw. ngspice draws in the order of the expanded fingers, so the period netlist and a flat netlist written in the same order (ma 0 to 3, mb 0 to 3, ma 4 to 7, mb 4 to 7) give exactly the same six samples from one seed, and the flat netlist in its own order gives other values.
+
+## The cascode mirrors
+
+The mirror is the improved wide-swing cascode mirror of the video-chain thesis (chapter 5, section 1.3.3, Fig. 5.12). M1 and M4 form the composite diode at the input, M2 and M3 the output, and the diode M5 sets the cascode gates from the bias current. The reference cells take the thesis's widest swing, a bias factor alpha of 1 and n = 1, so by its Tab. 5-1 M1 to M4 share one W/L and M5 has a quarter of M1's. Each cell has four input fingers of W = 5 um, L = 2 um, and M5 is two fingers of L = 4 um.
+
+| group | rows | ring |
+|---|---|---|
+| M1, M2 | ABBA over BAAB (1 to 1), or BBAABB over ABBBBA (1 to 2) | own |
+| M4, M3 | four rows of one device each, M3, M4, M4, M3, centred on one axis | own |
+| M5 | one row | own |
+
+The cascodes share no net, so their fingers can't share diffusion, and each of their rows holds one device with a dummy at both ends. The three groups sit side by side with their ring tops level. Their nets leave each ring on metal2 risers from connectors at the left of the rows and meet on metal3 tracks in a channel above the rings, where the ports are labelled. Each ring reaches the rail track through a via on its top side.
+
+The benches feed 40 uA into the input and 40 uA into the bias diode and hold the output at VDD/2. On the extracted netlists of the run above:
+
+| cell | ratio, least and most over tt, ss_hot, ff_cold | Rout at tt (MOhm) | least Rout (MOhm) | M2's VDS at tt (V) |
+|---|---|---|---|---|
+| mirror_nmos_w5_l2_r1 | 1.0009 to 1.0010 | 21.1 | 15.9 at ss_hot | 0.218 |
+| mirror_nmos_w5_l2_r2 | 2.0019 | 10.6 | 8.0 at ss_hot | 0.218 |
+| mirror_pmos_w5_l2_r1 | 1.0002 to 1.0009 | 10.4 | 6.7 at ss_hot | 0.417 |
+| mirror_pmos_w5_l2_r2 | 2.0003 to 2.0019 | 5.2 | 3.4 at ss_hot | 0.417 |
+
+Our own rows hold the ratio within 1 % of the drawn one and Rout above 4 MOhm (1 to 1) and 2 MOhm (1 to 2) at every corner. A cascode that does not work would leave about ro of M2, which the tables put under 1.8 MOhm for four fingers at 40 uA and |VDS| = 1 V.
+
+tests/test_mirror.py compares Rout at tt with gm3 ro3 ro2 from the device tables (cascode_mirror.output_resistance). The measured figure is 0.68 of the hand figure for NMOS and 0.514 for PMOS, so the PMOS cells pass the factor of 2 by only 3 %. The hand figure is high because the tables stop at |VDS| = 0.3 V, while M2 really sits near its saturation voltage. With alpha = 1 the thesis's bias puts VDS of M1 and M2 at VDSsat by design, and the body effect of M3 takes the NMOS cell a little below it (0.218 V against a VDSAT of 0.220 V at tt, and 0.270 V against 0.283 V at ss_hot). At ss_hot the PMOS cells measure 0.48 of the hand figure, outside the factor of 2, so the test runs only at tt. The amplifier's own bias (mbc of L = 4 um against the 2.9 um of the table) keeps a margin that the reference cells do not.
+
+The area is large for the devices it holds, 2100 to 2500 um2 against 200 to 280 um2 of active gate, because each of the three groups has its own ring and the channel runs above all of them.
+
+## Geometric checks
+
+`make geometry` runs `python3 -m titlay.geometry --kit sky130A build/sky130A/gds/*.gds`. It reads each GDS with the cell's description and extracts the nets with klayout.db's LayoutToNetlist over the kit's layer connections. Units are MOS gates (poly over diffusion). A unit whose gate, source and drain are on one net is a dummy, and the other units are mapped onto the description's devices by their nets, with the ports known by their labels. Then three checks run, each printing its worst figure:
+
+| check | passes when |
+|---|---|
+| rings | every match group and every device drawn alone has a tap ring of its own kind with one hole, licon on all four sides and one closed metal1 loop, and the hole holds all the group's units with their dummies, no unit of another group and no other tap |
+| dummies | every row of a group has exactly the stated number of dummies at each end and none between its active units |
+| centroids | the area-weighted centroids of the devices of each match group lie within 5 nm of each other, in x and in y |
+
+It exits 1 on a miss and 2 when it can't run (a missing or unreadable GDS, a cell not in the file, a layer that the kit table doesn't name, a bad description or a crash). On the run of this page every reference cell passed, with a worst centroid spread of 0.0 nm and every row end holding its one stated dummy. The must-fail cases are in tests/cases/geometry and are listed in doc/design_review.rst under findings 3, 4 and 14.
 
 ## What the pair does not do yet
 
