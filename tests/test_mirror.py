@@ -135,6 +135,27 @@ def test_rout_within_a_factor_of_2_of_the_hand_figure(measured):
     assert rout_holds(values["rout_mohm"] * 1e6, hand), (bench, values["rout_mohm"], hand / 1e6)
 
 
+# At the outer corners M2 sits near or below the tables' lowest |VDS| of
+# 0.3 V, where the hand figure is high or can't be read. These cases are
+# listed in signoff/pending under misses:.
+HAND_MISSES = {
+    ("mirror_pmos_r1", "ss_hot"): "misses:mirror_hand_rout_pmos_ss_hot, measured 0.48 of the hand figure",
+    ("mirror_pmos_r2", "ss_hot"): "misses:mirror_hand_rout_pmos_ss_hot, measured 0.48 of the hand figure",
+    ("mirror_nmos_r1", "ff_cold"): "misses:mirror_hand_rout_nmos_ff_cold, hand VDS of M2 under the tables",
+    ("mirror_nmos_r2", "ff_cold"): "misses:mirror_hand_rout_nmos_ff_cold, hand VDS of M2 under the tables",
+}
+OUTER = [pytest.param(bench, corner, marks=[pytest.mark.xfail(reason=HAND_MISSES[bench, corner], strict=True)]
+                      if (bench, corner) in HAND_MISSES else [])
+         for corner in ("ss_hot", "ff_cold") for bench in BENCHES]
+
+
+@pytest.mark.parametrize("bench, corner", OUTER)
+def test_rout_hand_figure_at_the_outer_corners(bench, corner):
+    values = figures(run(["signoff", "sim", CONFIG, bench, "--corner", corner]), bench, corner)
+    hand = hand_rout(BENCHES[bench], corner)
+    assert rout_holds(values["rout_mohm"] * 1e6, hand), (bench, corner, values["rout_mohm"], hand / 1e6)
+
+
 @pytest.mark.parametrize("bench", list(BENCHES))
 def test_bench_feeds_what_the_hand_figure_assumes(bench):
     deck = (ROOT / "benches" / "primitives" / f"{bench}.sp").read_text()

@@ -81,7 +81,7 @@ The benches feed 40 uA into the input and 40 uA into the bias diode and hold the
 
 Our own rows hold the ratio within 1 % of the drawn one and Rout above 4 MOhm (1 to 1) and 2 MOhm (1 to 2) at every corner. A cascode that does not work would leave about ro of M2, which the tables put under 1.8 MOhm for four fingers at 40 uA and |VDS| = 1 V.
 
-tests/test_mirror.py compares Rout at tt with gm3 ro3 ro2 from the device tables (cascode_mirror.output_resistance). The measured figure is 0.68 of the hand figure for NMOS and 0.514 for PMOS, so the PMOS cells pass the factor of 2 by only 3 %. The hand figure is high because the tables stop at |VDS| = 0.3 V, while M2 really sits near its saturation voltage. With alpha = 1 the thesis's bias puts VDS of M1 and M2 at VDSsat by design, and the body effect of M3 takes the NMOS cell a little below it (0.218 V against a VDSAT of 0.220 V at tt, and 0.270 V against 0.283 V at ss_hot). At ss_hot the PMOS cells measure 0.48 of the hand figure, outside the factor of 2, so the test runs only at tt. The amplifier's own bias (mbc of L = 4 um against the 2.9 um of the table) keeps a margin that the reference cells do not.
+tests/test_mirror.py compares Rout at tt with gm3 ro3 ro2 from the device tables (cascode_mirror.output_resistance). The measured figure is 0.68 of the hand figure for NMOS and 0.514 for PMOS, so the PMOS cells pass the factor of 2 by only 3 %. The hand figure is high because the tables stop at |VDS| = 0.3 V, while M2 really sits near its saturation voltage. With alpha = 1 the thesis's bias puts VDS of M1 and M2 at VDSsat by design, and the body effect of M3 takes the NMOS cell a little below it (0.218 V against a VDSAT of 0.220 V at tt, and 0.270 V against 0.283 V at ss_hot). The same comparison also runs at ss_hot and ff_cold. At ss_hot the PMOS cells measure 0.48 of the hand figure, outside the factor of 2, and at ff_cold the hand VDS of the NMOS M2 is 0.235 V, under the tables' lowest 0.3 V, so no hand figure can be read. These four cases stay in tests/test_mirror.py as expected failures and are listed under misses: in signoff/pending. The amplifier's own bias (mbc of L = 4 um against the 2.9 um of the table) keeps a margin that the reference cells do not.
 
 The area is large for the devices it holds, 2100 to 2500 um2 against 200 to 280 um2 of active gate, because each of the three groups has its own ring and the channel runs above all of them.
 
