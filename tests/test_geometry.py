@@ -233,13 +233,22 @@ def test_pair_description_that_fits_two_pairs_is_ambiguous(two_pairs, capsys):
     assert verdict(out, "two_pairs").startswith("two_pairs: miss in units")
 
 
-def test_nmos_description_on_a_pmos_pair_fails_the_ring_kind(built, capsys):
+def test_nmos_description_on_a_pmos_pair_fails(built, capsys):
     name = "pair_pmos_w5_l1_m8"
     status, out, _ = run(capsys, "--description", "tests/cases/pair_ok.toml", "--cell", name,
                          built / f"{name}.gds")
     assert status == 1
+    assert verdict(out, name) == f"{name}: miss in units, rings, dummies, centroids"
+    assert "device ma (nmos_hv on nets ga, da tail) matches no class" in out
+
+
+def test_ring_of_the_wrong_kind_fails(built, capsys):
+    name = "pair_nmos_w5_l1_m8"
+    status, out, _ = run(capsys, "--description", f"{CASES}/pair_ntap_ring.toml", "--cell", name,
+                         built / f"{name}.gds")
+    assert status == 1
     assert verdict(out, name) == f"{name}: miss in rings"
-    assert "it is not a ptap ring" in out
+    assert "it is not a ntap ring" in out
 
 
 # input the check can't run on

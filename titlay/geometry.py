@@ -17,8 +17,9 @@ CHECKS = ("rings", "dummies", "centroids")
 
 # unit kind of each description kind, and its pins in groups whose order the
 # layout can't tell (source and drain of a MOS are interchangeable)
-UNIT_KINDS = {"nmos_hv": "mos", "pmos_hv": "mos"}
-PIN_GROUPS = {"mos": (("g",), ("d", "s"))}
+UNIT_KINDS = {"nmos_hv": "nmos_hv", "pmos_hv": "pmos_hv"}
+MOS_PINS = (("g",), ("d", "s"))
+PIN_GROUPS = {"nmos_hv": MOS_PINS, "pmos_hv": MOS_PINS}
 
 # Source and drain are the diffusion outside the gate, so we cut the poly out
 # of it before extraction to keep a transistor from joining them.
@@ -245,8 +246,24 @@ class Extraction:
 
 # units
 
+def polarity(extraction, gate):
+    """The MOS kind whose implant and well cover the gate, or "mos" when not exactly one does."""
+    kinds = []
+    wells = {layers["well"] for layers in extraction.kit.DEVICE_LAYERS.values() if layers["well"]}
+    for kind, layers in extraction.kit.DEVICE_LAYERS.items():
+        if not covers(extraction.region(layers["implant"]), gate):
+            continue
+        if layers["well"] and not covers(extraction.region(layers["well"]), gate):
+            continue
+        if not layers["well"] and any(not (extraction.region(well) & db.Region(gate)).is_empty()
+                                      for well in wells):
+            continue
+        kinds.append(kind)
+    return kinds[0] if len(kinds) == 1 else "mos"
+
+
 def mos_units(extraction):
-    """Every gate (poly over diffusion) with its gate net and the nets either side."""
+    """Every gate (poly over diffusion) with its kind, its gate net and the nets either side."""
     poly = extraction.region("poly")
     diff = extraction.region("diff")
     gates = (poly & diff).merged()
@@ -263,7 +280,7 @@ def mos_units(extraction):
         pieces = sides.interacting(db.Region(gate))
         side_nets = tuple(sorted(extraction.net("diff", inside_point(piece)) for piece in pieces.each()))
         row = next(row for row in rows if row.outline.inside(centre))
-        unit = Unit("mos", gate, ((gate_net,), side_nets), row)
+        unit = Unit(polarity(extraction, gate), gate, ((gate_net,), side_nets), row)
         row.units.append(unit)
         units.append(unit)
     return units, [row for row in rows if row.units]

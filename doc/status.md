@@ -87,7 +87,7 @@ The area is large for the devices it holds, 2100 to 2500 um2 against 200 to 280 
 
 ## Geometric checks
 
-`make geometry` runs `python3 -m titlay.geometry --kit sky130A build/sky130A/gds/*.gds`. It reads each GDS with the cell's description and extracts the nets with klayout.db's LayoutToNetlist over the kit's layer connections. Units are MOS gates (poly over diffusion). A unit whose gate, source and drain are on one net is a dummy, and the other units are mapped onto the description's devices by their nets, with the ports known by their labels. Then three checks run, each printing its worst figure:
+`make geometry` runs `python3 -m titlay.geometry --kit sky130A build/sky130A/gds/*.gds`. It reads each GDS with the cell's description and extracts the nets with klayout.db's LayoutToNetlist over the kit's layer connections. Units are MOS gates (poly over diffusion), NMOS or PMOS by the implant and well over them. A unit whose gate, source and drain are on one net is a dummy, and the other units are mapped onto the description's devices by their nets, with the ports known by their labels. Then three checks run, each printing its worst figure:
 
 | check | passes when |
 |---|---|
