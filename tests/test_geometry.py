@@ -256,7 +256,7 @@ def test_ring_of_the_wrong_kind_fails(built, capsys):
 def test_missing_gds(tmp_path, capsys):
     status, _, err = run(capsys, tmp_path / f"{PAIR}.gds")
     assert status == 2
-    assert "no such GDS file" in err
+    assert f"GDS {tmp_path / PAIR}.gds is missing" in err
 
 
 def test_unknown_layer(built, tmp_path, capsys):
@@ -327,7 +327,7 @@ def test_one_unreadable_file_among_good_ones(built, tmp_path, capsys):
     status, out, err = run(capsys, built / f"{PAIR}.gds", tmp_path / "ring_ptap.gds")
     assert status == 2
     assert f"{PAIR}: pass" in out
-    assert "no such GDS file" in err
+    assert f"GDS {tmp_path / 'ring_ptap.gds'} is missing" in err
 
 
 # picking the worst figure

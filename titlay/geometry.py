@@ -11,7 +11,7 @@ import klayout.db as db
 
 from titlay import build, kits, reference
 from titlay.description import DescriptionError, from_toml
-from titlay.layout import LayoutError
+from titlay.layout import LayoutError, read_gds
 
 CHECKS = ("rings", "dummies", "centroids")
 
@@ -149,13 +149,7 @@ def covers(region, polygon):
 # reading and extraction
 
 def read_cell(path, name, kit):
-    if not os.path.isfile(path):
-        raise GeometryError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GeometryError(f"{path} can't be read ({error})") from None
+    layout = read_gds(path, "GDS", GeometryError)
     cell = layout.cell(name)
     if cell is None:
         raise GeometryError(f"cell {name} is not in {path}")

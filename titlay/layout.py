@@ -1,5 +1,7 @@
 """Drawing on klayout.db in nm, snapped to the kit's grid."""
 
+import os
+
 import klayout.db as db
 
 from titlay import kits
@@ -7,6 +9,18 @@ from titlay import kits
 
 class LayoutError(ValueError):
     pass
+
+
+def read_gds(path, what="GDS", error=LayoutError):
+    """A GDS file read into a new layout; error is raised when it is missing or unreadable."""
+    if not os.path.isfile(path):
+        raise error(f"{what} {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as reason:
+        raise error(f"{what} {path} can't be read: {reason}") from None
+    return layout
 
 
 class Canvas:
@@ -37,6 +51,11 @@ class Canvas:
             raise LayoutError(f"{self.name}: empty {name} box {left},{bottom},{right},{top}")
         self._target(cell).shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
         return (left, bottom, right, top)
+
+    def via(self, name, x, y, cell=None):
+        """A square cut of the kit's size for layer name, centred on (x, y)."""
+        half = self.kit.RULES[name] // 2
+        return self.box(name, x - half, y - half, x + half, y + half, cell=cell)
 
     def region(self, name, region, cell=None):
         self._target(cell).shapes(self.layer(name)).insert(region)

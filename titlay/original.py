@@ -7,6 +7,7 @@ import sys
 import klayout.db as db
 
 from titlay import kits
+from titlay.layout import read_gds as read_layout
 
 # every compared shape is scaled to this database unit
 COMPARE_DBU = 0.001
@@ -47,14 +48,7 @@ def kit_library_paths(kit):
 
 
 def read_gds(path, what):
-    if not os.path.isfile(path):
-        raise OriginalError(f"{what} {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise OriginalError(f"{what} {path} can't be read: {error}") from None
-    return layout
+    return read_layout(path, what, OriginalError)
 
 
 def flat_regions(layout, cell, layers):

@@ -129,7 +129,7 @@ def build(block, kit):
         # the ring joins the rail through a via on its top side
         band = outer[3] - canvas.kit.RULES["tap_width"] // 2
         ring_x = x + outer[2] - 800
-        _via(canvas, "via1", ring_x, y + band)
+        canvas.via("via1", ring_x, y + band)
         risers[rail].append((ring_x, y + band))
 
     # a channel above the rings, one metal3 track a net
@@ -142,20 +142,13 @@ def build(block, kit):
         for x, y in risers[net]:
             canvas.box("met2", x - RISER_WIDTH // 2, y - RISER_WIDTH // 2,
                        x + RISER_WIDTH // 2, track_y + RISER_END)
-            _via(canvas, "via2", x, track_y)
+            canvas.via("via2", x, track_y)
         bottom = track_y - TRACK_WIDTH // 2
         if net in block.ports:
             canvas.label("met3", net, left, bottom, right, bottom + TRACK_WIDTH)
         canvas.box("met3", left, bottom, right, bottom + TRACK_WIDTH)
     return canvas
 
-
-def _via(canvas, layer, x, y):
-    half = canvas.kit.RULES[layer] // 2
-    canvas.box(layer, x - half, y - half, x + half, y + half)
-
-
-# hand figure of the output resistance
 
 def output_resistance(block, corner, input_current, bias_current, output_voltage,
                       kit="sky130A", folder=None):

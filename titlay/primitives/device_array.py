@@ -189,10 +189,10 @@ def draw(canvas, block, group, rows, exits=(), label=True):
                    x + PAD_WIDTH // 2, top + BUS_WIDTH // 2)
         for n, y, start in placed:
             if n == net:
-                _via(canvas, None, x, y)
+                canvas.via("via1", x, y)
                 canvas.box("met2", x - PAD_WIDTH // 2, y - BUS_WIDTH // 2, start, y + BUS_WIDTH // 2)
         if net in exits:
-            _via(canvas, None, x, exit_y)
+            canvas.via("via1", x, exit_y)
             canvas.box("met2", x - PAD_WIDTH // 2, exit_y - BUS_WIDTH // 2,
                        x + PAD_WIDTH // 2, exit_y + BUS_WIDTH // 2)
 
@@ -229,11 +229,6 @@ def draw(canvas, block, group, rows, exits=(), label=True):
         grow = rules["hvi_enclosure"]
         canvas.box("hvi", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     return outer, {net: (connector_x[net], exit_y) for net in exits}
-
-
-def _via(canvas, cell, x, y):
-    half = canvas.kit.RULES["via1"] // 2
-    canvas.box("via1", x - half, y - half, x + half, y + half, cell=cell)
 
 
 class Shapes:
@@ -336,7 +331,7 @@ class Shapes:
         if outermost:
             top = max(top, self.pad_hi)
         self.box(cell, "met1", centre - PAD_WIDTH // 2, bottom, centre + PAD_WIDTH // 2, top)
-        _via(canvas, cell, centre, bus)
+        canvas.via("via1", centre, bus, cell=cell)
 
     def gate_shapes(self, cell, x0, bus, top_gate):
         """A gate with its contacted head; a dummy (bus None) stops at the head."""
@@ -354,4 +349,4 @@ class Shapes:
         pad_top = self.pad_hi if bus is None else top_gate
         self.box(cell, "met1", centre - PAD_WIDTH // 2, self.pad_lo, centre + PAD_WIDTH // 2, pad_top)
         if bus is not None:
-            _via(self.canvas, cell, centre, bus)
+            self.canvas.via("via1", centre, bus, cell=cell)
