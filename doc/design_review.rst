@@ -3,16 +3,18 @@ Design review
 
 The design review of the architecture looked for four kinds of fault: ordinary
 operation, behaviour at limits, errors and mode changes, and the budgets. It gave
-13 findings. A second reading of the plan added findings 14 to 16, and probes
-of the first cells added finding 17. The architecture carries a fix for each.
+13 findings. A second reading of the plan added findings 14 to 16, probes
+of the first cells added finding 17, and a reading of the common-mode loop
+paragraphs added findings 18 to 22. The architecture carries a fix for each.
 This table keeps every finding with the test or run that covers it. The
 amplifier exists as a sized schematic netlist with its loop, step, offset,
-supply and startup benches, and has no layout yet. Each row that needs a part
+supply, startup and cmloop benches, and has no layout yet. Each row that needs a part
 not built yet stands in signoff/pending under ``fda_sky130:*`` or a row of its
 own. The geometric checks work on MOS cells, and what they still lack for the
 resistor and MIM arrays stands there under ``views:geometry``. The figures of
-the amplifier come from ``signoff run signoff/fda_sky130.toml`` of 2026-12-22
-on the schematic, unless a row names another run.
+the amplifier come from ``signoff run signoff/fda_sky130.toml`` of 2026-12-23
+on the schematic with the mended common-mode loop, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +37,9 @@ on the schematic, unless a row names another run.
      - benches/fda/startup.sp runs an operating point from an all-zero start
        (``.nodeset all=0``) and a ramp of VDD, VCM and IBIAS from 0 V, and our
        own row ``startup`` holds the output common mode within 100 mV of VCM at
-       ss_cold and fs_cold. The schematic gives 14.3 mV at ss_cold and 11.2 mV
-       at fs_cold after both starts. The row stays open in signoff/pending
+       ss_cold and fs_cold. The schematic gives 58.4 mV at ss_cold and 57.6 mV
+       at fs_cold after both starts (14.3 and 11.2 mV before the common-mode
+       loop was mended, see finding 20). The row stays open in signoff/pending
        until the layout exists. The fixed part of each folding source is
        50 uA, a sixth of 300 uA, against sinks of 100 uA.
    * - 2\. The quartered tail leaves no operating point
@@ -49,13 +52,15 @@ on the schematic, unless a row names another run.
        at VCM and a UGF near gm1 / (2 pi Cc) of the smaller current, and until
        it does the fault stays a listed miss.
      - The tail fault is not planted yet (``fda_sky130:*``). A probe of the
-       schematic with M0 cut from 40 to 10 fingers found an operating point
-       at tt, with a UGF of 46.1 MHz against 45.2 MHz from gm1 / (2 pi Cc) of
-       the sizing script at 100 uA, 0.1 % settling of 65.1 ns on both edges,
-       and a phase margin of 78 deg. So the ugf and settling rows catch it at
-       tt. Its output common mode sat 144 mV from VCM, which is more than the
-       100 mV that the fix asks for, so this part of the second simulation
-       is a miss. tests/test_fda.py keeps it as an expected failure, listed
+       first sizing with M0 cut from 40 to 10 fingers found an operating
+       point at tt, with a UGF of 46.1 MHz against 45.2 MHz from gm1 / (2 pi
+       Cc) of the sizing script at 100 uA, 0.1 % settling of 65.1 ns on both
+       edges, and a phase margin of 78 deg. So the ugf and settling rows catch
+       it at tt. Its output common mode sat 144 mV from VCM, which is more
+       than the 100 mV that the fix asks for, so this part of the second
+       simulation is a miss. With the mended common-mode loop the same probe
+       reads a UGF of 46.7 MHz and a common-mode error of 189 mV, so the
+       miss stands. tests/test_fda.py keeps it as an expected failure, listed
        as ``misses:fda_quartered_tail_common_mode``.
    * - 3\. The ring check is blind to passive arrays and enclosing rings
      - The check looked only at diffusion, so a resistor or MIM array without
@@ -190,11 +195,12 @@ on the schematic, unless a row names another run.
      - The outer ends of the resistors are the ports CMSP and CMSM, wired to
        OUTP and OUTM in every bench and application. The cmloop bench puts
        its common-mode probe in those wires.
-     - In part. The description has the ports CMSP and CMSM, which
-       tests/test_fda.py checks in the netlist's port line, and every bench
-       wires them to OUTP and OUTM outside the block. The cmloop bench and its
-       stand-in with a known phase margin are not written yet
-       (``fda_sky130:*``).
+     - The description has the ports CMSP and CMSM, which tests/test_fda.py
+       checks in the netlist's port line, and every bench wires them to OUTP
+       and OUTM outside the block. benches/fda/cmloop.sp puts an in-phase
+       probe in those wires. tests/test_benches.py runs it on
+       tests/cases/fda_standin_cmloop.sp, whose common-mode loop has a margin
+       known from a hand calculation, and the bench agrees within 0.25 deg.
    * - 12\. MIM arrays over the output devices fail the ring check
      - With the compensation MIM arrays over the output devices, the MIM
        ring's hole would hold MOS gates and the output ring's hole would hold
@@ -276,14 +282,84 @@ on the schematic, unless a row names another run.
        lef and its offset row), every view of every cell under 50 KB in
        tests/test_build.py, and the growth of a pair's GDS with m in
        tests/test_layout.py. doc/status.md gives the bytes a finger.
+   * - 18\. Nothing in CI checks the common-mode loop
+     - The only row on cmloop.pm_deg was the specification's stretch row,
+       which gates nothing, and every binding bench drives the amplifier
+       differentially. The first sizing read 10.5 to 27.6 deg over the seven
+       corners and passed CI.
+     - high
+     - Our own row ``cmloop_margin`` holds cmloop.pm_deg at 45 deg or more at
+       every corner, and cmloop prints its unity crossing for the sizing test.
+     - The row in signoff/fda_sky130.toml, with stand-in cases at 44.5 and
+       45.5 deg (and 59.5 and 60.5 deg for the stretch row) in
+       tests/test_benches.py. The mended schematic reads 67.2 deg at ss_cold
+       and at least 68.4 deg elsewhere. The row stays open in signoff/pending
+       until the layout exists. tests/test_fda.py compares the sizing's
+       predicted crossing and margin with cmloop at tt.
+   * - 19\. A capacitor on the error pair's output makes the margin worse
+     - The compensation capacitors already make the first-stage outputs the
+       dominant common-mode pole, so the error pair's output cmd is the
+       second pole, and a capacitor there lowers it further.
+     - high
+     - No capacitor on cmd. The mend moves the cmd pole up instead.
+     - No capacitor was added to cmd. The error pair's tail went to 200 uA
+       (mirror ratio 2.5) and the PMOS mirrors to L = 1 um, which the sizing
+       puts at a cmd pole near 200 MHz at tt against a crossing of 26 MHz
+       (cmloop). An ideal capacitor from the sense node to VSS was tried for
+       diagnosis and left, because its lag stayed (doc/status.md).
+   * - 20\. A lower loop gain can undo start-up and the quartered tail
+     - Shrinking the controlled part of each folding source starves the fold,
+       and moving the shortfall into the fixed part brings back the latch of
+       finding 1. A degenerated error pair doubles the quartered tail's
+       common-mode error.
+     - high
+     - The controlled part is not made smaller, the fixed part stays at most
+       50 uA, the controlled full scale stays at least 1.5 times its need at
+       every corner, and every repair reruns startup and the quartered tail.
+     - The controlled part still carries 250 uA and the fixed part 50 uA.
+       blocks/fda/sizing.py refuses a mirror ratio whose full scale is under
+       1.5 times the need, and tests/test_fda.py drives a replica of MCD with
+       the whole 200 uA tail into a replica of M3c whose drain sits at the
+       amplifier's folding node, at all seven corners. It reaches 383 to
+       399 uA against 375 uA, a thin margin. Startup reads 58.4 mV at most
+       (row of 100 mV). The quartered tail reads 189 mV of common-mode error
+       (144 mV before), and ``misses:fda_quartered_tail_common_mode`` stays.
+       Stronger-inverted error pairs, tried on the way, failed startup.
+   * - 21\. The corner crossings can't see the common-mode loop
+     - The crossings ran only differential benches, and the likely worst case
+       for the common-mode loop, fs at -55 C with the MIM low, is no locked
+       corner.
+     - medium
+     - cmloop and startup run at every crossing, held to our own rows, and
+       the crossings include fs at -55 C with the MIM low.
+     - In part. The crossings are not run yet (``study:crossings``). fs at
+       -55 C and 2.97 V with the MIM and resistors low was run once with
+       titlay.bench: cmloop 65.8 deg at 39.5 MHz, startup 57.6 mV, loop
+       64.7 deg, settling 27.3 ns (doc/status.md).
+   * - 22\. The bench's test can't see a negative margin
+     - A two-pole stand-in always reads between 0 and 90 deg, so a phase
+       wrapped into plus or minus 180 deg would print 350 deg for 190 deg of
+       lag and pass every row.
+     - medium
+     - cmloop reads the phase continuously from 1 Hz, and a three-pole
+       stand-in near -10 deg must print a negative figure.
+     - tests/test_benches.py runs a three-pole stand-in at a hand margin of
+       -10.0 deg, which prints -10.0 deg, and a stand-in whose loop is
+       regenerative at DC, which prints a negative margin. A loop gain that
+       never falls through 0 dB stops the run with an error instead of a
+       margin. The bench reads a loop that starts at -180 deg from -180 deg,
+       which the amplifier's opened loop does (doc/status.md says why), and
+       tests/test_cmloop.py checks the amplifier's margin against a step on
+       VCM.
 
 The schematic against the binding rows
 --------------------------------------
 
-Every binding row at every corner, on build/sky130A/spice/fda.spice (signoff
-run of 2026-12-22). All are met on the schematic. Each stays open in
-signoff/pending until the layout and its extraction exist, and thd and swing
-are not measured yet because the thd bench is not written.
+Every binding row and our own rows at every corner, on
+build/sky130A/spice/fda.spice (signoff run of 2026-12-23). All are met on
+the schematic. Each stays open in signoff/pending until the layout and its
+extraction exist, and thd and swing are not measured yet because the thd
+bench is not written.
 
 .. list-table::
    :header-rows: 1
@@ -295,56 +371,64 @@ are not measured yet because the thd bench is not written.
      - settling (ns, at most 60, rise and fall)
      - supply_current (mA, at most 3)
      - startup (mV, at most 100)
+     - cmloop_margin (deg, at least 45)
    * - tt
-     - 93.3
-     - 117.7
-     - 69.9
-     - 23.3 and 23.3
-     - 2.16
-     - outside the row
-   * - ss_hot
-     - 87.4
-     - 79.0
-     - 73.5
-     - 27.5 and 27.5
-     - 2.04
-     - outside the row
-   * - ff_cold
-     - 96.4
-     - 179.8
-     - 65.4
-     - 18.8 and 18.7
-     - 2.33
-     - outside the row
-   * - ss_cold
-     - 97.4
-     - 174.3
-     - 64.3
-     - 18.4 and 18.4
-     - 1.98
-     - 14.3
-   * - ff_hot
-     - 83.4
-     - 80.6
-     - 73.4
-     - 27.4 and 27.4
-     - 2.13
-     - outside the row
-   * - sf_hot
      - 87.2
-     - 94.3
-     - 72.1
-     - 25.4 and 25.4
-     - 2.25
+     - 124.9
+     - 70.2
+     - 29.2 and 29.2
+     - 2.31
      - outside the row
+     - 72.5
+   * - ss_hot
+     - 81.5
+     - 83.8
+     - 74.2
+     - 33.4 and 33.4
+     - 2.15
+     - outside the row
+     - 73.4
+   * - ff_cold
+     - 90.7
+     - 191.8
+     - 65.3
+     - 22.7 and 22.7
+     - 2.52
+     - outside the row
+     - 69.9
+   * - ss_cold
+     - 92.2
+     - 188.3
+     - 64.0
+     - 26.3 and 26.3
+     - 2.09
+     - 58.4
+     - 67.2
+   * - ff_hot
+     - 77.4
+     - 85.2
+     - 74.2
+     - 28.5 and 28.5
+     - 2.27
+     - outside the row
+     - 74.4
+   * - sf_hot
+     - 81.7
+     - 100.1
+     - 72.5
+     - 30.8 and 30.8
+     - 2.43
+     - outside the row
+     - 74.1
    * - fs_cold
-     - 96.7
-     - 151.1
-     - 67.8
-     - 19.7 and 19.7
-     - 2.05
-     - 11.2
+     - 91.2
+     - 162.1
+     - 67.9
+     - 27.2 and 26.5
+     - 2.14
+     - 57.6
+     - 68.4
 
 The offset row runs 30 tt_mm samples at tt only, and gives a 3 sigma from
--4.17 to 4.23 mV against the limits of -6 and 6 mV. The startup row is
+-3.83 to 3.61 mV against the limits of -6 and 6 mV. The startup row is
 ours and runs at ss_cold and fs_cold only.

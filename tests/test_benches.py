@@ -1,5 +1,6 @@
-"""The fda benches on behavioural stand-ins whose figures are worked out by hand."""
+"""The fda benches on behavioural stand-ins whose figures come from hand calculations."""
 
+import cmath
 import math
 import re
 import subprocess
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "fda"
 CASES = ROOT / "tests" / "cases"
 LIMITS = tomllib.loads((ROOT / "signoff" / "fda_sky130.limits.toml").read_text())
+SIGNOFF = tomllib.loads((ROOT / "signoff" / "fda_sky130.toml").read_text())
 
 # our own bound on the output common mode after start-up
 CM_ERROR_MAX_MV = 100
@@ -26,7 +28,7 @@ IBIAS_MA = 0.02
 RAMP = 5e-6
 RAMP_END = 20e-6
 
-DECKS = ("loop", "step", "offset", "supply", "startup")
+DECKS = ("loop", "step", "offset", "supply", "startup", "cmloop")
 
 
 def run(deck, standin, vdd=3.3, temp=27, **params):
@@ -45,6 +47,10 @@ def bounds(figure):
 def passes(figure, values):
     low, high = bounds(figure)
     return all(low <= value <= high for value in values)
+
+
+def spec(name):
+    return next(row for row in LIMITS["spec"] + SIGNOFF["spec"] if row["name"] == name)
 
 
 def corner(name):
@@ -72,6 +78,57 @@ def two_pole(gm, r1, c1, ro, rin):
     w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     pm = 180 - math.degrees(math.atan(w / w1) + math.atan(w / w2))
     return {"dc_gain_db": 20 * math.log10(a0), "ugf_mhz": w / (2 * math.pi) / 1e6, "pm_deg": pm}
+
+
+def cm_loop_gain(f, a0, p1, p2, f0, p3, ro, sign):
+    """Common-mode loop gain of the cmloop stand-in at f in Hz.
+
+    The sense node sits behind 200 kOhm from each output with the capacitor
+    that makes p3, so in the common mode it sees 100 kOhm against that
+    capacitor. Each output has ro from its driver, the 2 pF load and one
+    200 kOhm arm into the sense node. The pole at p2 resonates at f0.
+    """
+    s = 2j * math.pi * f
+    arm = 200e3
+    sense_c = 1 / (2 * math.pi * 100e3 * p3)
+    sense = 1 / (1 + s * (sense_c / 2) * arm)
+    output = (1 / ro) / (1 / ro + s * LOAD + (1 - sense) / arm)
+    second = 1 + s / (2 * math.pi * p2) + (s / (2 * math.pi * f0)) ** 2
+    error = a0 / ((1 + s / (2 * math.pi * p1)) * second)
+    return sign * error * output * sense
+
+
+def cm_loop(**values):
+    """DC gain in dB, UGF in MHz and phase margin in degrees of the cmloop stand-in.
+
+    The stand-in has real poles and no zero. Its |T| therefore falls through
+    0 dB once at most. The phase is followed from 1 Hz in small steps, and a start
+    near +180 degrees counts as 180 degrees of lag, as the bench reads it.
+    """
+    def gain(f):
+        return cm_loop_gain(f, **values)
+
+    # unity crossing by bisection in log f over the bench's 1 Hz to 10 GHz
+    low, high = 0.0, 10.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if abs(gain(10 ** middle)) >= 1:
+            low = middle
+        else:
+            high = middle
+
+    # phase unwrapped from 1 Hz up to the crossing
+    previous = gain(1.0)
+    phase = math.degrees(cmath.phase(previous))
+    if phase > 90:
+        phase -= 360
+    for k in range(1, 2001):
+        now = gain(10 ** (low * k / 2000))
+        phase += math.degrees(cmath.phase(now / previous))
+        previous = now
+
+    return {"dc_gain_db": 20 * math.log10(abs(gain(1.0))), "ugf_mhz": 10 ** low / 1e6,
+            "pm_deg": 180 + phase}
 
 
 def settling_ns(gm, c1, current):
@@ -164,6 +221,101 @@ def test_loop_at_its_limits(changes, figure, target, fails):
     check_loop(figures, expected)
     failing = {name for name in expected if not passes(f"loop.{name}", figures[name])}
     assert failing == ({figure} if fails else set())
+
+
+# common-mode loop
+
+CMLOOP = {"a0": 1000, "p1": 1e5, "p2": 200e6, "f0": 1e15, "p3": 1e9, "ro": 100, "sign": 1}
+
+
+def check_cmloop(figures, expected):
+    assert figures["crossings"] == [1]
+    assert figures["dc_gain_db"] == [pytest.approx(expected["dc_gain_db"], abs=0.05)]
+    assert figures["ugf_mhz"] == [pytest.approx(expected["ugf_mhz"], rel=0.005)]
+    assert figures["pm_deg"] == [pytest.approx(expected["pm_deg"], abs=0.25)]
+
+
+def test_cmloop_hand_calculation():
+    assert cm_loop(**CMLOOP | {"p2": 50e6, "ro": 1000}) == pytest.approx(
+        {"dc_gain_db": 60, "ugf_mhz": 55.13, "pm_deg": 4.43}, abs=0.01)
+    assert cm_loop(**CMLOOP | {"p2": 30e6, "p3": 40e6, "ro": 1000}) == pytest.approx(
+        {"dc_gain_db": 60, "ugf_mhz": 39.04, "pm_deg": -32.80}, abs=0.01)
+    assert cm_loop(**CMLOOP | {"p2": 50e6, "ro": 1000, "sign": -1}) == pytest.approx(
+        {"dc_gain_db": 60, "ugf_mhz": 55.13, "pm_deg": -175.57}, abs=0.01)
+
+
+@pytest.mark.parametrize("row, p2, target, fails", [
+    ("cmloop_margin", 115.4e6, 44.5, True),
+    ("cmloop_margin", 122.0e6, 45.5, False),
+    ("cmfb_phase_margin", 280.6e6, 59.5, True),
+    ("cmfb_phase_margin", 300.9e6, 60.5, False),
+])
+def test_cmloop_at_its_limits(row, p2, target, fails):
+    values = CMLOOP | {"p2": p2}
+    expected = cm_loop(**values)
+    assert expected["pm_deg"] == pytest.approx(target, abs=0.01)
+    figures = run("cmloop", "cmloop", **values)
+    check_cmloop(figures, expected)
+    assert spec(row)["figure"] == "cmloop.pm_deg"
+    assert (figures["pm_deg"][0] >= spec(row)["min"]) is not fails
+
+
+def test_cmloop_of_three_poles():
+    values = CMLOOP | {"p2": 50e6, "p3": 26e6}
+    expected = cm_loop(**values)
+    assert expected["pm_deg"] == pytest.approx(-10.02, abs=0.01)
+    figures = run("cmloop", "cmloop", **values)
+    check_cmloop(figures, expected)
+    assert figures["pm_deg"][0] < 0
+
+
+def test_cmloop_regenerative():
+    # the phase starts near +180 degrees and must read as lag, not lead
+    values = CMLOOP | {"sign": -1}
+    expected = cm_loop(**values)
+    assert expected["pm_deg"] == pytest.approx(-125.84, abs=0.01)
+    figures = run("cmloop", "cmloop", **values)
+    check_cmloop(figures, expected)
+    assert figures["pm_deg"][0] < 0
+
+
+def cm_loop_falls(**values):
+    """(UGF in MHz, margin in degrees) of every fall of the stand-in's |T| through 0 dB."""
+    steps = 20000
+    falls = []
+    previous = cm_loop_gain(1.0, **values)
+    phase = math.degrees(cmath.phase(previous))
+    if phase > 90:
+        phase -= 360
+    for k in range(1, steps + 1):
+        frequency = 10 ** (10 * k / steps)
+        now = cm_loop_gain(frequency, **values)
+        phase += math.degrees(cmath.phase(now / previous))
+        if abs(previous) >= 1 > abs(now):
+            falls.append((frequency / 1e6, 180 + phase))
+        previous = now
+    return falls
+
+
+def test_cmloop_takes_the_least_margin_of_two_falls():
+    # A resonance at 400 MHz with a Q of 8 lifts |T| above 0 dB again after
+    # the first fall near 106 MHz, and the second fall has the less margin.
+    values = CMLOOP | {"p2": 3.2e9, "f0": 400e6}
+    falls = cm_loop_falls(**values)
+    assert len(falls) == 2
+    (first_mhz, first_deg), (second_mhz, second_deg) = falls
+    assert first_mhz == pytest.approx(106, abs=2) and first_deg > 60
+    assert second_mhz > 400 and second_deg < 0
+    figures = run("cmloop", "cmloop", **values)
+    assert figures["crossings"] == [2]
+    # the bench reads 50 points a decade, and the phase turns fast here
+    assert figures["pm_deg"] == [pytest.approx(second_deg, abs=3)]
+    assert figures["ugf_mhz"] == [pytest.approx(second_mhz, rel=0.01)]
+
+
+def test_cmloop_without_gain():
+    with pytest.raises(BenchError, match="never falls through 0 dB"):
+        run("cmloop", "cmloop", **CMLOOP | {"a0": 0.5})
 
 
 # step
@@ -346,9 +498,10 @@ def test_exit_code_alone():
         bench.run(CASES / "bench_exit.sp")
 
 
-def test_standin_without_its_parameters():
+@pytest.mark.parametrize("deck, standin", [("loop", "twopole"), ("cmloop", "cmloop")])
+def test_standin_without_its_parameters(deck, standin):
     with pytest.raises(BenchError, match="(?i)undefined parameter"):
-        bench.run(BENCHES / "loop.sp", [CASES / "fda_standin_twopole.sp"])
+        bench.run(BENCHES / f"{deck}.sp", [CASES / f"fda_standin_{standin}.sp"])
 
 
 def test_ngspice_missing():

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -260,3 +261,104 @@ def test_quartered_tail_keeps_the_common_mode(quartered):
     path, _ = quartered
     figures = bench.run("benches/fda/startup.sp", [path], TT)
     assert figures["cm_error_op_mv"][0] <= 100
+
+
+# common-mode loop: the sizing's prediction against cmloop at tt
+
+FIRST_SIZES = "tests/cases/fda_sizes_first.toml"
+
+
+def cm_netlist(path, sizes_file):
+    netlist.write(description.describe(description.load_sizes(sizes_file), "sky130A"), "sky130A", str(path))
+    return str(path)
+
+
+# The first sizing put the cmd pole at the crossing, where leaving it out of
+# the prediction moves the margin by about 50 deg. The prediction leaves out
+# the input pair's own common-mode path and the bias nodes, which read about
+# 10 deg of extra lag in the first sizing.
+@pytest.mark.parametrize("sizes_file, cm_tail", [(SIZES, None), (FIRST_SIZES, 100e-6)],
+                         ids=["committed", "first"])
+def test_predicted_common_mode_loop_matches_simulation(tmp_path, monkeypatch, sizes_file, cm_tail):
+    if cm_tail is not None:
+        monkeypatch.setattr(sizing, "CM_TAIL", cm_tail)
+    predicted = sizing.predict_cm(sizes_of(sizes_file), "tt")
+    simulated = bench.run("benches/fda/cmloop.sp", [cm_netlist(tmp_path / "fda.spice", sizes_file)], TT)
+    ratio = simulated["ugf_mhz"][0] / predicted["ugf_mhz"]
+    assert 1 / 1.6 <= ratio <= 1.6, (simulated, predicted)
+    assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 12, (simulated, predicted)
+
+    # the same prediction without the cmd pole must miss the first sizing
+    if cm_tail is not None:
+        lag = math.degrees(math.atan(predicted["ugf_mhz"] / predicted["cmd_pole_mhz"]))
+        assert abs(simulated["pm_deg"][0] - (predicted["pm_deg"] + lag)) > 12
+
+
+@pytest.mark.parametrize("full_scale, fails", [(2.0, False), (2.01, True)])
+def test_controlled_full_scale_at_its_limit(monkeypatch, full_scale, fails):
+    # a ratio of 2.5 from a 200 uA tail reaches exactly twice the 250 uA need
+    monkeypatch.setattr(sizing, "FULL_SCALE", full_scale)
+    if fails:
+        with pytest.raises(sizing.SizingError, match="full scale"):
+            sizing.choose()
+    else:
+        sizing.choose()
+
+
+def test_error_pair_diode_must_share_the_mirror_length(monkeypatch):
+    monkeypatch.setitem(sizing.FIXED_SIZES, ("mcd", "mcr"), (2.0, 4))
+    with pytest.raises(sizing.SizingError, match="share the folding sources"):
+        sizing.choose()
+
+
+def test_common_mode_loop_without_gain_fails(monkeypatch):
+    # a first stage of 1 Ohm leaves the loop gain under 0 dB everywhere
+    stages = sizing._stages
+
+    def weak(*arguments):
+        return stages(*arguments) | {"r1": 1.0}
+
+    monkeypatch.setattr(sizing, "_stages", weak)
+    with pytest.raises(sizing.SizingError, match="does not cross"):
+        sizing.predict_cm(sizes_of(), "tt")
+
+
+# full scale of the controlled folding sources: MCD carrying the whole error
+# pair's tail, copied onto a replica of M3c whose drain sits where the
+# amplifier's folding node sits at that corner
+
+LOCKED_CORNERS = {"tt": ("tt", 3.3, 27), "ss_hot": ("ss", 2.97, 125), "ff_cold": ("ff", 3.63, -55),
+                  "ss_cold": ("ss", 2.97, -55), "ff_hot": ("ff", 2.97, 125),
+                  "sf_hot": ("sf", 3.63, 125), "fs_cold": ("fs", 2.97, -55)}
+
+
+def full_scale_deck(sizes):
+    model = kits.load("sky130A").DEVICES["pmos_hv"]
+    w, l, diodes = sizes["mcd"]
+    _, _, controlled = sizes["m3c"]
+    lines = ["Full scale of the controlled folding sources",
+             "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vdd/2}", "Ibias vdd ibias 20u",
+             "Xdut vdd 0 inp inm outp outm vcm cmsp cmsm ibias fda",
+             "Vfeedbackp inm outp 0", "Vfeedbackm inp outm 0",
+             "Vsensep cmsp outp 0", "Vsensem cmsm outm 0",
+             f"Itail replica_gate 0 {sizing.CM_TAIL!r}", "Vdrain replica_drain 0 0"]
+    lines += [f"Xdiode{index} replica_gate replica_gate vdd vdd {model} W={w:g} L={l:g}"
+              for index in range(diodes)]
+    lines += [f"Xcontrolled{index} replica_drain replica_gate vdd vdd {model} W={w:g} L={l:g}"
+              for index in range(controlled)]
+    lines += [".control", "set num_threads=1", "op", "let fold = v(xdut.fa)",
+              "alter vdrain dc = $&fold", "op",
+              "let full_scale_ua = 1e6 * i(vdrain)", "let fold_v = v(replica_drain)",
+              'echo "full_scale_ua = $&full_scale_ua"', 'echo "fold_v = $&fold_v"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_controlled_folding_sources_reach_their_full_scale(tmp_path, fda_netlist):
+    deck = tmp_path / "full_scale.sp"
+    deck.write_text(full_scale_deck(sizes_of()))
+    need = (sizing.FOLD - sizing.FIXED) * 1e6
+    reached = {}
+    for name, (section, vdd, temp) in LOCKED_CORNERS.items():
+        figures = bench.run(deck, [fda_netlist], [f'.lib "{LIBRARY}" {section}'], vdd=vdd, temp=temp)
+        reached[name] = figures["full_scale_ua"][0]
+    assert min(reached.values()) >= sizing.FULL_SCALE * need, reached

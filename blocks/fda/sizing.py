@@ -33,15 +33,24 @@ FOLD = 300e-6
 FIXED = 50e-6
 SINK = FOLD - TAIL / 2
 OUTPUT = 500e-6
-CM_TAIL = 100e-6
 REPLICA = IBIAS
 
-# targets of the solve. The offset target sits well under the 6 mV row,
-# because 30 tt_mm samples of the first sizing read 5.9 mV where this
-# estimate gave 4.4 mV (signoff run of 2026-12-22).
+# Error pair of the common-mode loop. Its diode MCD carries half of CM_TAIL
+# and the controlled folding sources mirror it, so their full scale is
+# CM_TAIL times the mirror ratio and must reach FULL_SCALE times their need.
+# 200 uA keeps the ratio at 2.5, so the diode's pole stays well above the
+# loop's crossing with the folding sources' gates on it.
+CM_TAIL = 200e-6
+FULL_SCALE = 1.5
+
+# Targets of the solve. The offset target sits under the 6 mV row, because
+# this estimate has read up to a fifth low against 30 tt_mm samples. It is
+# not set lower, because the pair that a lower target asks for leaves a slow
+# tail of a few mV on the step at ss_hot, and the settling row then moves
+# a lot with small changes (variant runs of 2026-12-23 in doc/status.md).
 UGF_SS_HOT = 80e6
 PAIR_SIGMA_MV = 1.3
-OFFSET_3SIGMA_MV = 3.6
+OFFSET_3SIGMA_MV = 4.0
 PM_TARGET = 65.0
 PAIR_L = 1.0
 PAIR_FINGERS_MAX = 64
@@ -56,10 +65,12 @@ SENSE_UNITS = 8
 SENSE_C = 0.25e-12
 RESISTOR_W = 0.69
 
-# mirror references: (L, fingers) that carry IBIAS or a set current; the
-# PMOS sources run at L = 2 um to keep their mismatch off the input
+# Mirror references: (L, fingers) that carry IBIAS or a set current. The
+# PMOS mirrors run at L = 1 um, because at 2 um the gates of the folding
+# sources hold the common-mode loop's mirror pole near its crossing. The
+# larger mismatch of the folding sources is bought back with a larger pair.
 NMOS_MIRROR = (2.0, 2)
-PMOS_MIRROR = (2.0, 2)
+PMOS_MIRROR = (1.0, 2)
 
 # devices whose size is a plain choice: names -> (L, fingers); the bias
 # cascodes run long so that their diodes set the wide-swing margin
@@ -77,7 +88,7 @@ FIXED_SIZES = {
     ("mr21",): (0.5, 1),
     ("mr22",): (0.5, 1),
     ("m23", "m24"): (1.0, 4),
-    ("mcd", "mcr"): (2.0, 5),
+    ("mcd", "mcr"): (1.0, 4),
 }
 
 
@@ -129,8 +140,15 @@ def choose(folder=None):
 
     # common-mode part of the folding sources, mirrored from the error pair's diode
     mcd_l, mcd_fingers = fixed("mcd")
+    if mcd_l != pmos_l:
+        raise SizingError(f"mcd at L = {mcd_l:g} um and the PMOS mirrors at {pmos_l:g} um "
+                          f"share the folding sources' array")
+    controlled = fingers_for(FOLD - FIXED, CM_TAIL / 2, mcd_fingers)
+    if controlled / mcd_fingers * CM_TAIL < FULL_SCALE * (FOLD - FIXED) * (1 - 1e-9):
+        raise SizingError(f"the controlled folding sources reach {controlled / mcd_fingers * CM_TAIL * 1e6:g} uA "
+                          f"at full scale, under {FULL_SCALE:g} times their {(FOLD - FIXED) * 1e6:g} uA")
     for name in ("m3c", "m4c"):
-        sizes[name] = (FINGER_W, mcd_l, fingers_for(FOLD - FIXED, CM_TAIL / 2, mcd_fingers))
+        sizes[name] = (FINGER_W, mcd_l, controlled)
 
     for names, (length, count) in FIXED_SIZES.items():
         for name in names:
@@ -294,8 +312,8 @@ def class_ab(sizes, n, p, vdd=3.3):
     return (top + bottom) / 2, (low + high) / 2
 
 
-def predict(sizes, corner, folder=None):
-    """Open-loop figures at one corner: gain, UGF, phase margin, slew rate."""
+def _stages(sizes, corner, folder=None):
+    """Small-signal figures of both stages at one corner, shared by both loops."""
     corner_name, setting, vdd = CORNERS[corner]
     n = tables.load(KIT, "nmos_hv", corner_name, folder)
     p = tables.load(KIT, "pmos_hv", corner_name, folder)
@@ -328,33 +346,97 @@ def predict(sizes, corner, folder=None):
     down = m7["gm"] / gds7 / gds9
     r1 = 1 / (1 / up + 1 / down)
 
-    # second stage: both output devices, loaded by the sense resistor
-    gm2 = m21["gm"] + m22["gm"]
-    r2 = 1 / (gds21 + gds22 + 1 / SENSE_R)
-    gain = m1["gm"] * r1 * gm2 * r2
-
     w, l, units = sizes["ccpa"]
     cc = 2 * units * cap * w * l
-    ugf = m1["gm"] / (2 * math.pi * cc)
 
     # output pole over the load, the devices' drains and the gates that the
     # compensation ties to the output at high frequency
-    c_gates = m21["cgg"] + m22["cgg"]
-    c_out = CLOAD + m21["cdd"] + m22["cdd"] + c_gates
-    output_pole = gm2 / (2 * math.pi * c_out)
+    gm2 = m21["gm"] + m22["gm"]
+    c_out = CLOAD + m21["cdd"] + m22["cdd"] + m21["cgg"] + m22["cgg"]
 
     # The sink's source node is in the path of the compensation current. The
     # folding node's pole is left out, because the compensation current
     # enters there too and brings a left-half-plane zero close to it.
     c_sink = m9["cdd"] + m7["cgs"]
-    sink_pole = m7["gm"] / (2 * math.pi * c_sink)
-    margin = 90 - sum(math.degrees(math.atan(ugf / pole)) for pole in (output_pole, sink_pole))
+    return {"n": n, "p": p, "cap": cap, "m1": m1, "r1": r1, "gm2": gm2, "gds2": gds21 + gds22,
+            "cc": cc, "output": output,
+            "output_pole": gm2 / (2 * math.pi * c_out),
+            "sink_pole": m7["gm"] / (2 * math.pi * c_sink)}
+
+
+def predict(sizes, corner, folder=None):
+    """Open-loop figures at one corner: gain, UGF, phase margin, slew rate."""
+    stage = _stages(sizes, corner, folder)
+    m1, cc = stage["m1"], stage["cc"]
+
+    # second stage loaded by the sense resistors, which a differential output drives
+    r2 = 1 / (stage["gds2"] + 1 / SENSE_R)
+    gain = m1["gm"] * stage["r1"] * stage["gm2"] * r2
+    ugf = m1["gm"] / (2 * math.pi * cc)
+    poles = (stage["output_pole"], stage["sink_pole"])
+    margin = 90 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles)
 
     slew = TAIL / 2 / cc
     return {"gain_db": 20 * math.log10(gain), "ugf_mhz": ugf / 1e6, "pm_deg": margin,
             "slew_v_us": slew / 1e6, "gm1_ms": m1["gm"] * 1e3, "cc_pf": cc * 1e12,
-            "output_pole_mhz": output_pole / 1e6,
-            "sink_pole_mhz": sink_pole / 1e6, "output_ua": output * 1e6}
+            "output_pole_mhz": stage["output_pole"] / 1e6,
+            "sink_pole_mhz": stage["sink_pole"] / 1e6, "output_ua": stage["output"] * 1e6}
+
+
+def predict_cm(sizes, corner, folder=None):
+    """Common-mode loop at one corner: its crossing, margin and poles.
+
+    The error pair's current into MCD is mirrored into both folding nodes,
+    so the loop's transconductance is (gm3c / gmcd) gm23 / 2 into the same
+    Miller-compensated stages as the differential signal. Its poles are the
+    first-stage outputs (dominant), the error pair's output cmd, the output
+    and the sink's source, and the sense node adds a pole-zero pair where
+    the shunt capacitors meet the gate of M23. The input pair's own
+    common-mode path through the feedback wires is left out.
+    """
+    stage = _stages(sizes, corner, folder)
+    n, p, cap = stage["n"], stage["p"], stage["cap"]
+    m23 = _device(n, sizes, "m23", CM_TAIL / 2)
+    mcd = _device(p, sizes, "mcd", CM_TAIL / 2)
+    m3c = _device(p, sizes, "m3c", FOLD - FIXED)
+
+    transconductance = m3c["gm"] / mcd["gm"] * m23["gm"] / 2
+    c_cmd = mcd["cgg"] + 2 * m3c["cgg"] + mcd["cdd"] + m23["cdd"]
+    cmd_pole = mcd["gm"] / (2 * math.pi * c_cmd)
+
+    # the outputs move together, so the sense resistors carry no current
+    gain = transconductance * stage["r1"] * stage["gm2"] / stage["gds2"]
+    first_pole = 1 / (2 * math.pi * stage["r1"] * stage["gm2"] / stage["gds2"] * stage["cc"])
+
+    w, l, _ = sizes["csp"]
+    shunt = cap * w * l
+    sense_zero = 1 / (2 * math.pi * SENSE_R * shunt)
+    sense_pole = 1 / (2 * math.pi * SENSE_R * (shunt + m23["cgg"] / 2))
+    poles = (first_pole, cmd_pole, stage["output_pole"], stage["sink_pole"])
+
+    def loop(frequency):
+        value = gain * (1 + 1j * frequency / sense_zero) / (1 + 1j * frequency / sense_pole)
+        for pole in poles:
+            value /= 1 + 1j * frequency / pole
+        return value
+
+    low, high = 1.0, 1e11
+    if abs(loop(low)) <= 1 or abs(loop(high)) >= 1:
+        raise SizingError(f"the common-mode loop at {corner} does not cross 0 dB between 1 Hz and 100 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossing = low
+    lag = (sum(math.degrees(math.atan(crossing / pole)) for pole in poles + (sense_pole,))
+           - math.degrees(math.atan(crossing / sense_zero)))
+    return {"gain_db": 20 * math.log10(gain), "ugf_mhz": crossing / 1e6, "pm_deg": 180 - lag,
+            "gm_ms": transconductance * 1e3, "first_pole_khz": first_pole / 1e3,
+            "cmd_pole_mhz": cmd_pole / 1e6, "output_pole_mhz": stage["output_pole"] / 1e6,
+            "sink_pole_mhz": stage["sink_pole"] / 1e6, "sense_zero_mhz": sense_zero / 1e6,
+            "sense_pole_mhz": sense_pole / 1e6}
 
 
 def offset_3sigma_mv(sizes, folder=None):
@@ -462,6 +544,12 @@ def report(sizes, folder=None):
                  f"({offset['offset_3sigma_mv']:.2f} mV with sources and sinks)")
     lines.append(f"supply current   {supply_ma(sizes, folder):.2f} mA at tt, "
                  f"outputs {tt['output_ua']:.0f} uA a side")
+    for corner in ("tt", "ss_cold"):
+        cm = predict_cm(sizes, corner, folder)
+        lines.append(f"common-mode loop {cm['ugf_mhz']:.1f} MHz, {cm['pm_deg']:.1f} deg at {corner}; poles "
+                     f"{cm['first_pole_khz']:.1f} kHz, cmd {cm['cmd_pole_mhz']:.0f} MHz, "
+                     f"output {cm['output_pole_mhz']:.0f} MHz, sink {cm['sink_pole_mhz']:.0f} MHz, "
+                     f"sense {cm['sense_pole_mhz']:.2f} MHz with its zero at {cm['sense_zero_mhz']:.2f} MHz")
     return "\n".join(lines + headroom_lines(sizes, folder))
 
 

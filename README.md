@@ -58,7 +58,7 @@ LVS and R-C extraction can't see a missing ring or dummy, so `python3 -m titlay.
 
 ## The amplifier
 
-blocks/fda holds the fully differential amplifier of the video-chain thesis: an NMOS input pair, a folded cascode with wide-swing sinks, a class-AB output stage with floating class-AB control, Miller compensation to the cascode sources, and common-mode feedback through two 200 kOhm resistor strings that end on the ports CMSP and CMSM. `make sizes` runs blocks/fda/sizing.py, which sizes it by the thesis's analytic open-loop method from the gm/ID, passive and tt_mm mismatch tables, and prints the predicted gain, UGF, phase margin, slew rate, offset, supply current and the headroom of every path at ss_cold. blocks/fda/description.py turns the sizes into a description with repeated kit instances, and `make` writes build/sky130A/spice/fda.spice from it until the xschem schematic exists.
+blocks/fda holds the fully differential amplifier of the video-chain thesis: an NMOS input pair, a folded cascode with wide-swing sinks, a class-AB output stage with floating class-AB control, Miller compensation to the cascode sources, and common-mode feedback through two 200 kOhm resistor strings that end on the ports CMSP and CMSM. `make sizes` runs blocks/fda/sizing.py, which sizes it by the thesis's analytic open-loop method from the gm/ID, passive and tt_mm mismatch tables, and prints the predicted gain, UGF, phase margin, slew rate, offset, supply current, the common-mode loop's crossing, margin and poles, and the headroom of every path at ss_cold. The error pair's diode drives the controlled folding sources at a mirror ratio of 2.5 from a 200 uA tail, with the PMOS mirrors at L = 1 um, so that its pole sits well above the common-mode crossing (doc/status.md). blocks/fda/description.py turns the sizes into a description with repeated kit instances, and `make` writes build/sky130A/spice/fda.spice from it until the xschem schematic exists.
 
 | port | function |
 |---|---|
@@ -69,7 +69,7 @@ blocks/fda holds the fully differential amplifier of the video-chain thesis: an 
 | cmsp, cmsm | outer ends of the averaging resistors, wired to outp and outm outside the block |
 | ibias | 20 uA into the block, drawn from vdd |
 
-The benches under benches/fda are plain ngspice decks (loop by Tian's method, step, offset, supply and startup). `signoff run signoff/fda_sky130.toml` runs them at every locked corner. The layout is not drawn yet, so each row is held on the schematic and stands open in signoff/pending with its figure. `python3 -m titlay.bench DECK CELL.spice --lib LIBRARY SECTION` runs one deck with plain ngspice, which the tests use on behavioural stand-ins and on the netlist.
+The benches under benches/fda are plain ngspice decks (loop by Tian's method, step, offset, supply, startup, and cmloop, which opens the common-mode loop in the wires from OUTP to CMSP and from OUTM to CMSM). Our own row holds the common-mode loop's phase margin at 45 degrees or more at every corner, because no binding bench drives the common mode. `signoff run signoff/fda_sky130.toml` runs them at every locked corner. The layout is not drawn yet, so each row is held on the schematic and stands open in signoff/pending with its figure. `python3 -m titlay.bench DECK CELL.spice --lib LIBRARY SECTION` runs one deck with plain ngspice, which the tests use on behavioural stand-ins and on the netlist.
 
 ## Status
 

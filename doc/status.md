@@ -103,16 +103,73 @@ The rows are joined at the left side only, so the two gate nets have slightly di
 
 ## The amplifier on the schematic
 
-The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 448 repeated kit instances and no ideal element. It has no layout yet. `signoff run signoff/fda_sky130.toml` of 2026-12-22 held the schematic to every binding row that has a bench, at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd, rejection and cmloop benches are not written yet.
+The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 438 repeated kit instances and no ideal element. It has no layout yet. `signoff run signoff/fda_sky130.toml` of 2026-12-23 held the schematic to every binding row that has a bench, and to our own startup and common-mode margin rows, at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd and rejection benches are not written yet.
 
-| row | worst on the schematic | where | limit |
-|---|---|---|---|
-| dc_gain | 83.4 dB | ff_hot | at least 70 dB |
-| ugf | 79.0 MHz | ss_hot | at least 50 MHz |
-| phase_margin | 64.3 deg | ss_cold | at least 55 deg |
-| settling | 27.5 ns | ss_hot | at most 60 ns |
-| offset, 3 sigma of 30 samples | 4.23 mV | tt | within 6 mV |
-| supply_current | 2.33 mA | ff_cold | at most 3 mA |
-| startup (ours) | 14.3 mV | ss_cold | at most 100 mV |
+The first sizing is kept as tests/cases/fda_sizes_first.toml. The "before" column is `signoff run` of that netlist on 2026-12-23 (the same figures as the committed run of 2026-12-22, plus the cmloop bench, which did not exist then). The "after" column is the committed sizes.
+
+| row | before | after | where (after) | limit |
+|---|---|---|---|---|
+| dc_gain | 83.4 dB at ff_hot | 77.4 dB | ff_hot | at least 70 dB |
+| ugf | 79.0 MHz at ss_hot | 83.8 MHz | ss_hot | at least 50 MHz |
+| phase_margin | 64.3 deg at ss_cold | 64.0 deg | ss_cold | at least 55 deg |
+| settling | 27.5 ns at ss_hot | 33.4 ns | ss_hot | at most 60 ns |
+| offset, 3 sigma of 30 samples | 4.23 mV | 3.83 mV | tt | within 6 mV |
+| supply_current | 2.33 mA at ff_cold | 2.52 mA | ff_cold | at most 3 mA |
+| startup (ours) | 14.3 mV at ss_cold | 58.4 mV | ss_cold | at most 100 mV |
+| cmloop_margin (ours) | 10.5 deg at ss_cold | 67.2 deg | ss_cold | at least 45 deg (stretch row 60) |
 
 doc/design_review.rst gives every corner of each row, and doc/ci_budget.md the run's wall time.
+
+### The common-mode loop
+
+The common-mode loop runs from the sense node through the error pair M23/M24 and its diode MCD into the controlled folding sources M3c/M4c, and from the folding nodes through the same Miller-compensated stages as the differential signal. benches/fda/cmloop.sp opens it with Tian's injection in the wires from OUTP to CMSP and from OUTM to CMSM, with the differential loop closed, and prints the least margin over every fall of the loop gain through 0 dB.
+
+In the first sizing the diode MCD (5 fingers at L = 2 um, 50 uA) drove the gates of 50 folding fingers at L = 2 um. Its pole sat near 26 MHz at tt, right at the loop's 32 MHz crossing, and the margin was 10.5 to 27.6 deg over the corners. Two of the ways that the architecture names fix it together:
+
+- The error pair's tail went from 100 uA to 200 uA, so MCD carries 100 uA and the mirror ratio to M3c falls from 5 to 2.5. The controlled part still carries 250 uA, and its full scale stays at 2.5 times 200 uA by the mirror ratio.
+- The PMOS mirrors went from L = 2 um to L = 1 um, so M3c/M4c have 20 fingers of 5 by 1 um between them instead of 50 fingers of 5 by 2 um. The sizing predicts the cmd pole near 200 MHz at tt.
+
+The larger mismatch of the shorter folding sources is bought back with a larger pair (34 fingers a side instead of 28), which the sizing chooses against an offset estimate of 4.0 mV. The fixed part of each folding source stays at 50 uA. The supply current grows by the extra 100 uA.
+
+| corner | crossing (MHz) | margin (deg) |
+|---|---|---|
+| tt | 26.2 | 72.5 |
+| ss_hot | 19.1 | 73.4 |
+| ff_cold | 37.3 | 69.9 |
+| ss_cold | 37.3 | 67.2 |
+| ff_hot | 19.1 | 74.4 |
+| sf_hot | 20.9 | 74.1 |
+| fs_cold | 34.9 | 68.4 |
+
+Note that the loop gain reads about 30 to 46 dB at DC with a phase of -180 deg. Once the sense wires are opened, the input pair's own common-mode path through the unity-feedback wires is regenerative (a rise of the inputs' common mode draws more tail current from the folding nodes, which lifts the outputs), and the opened loop has a right-half-plane pole near 0.5 MHz. The closed loop is stable, because the sense path's transconductance is far larger than that of the tail's output conductance, and the loop gain gains phase from that pole before it crosses. The bench reads the margin from -180 deg, which is the distance from the critical point at the crossing. With the inputs held at VCM (a run for diagnosis only, not a bench) the same loop reads 80 dB at DC.
+
+**Second simulation.** tests/cases/fda_cmstep.sp steps VCM by 20 mV at unity differential feedback, and tests/test_cmloop.py turns the overshoot of the sense node into a two-pole margin. On the committed sizes at tt the sense node overshoots 0.8 % (71.3 deg against cmloop's 74.1 deg in that run), and on the first sizes 49.5 % (24.6 deg against 22.9 deg). The outputs overshoot more (7.8 % and 65.5 %), because they follow the inverse of the sense network, whose shunt capacitors lift the first edge by about 9 % above a few MHz. That is why the review read 66 % at tt in the first sizing, and why the test reads the sense node. The band of 0.75 to 1.33 catches a margin off by a factor of 2 and a loop read with the wrong sign.
+
+**Prediction.** blocks/fda/sizing.py predicts the loop's crossing and margin from the tables, with the first-stage outputs as the dominant pole, the cmd pole, the output and sink poles, and the sense node's pole-zero pair. At tt it predicts 37.6 MHz and 74.0 deg against 26.2 MHz and 72.5 deg, and for the first sizing 33.5 MHz and 33.4 deg against 32.4 MHz and 22.9 deg. The crossing reads high in the new sizing, because M3c runs near the edge of saturation (VSD 0.455 V against a vdsat of 0.434 V at tt), so its gm is about four fifths of the table's at 1 V. The margin reads about 10 deg high in the first sizing, because the prediction leaves out the input pair's regenerative path and the bias nodes. tests/test_fda.py holds the crossing within a factor of 1.6 and the margin within 12 deg, and shows that a prediction without the cmd pole misses the first sizing.
+
+**Full scale.** A replica of MCD at the whole 200 uA tail drives a replica of M3c whose drain sits at the amplifier's folding node at that corner. It reaches 383 uA (ss_cold) to 399 uA (ff_hot) against the 375 uA that is 1.5 times its need. That margin is thin, because M3c's drain sits within a few tens of mV of its saturation edge.
+
+**Corner crossing.** At fs, -55 C and 2.97 V with the MIM and resistors low, which no locked corner has, cmloop reads 65.8 deg at 39.5 MHz, startup 57.6 mV, the differential loop 64.7 deg at 190 MHz, and settling 27.3 ns (titlay.bench with the kit's combined files, 2026-12-23).
+
+**Quartered tail.** With M0 at a quarter the ugf row still catches the fault (46.7 MHz at tt), and the output common mode now sits 189 mV from VCM after the all-zero start, against 144 mV before. misses:fda_quartered_tail_common_mode stays.
+
+### What the mended loop costs
+
+- The output common mode sits 55 mV above VCM at tt and 58 mV at ss_cold, against 10 mV before. M3c carries less than 2.5 times MCD's current at its low VSD, so the error pair runs unbalanced (119 uA against 81 uA at tt). Our startup row holds it (at most 100 mV), and no row of the specification reads it. A mirror ratio of 2.75 halved it (27.9 mV) but took the worst margin to 62.7 deg.
+- The offset estimate rose from 3.6 to 4.0 mV. A larger pair, which a 3.6 mV target asks for, leaves a slow tail of 2 to 3 mV on the step at ss_hot (40 to 60 ns after the edge), and the settling figure then moves a lot for a small change. Variant runs of 2026-12-23 (netlists not kept) gave 28.3 ns at 28 fingers a side, 33.4 ns at 34, 36.0 ns at 38, 43.8 ns at 42 and 71.6 ns at 44. In runs for diagnosis on the 42-finger variant, holding ibias at its operating voltage left the settling at 42.9 ns, and holding bp, abp or abn at theirs shortened it by 6 to 8 ns each, so its cause is not one bias node. It is not found yet.
+- The DC gain fell by 6 dB at ff_hot, because the folding sources at L = 1 um have a lower output resistance.
+
+### Attempts on the way
+
+Each line is a `signoff sim` or `signoff run` of a variant netlist on 2026-12-23 (not kept), with the worst common-mode margin over the seven corners.
+
+| variant | worst margin | why it was left |
+|---|---|---|
+| first sizing | 10.5 deg | the cmd pole at the crossing |
+| error pair tail 200 uA, ratio 2.5, L = 2 um | 33.0 deg | the cmd pole still near the crossing |
+| as above with M23/M24 at 2 fingers of L = 2 um | 48.4 deg | startup 172 mV at fs_cold, the error pair's tail out of headroom |
+| tail 400 uA, ratio 1.25, L = 2 um | 59.8 to 63.3 deg | startup 180 to 382 mV, 0.3 mA more supply |
+| ratio 2, 31 uA a finger at L = 2 um | 69.6 deg | gain 69.6 dB at ff_hot and startup 211 mV, M3c in triode |
+| an ideal capacitor of 0.5 to 2 pF from the sense node to VSS, ratio 2.5, L = 2 um (for diagnosis) | 47.6 to 51.6 deg | the crossing falls but the lag stays |
+| L = 1 um, ratio 2.5, pair at a 3.6 mV target | 69.6 deg | settling 43.8 ns on the slow tail |
+| L = 1 um, ratio 2.5, pair at a 4.0 mV target | 67.2 deg | committed |
