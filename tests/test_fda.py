@@ -307,7 +307,7 @@ def test_controlled_full_scale_at_its_limit(monkeypatch, full_scale, fails):
 
 def test_error_pair_diode_must_share_the_mirror_length(monkeypatch):
     monkeypatch.setitem(sizing.FIXED_SIZES, ("mcd", "mcr"), (2.0, 4))
-    with pytest.raises(sizing.SizingError, match="share the folding sources"):
+    with pytest.raises(sizing.SizingError, match="can't mirror into the folding sources"):
         sizing.choose()
 
 

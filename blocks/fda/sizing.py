@@ -141,8 +141,8 @@ def choose(folder=None):
     # common-mode part of the folding sources, mirrored from the error pair's diode
     mcd_l, mcd_fingers = fixed("mcd")
     if mcd_l != pmos_l:
-        raise SizingError(f"mcd at L = {mcd_l:g} um and the PMOS mirrors at {pmos_l:g} um "
-                          f"share the folding sources' array")
+        raise SizingError(f"mcd at L = {mcd_l:g} um can't mirror into the folding sources' array, "
+                          f"whose fixed part follows the PMOS mirrors at L = {pmos_l:g} um")
     controlled = fingers_for(FOLD - FIXED, CM_TAIL / 2, mcd_fingers)
     if controlled / mcd_fingers * CM_TAIL < FULL_SCALE * (FOLD - FIXED) * (1 - 1e-9):
         raise SizingError(f"the controlled folding sources reach {controlled / mcd_fingers * CM_TAIL * 1e6:g} uA "
