@@ -294,7 +294,7 @@ another run.
        45.5 deg (and 59.5 and 60.5 deg for the stretch row) in
        tests/test_benches.py. The mended schematic reads 67.2 deg at ss_cold
        and at least 68.4 deg elsewhere. The row stays open in signoff/pending
-       until the layout exists. tests/test_fda.py compares the sizing's
+       until the layout exists. tests/test_cmloop.py compares the sizing's
        predicted crossing and margin with cmloop at tt.
    * - 19\. A capacitor on the error pair's output makes the margin worse
      - The compensation capacitors already make the first-stage outputs the

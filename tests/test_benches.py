@@ -98,37 +98,45 @@ def cm_loop_gain(f, a0, p1, p2, f0, p3, ro, sign):
     return sign * error * output * sense
 
 
-def cm_loop(**values):
-    """DC gain in dB, UGF in MHz and phase margin in degrees of the cmloop stand-in.
+def cm_loop_falls(**values):
+    """(UGF in MHz, margin in degrees) of every fall of the stand-in's |T| through 0 dB.
 
-    The stand-in has real poles and no zero. Its |T| therefore falls through
-    0 dB once at most. The phase is followed from 1 Hz in small steps, and a start
-    near +180 degrees counts as 180 degrees of lag, as the bench reads it.
+    The phase is followed from 1 Hz in small steps, and a start near +180
+    degrees counts as 180 degrees of lag, as the bench reads it. Each fall is
+    placed by |T| in dB and log f between the two steps around it.
     """
-    def gain(f):
-        return cm_loop_gain(f, **values)
-
-    # unity crossing by bisection in log f over the bench's 1 Hz to 10 GHz
-    low, high = 0.0, 10.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        if abs(gain(10 ** middle)) >= 1:
-            low = middle
-        else:
-            high = middle
-
-    # phase unwrapped from 1 Hz up to the crossing
-    previous = gain(1.0)
+    steps = 20000
+    falls = []
+    frequency = 1.0
+    previous = cm_loop_gain(frequency, **values)
     phase = math.degrees(cmath.phase(previous))
     if phase > 90:
         phase -= 360
-    for k in range(1, 2001):
-        now = gain(10 ** (low * k / 2000))
+    for k in range(1, steps + 1):
+        last_frequency, last_phase = frequency, phase
+        frequency = 10 ** (10 * k / steps)
+        now = cm_loop_gain(frequency, **values)
         phase += math.degrees(cmath.phase(now / previous))
+        if abs(previous) >= 1 > abs(now):
+            before, after = 20 * math.log10(abs(previous)), 20 * math.log10(abs(now))
+            share = before / (before - after)
+            falls.append((last_frequency * (frequency / last_frequency) ** share / 1e6,
+                          180 + last_phase + share * (phase - last_phase)))
         previous = now
+    return falls
 
-    return {"dc_gain_db": 20 * math.log10(abs(gain(1.0))), "ugf_mhz": 10 ** low / 1e6,
-            "pm_deg": 180 + phase}
+
+def cm_loop(**values):
+    """DC gain in dB, UGF in MHz and phase margin in degrees of the cmloop stand-in.
+
+    The stand-in without a resonance has real poles and no zero, so its |T|
+    falls through 0 dB once.
+    """
+    falls = cm_loop_falls(**values)
+    assert len(falls) == 1, falls
+    (ugf_mhz, pm_deg), = falls
+    return {"dc_gain_db": 20 * math.log10(abs(cm_loop_gain(1.0, **values))), "ugf_mhz": ugf_mhz,
+            "pm_deg": pm_deg}
 
 
 def settling_ns(gm, c1, current):
@@ -260,41 +268,19 @@ def test_cmloop_at_its_limits(row, p2, target, fails):
     assert (figures["pm_deg"][0] >= spec(row)["min"]) is not fails
 
 
-def test_cmloop_of_three_poles():
-    values = CMLOOP | {"p2": 50e6, "p3": 26e6}
+# a third pole near the crossing, and a loop whose phase starts near +180
+# degrees, which must read as lag and not as lead
+@pytest.mark.parametrize("changes, hand_deg", [
+    ({"p2": 50e6, "p3": 26e6}, -10.02),
+    ({"sign": -1}, -125.84),
+], ids=["three_poles", "regenerative"])
+def test_cmloop_negative_margin(changes, hand_deg):
+    values = CMLOOP | changes
     expected = cm_loop(**values)
-    assert expected["pm_deg"] == pytest.approx(-10.02, abs=0.01)
+    assert expected["pm_deg"] == pytest.approx(hand_deg, abs=0.01)
     figures = run("cmloop", "cmloop", **values)
     check_cmloop(figures, expected)
     assert figures["pm_deg"][0] < 0
-
-
-def test_cmloop_regenerative():
-    # the phase starts near +180 degrees and must read as lag, not lead
-    values = CMLOOP | {"sign": -1}
-    expected = cm_loop(**values)
-    assert expected["pm_deg"] == pytest.approx(-125.84, abs=0.01)
-    figures = run("cmloop", "cmloop", **values)
-    check_cmloop(figures, expected)
-    assert figures["pm_deg"][0] < 0
-
-
-def cm_loop_falls(**values):
-    """(UGF in MHz, margin in degrees) of every fall of the stand-in's |T| through 0 dB."""
-    steps = 20000
-    falls = []
-    previous = cm_loop_gain(1.0, **values)
-    phase = math.degrees(cmath.phase(previous))
-    if phase > 90:
-        phase -= 360
-    for k in range(1, steps + 1):
-        frequency = 10 ** (10 * k / steps)
-        now = cm_loop_gain(frequency, **values)
-        phase += math.degrees(cmath.phase(now / previous))
-        if abs(previous) >= 1 > abs(now):
-            falls.append((frequency / 1e6, 180 + phase))
-        previous = now
-    return falls
 
 
 def test_cmloop_takes_the_least_margin_of_two_falls():

@@ -22,6 +22,7 @@ TT = [f'.lib "{LIBRARY}" tt']
 
 sys.path.insert(0, str(ROOT / "blocks" / "fda"))
 import description  # noqa: E402
+import sizing  # noqa: E402
 
 
 # hand calculations
@@ -126,20 +127,28 @@ def test_standin_with_regenerative_loop():
 
 # the amplifier at tt
 
+@pytest.fixture(scope="module", params=[(SIZES, None), (FIRST_SIZES, 100e-6)], ids=["committed", "first"])
+def amplifier(request, tmp_path_factory):
+    """Netlist, sizes, error pair tail and cmloop figures of one sizing at tt."""
+    sizes_file, cm_tail = request.param
+    loaded = description.load_sizes(str(sizes_file))
+    path = tmp_path_factory.mktemp("fda") / "fda.spice"
+    netlist.write(description.describe(loaded, "sky130A"), "sky130A", str(path))
+    sizes = {name: (entry["w"], entry["l"], entry["m"]) for name, entry in loaded["device"].items()}
+    return {"path": path, "sizes": sizes, "cm_tail": cm_tail or sizing.CM_TAIL,
+            "first": cm_tail is not None, "cmloop": bench.run(CMLOOP, [path], TT)}
+
+
 # Equivalent margin within 0.75 to 1.33 of the cmloop margin, a band narrower
 # than a factor of 2 end to end, so a margin doubled or halved from a passing
 # pair, or one of the wrong sign, falls outside it.
 RATIO_LOW, RATIO_HIGH = 0.75, 1 / 0.75
 
 
-@pytest.mark.parametrize("sizes", [SIZES, FIRST_SIZES], ids=["committed", "first"])
-def test_amplifier_step_follows_the_margin(tmp_path, sizes):
-    path = tmp_path / "fda.spice"
-    netlist.write(description.describe(description.load_sizes(str(sizes)), "sky130A"),
-                  "sky130A", str(path))
-    margin = bench.run(CMLOOP, [path], TT)["pm_deg"][0]
+def test_amplifier_step_follows_the_margin(amplifier):
+    margin = amplifier["cmloop"]["pm_deg"][0]
     assert margin > 0
-    step = bench.run(CMSTEP, [path], TT)
+    step = bench.run(CMSTEP, [amplifier["path"]], TT)
     assert step["tail_pct"][0] < 0.1
 
     # The sense node, not the outputs: the outputs add the sense network's
@@ -153,3 +162,21 @@ def test_amplifier_step_follows_the_margin(tmp_path, sizes):
     # a step without overshoot only bounds the equivalent margin from below
     if overshoot > 0:
         assert ratio >= RATIO_LOW, detail
+
+
+# The first sizing put the cmd pole at the crossing, where leaving it out of
+# the prediction moves the margin by about 50 deg. The prediction leaves out
+# the input pair's own common-mode path and the bias nodes, which read about
+# 10 deg of extra lag in the first sizing.
+def test_predicted_loop_matches_simulation(amplifier, monkeypatch):
+    monkeypatch.setattr(sizing, "CM_TAIL", amplifier["cm_tail"])
+    predicted = sizing.predict_cm(amplifier["sizes"], "tt")
+    simulated = amplifier["cmloop"]
+    ratio = simulated["ugf_mhz"][0] / predicted["ugf_mhz"]
+    assert 1 / 1.6 <= ratio <= 1.6, (simulated, predicted)
+    assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 12, (simulated, predicted)
+
+    # the same prediction without the cmd pole must miss the first sizing
+    if amplifier["first"]:
+        lag = math.degrees(math.atan(predicted["ugf_mhz"] / predicted["cmd_pole_mhz"]))
+        assert abs(simulated["pm_deg"][0] - (predicted["pm_deg"] + lag)) > 12

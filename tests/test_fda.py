@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import sys
@@ -35,11 +34,14 @@ def sizes_of(path=SIZES):
     return {name: (entry["w"], entry["l"], entry["m"]) for name, entry in loaded["device"].items()}
 
 
+def write_netlist(path, loaded):
+    netlist.write(description.describe(loaded, "sky130A"), "sky130A", str(path))
+    return str(path)
+
+
 @pytest.fixture(scope="module")
 def fda_netlist(tmp_path_factory):
-    path = tmp_path_factory.mktemp("fda") / "fda.spice"
-    netlist.write(description.describe(description.load_sizes(SIZES), "sky130A"), "sky130A", str(path))
-    return str(path)
+    return write_netlist(tmp_path_factory.mktemp("fda") / "fda.spice", description.load_sizes(SIZES))
 
 
 # sizes file
@@ -241,10 +243,9 @@ def test_predicted_slew_rate_matches_simulation_at_ss_hot(fda_netlist):
 def quartered(tmp_path_factory):
     loaded = description.load_sizes(SIZES)
     loaded["device"]["m0"]["m"] //= 4
-    path = tmp_path_factory.mktemp("quartered") / "fda.spice"
-    netlist.write(description.describe(loaded, "sky130A"), "sky130A", str(path))
+    path = write_netlist(tmp_path_factory.mktemp("quartered") / "fda.spice", loaded)
     sizes = {name: (entry["w"], entry["l"], entry["m"]) for name, entry in loaded["device"].items()}
-    return str(path), sizes
+    return path, sizes
 
 
 def test_quartered_tail_ugf_follows_gm1(quartered, monkeypatch):
@@ -263,36 +264,8 @@ def test_quartered_tail_keeps_the_common_mode(quartered):
     assert figures["cm_error_op_mv"][0] <= 100
 
 
-# common-mode loop: the sizing's prediction against cmloop at tt
-
-FIRST_SIZES = "tests/cases/fda_sizes_first.toml"
-
-
-def cm_netlist(path, sizes_file):
-    netlist.write(description.describe(description.load_sizes(sizes_file), "sky130A"), "sky130A", str(path))
-    return str(path)
-
-
-# The first sizing put the cmd pole at the crossing, where leaving it out of
-# the prediction moves the margin by about 50 deg. The prediction leaves out
-# the input pair's own common-mode path and the bias nodes, which read about
-# 10 deg of extra lag in the first sizing.
-@pytest.mark.parametrize("sizes_file, cm_tail", [(SIZES, None), (FIRST_SIZES, 100e-6)],
-                         ids=["committed", "first"])
-def test_predicted_common_mode_loop_matches_simulation(tmp_path, monkeypatch, sizes_file, cm_tail):
-    if cm_tail is not None:
-        monkeypatch.setattr(sizing, "CM_TAIL", cm_tail)
-    predicted = sizing.predict_cm(sizes_of(sizes_file), "tt")
-    simulated = bench.run("benches/fda/cmloop.sp", [cm_netlist(tmp_path / "fda.spice", sizes_file)], TT)
-    ratio = simulated["ugf_mhz"][0] / predicted["ugf_mhz"]
-    assert 1 / 1.6 <= ratio <= 1.6, (simulated, predicted)
-    assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 12, (simulated, predicted)
-
-    # the same prediction without the cmd pole must miss the first sizing
-    if cm_tail is not None:
-        lag = math.degrees(math.atan(predicted["ugf_mhz"] / predicted["cmd_pole_mhz"]))
-        assert abs(simulated["pm_deg"][0] - (predicted["pm_deg"] + lag)) > 12
-
+# common-mode loop: the sizing's limits (the prediction against cmloop is in
+# tests/test_cmloop.py, beside the step on VCM)
 
 @pytest.mark.parametrize("full_scale, fails", [(2.0, False), (2.01, True)])
 def test_controlled_full_scale_at_its_limit(monkeypatch, full_scale, fails):

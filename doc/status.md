@@ -145,7 +145,7 @@ Note that the loop gain reads about 30 to 46 dB at DC with a phase of -180 deg. 
 
 **Second simulation.** tests/cases/fda_cmstep.sp steps VCM by 20 mV at unity differential feedback, and tests/test_cmloop.py turns the overshoot of the sense node into a two-pole margin. On the committed sizes at tt the sense node overshoots 0.8 % (71.3 deg against cmloop's 74.1 deg in that run), and on the first sizes 49.5 % (24.6 deg against 22.9 deg). The outputs overshoot more (7.8 % and 65.5 %), because they follow the inverse of the sense network, whose shunt capacitors lift the first edge by about 9 % above a few MHz. That is why the review read 66 % at tt in the first sizing, and why the test reads the sense node. The band of 0.75 to 1.33 catches a margin off by a factor of 2 and a loop read with the wrong sign.
 
-**Prediction.** blocks/fda/sizing.py predicts the loop's crossing and margin from the tables, with the first-stage outputs as the dominant pole, the cmd pole, the output and sink poles, and the sense node's pole-zero pair. At tt it predicts 37.6 MHz and 74.0 deg against 26.2 MHz and 72.5 deg, and for the first sizing 33.5 MHz and 33.4 deg against 32.4 MHz and 22.9 deg. The crossing reads high in the new sizing, because M3c runs near the edge of saturation (VSD 0.455 V against a vdsat of 0.434 V at tt), so its gm is about four fifths of the table's at 1 V. The margin reads about 10 deg high in the first sizing, because the prediction leaves out the input pair's regenerative path and the bias nodes. tests/test_fda.py holds the crossing within a factor of 1.6 and the margin within 12 deg, and shows that a prediction without the cmd pole misses the first sizing.
+**Prediction.** blocks/fda/sizing.py predicts the loop's crossing and margin from the tables, with the first-stage outputs as the dominant pole, the cmd pole, the output and sink poles, and the sense node's pole-zero pair. At tt it predicts 37.6 MHz and 74.0 deg against 26.2 MHz and 72.5 deg, and for the first sizing 33.5 MHz and 33.4 deg against 32.4 MHz and 22.9 deg. The crossing reads high in the new sizing, because M3c runs near the edge of saturation (VSD 0.455 V against a vdsat of 0.434 V at tt), so its gm is about four fifths of the table's at 1 V. The margin reads about 10 deg high in the first sizing, because the prediction leaves out the input pair's regenerative path and the bias nodes. tests/test_cmloop.py holds the crossing within a factor of 1.6 and the margin within 12 deg, and shows that a prediction without the cmd pole misses the first sizing.
 
 **Full scale.** A replica of MCD at the whole 200 uA tail drives a replica of M3c whose drain sits at the amplifier's folding node at that corner. It reaches 383 uA (ss_cold) to 399 uA (ff_hot) against the 375 uA that is 1.5 times its need. That margin is thin, because M3c's drain sits within a few tens of mV of its saturation edge.
 
