@@ -75,13 +75,31 @@ another run.
      - For MOS cells, ``python3 -m titlay.geometry`` (``make geometry``, and
        tests/test_geometry.py on a fresh build of every reference cell). It
        finds each group's ring as a tap polygon with one hole, of the group's
-       kind, with licon on all four sides and a closed metal1 loop, whose
-       hole holds every unit of the group and its dummies, no unit of another
-       group and no other tap. Must-fail cases in tests/cases/geometry: a
-       pair's ring deleted, a slit of one grid step in the tap, a side
-       without licon, a slit in the metal1, a ring deleted under a larger
-       ring that encloses two pairs, and one of the three rings of a cascode
-       mirror deleted. The fault ``ring_deleted`` of
+       kind, whose hole holds every unit of the group and its dummies, no
+       unit of another group and no other tap. It reads every layer of the
+       ring's stack that the kit table names (RING_STACK, on sky130A tap,
+       licon, li, mcon and met1, with the tap's implant and well from RINGS):
+       each conductor is one closed loop over the tap, and each cut is the
+       kit's square and lines the straight part of every side with no gap
+       as wide as one more cut and its space. Must-fail cases in
+       tests/cases/geometry: a pair's ring deleted, a slit of one grid step
+       in the tap, a side without licon, a slit in the metal1, a ring
+       deleted under a larger ring that encloses two pairs, and one of the
+       three rings of a cascode mirror deleted. The review's draw of 40
+       random layout faults (seed 20261222) let three ring faults through
+       the earlier check, which read only licon and metal1; each is now a
+       must-fail case of ``layer_cut.py`` in test_ring_stack_cut_fails: 745
+       nm of mcon across the right side of pair_nmos_w5_l1_m24, 890 nm of
+       mcon across the bottom side of the M4/M3 ring of
+       mirror_pmos_w5_l2_r1, and 970 nm of li cut from the top side of
+       pair_nmos_w1p92_l1_m8. ``cuts_spread.py`` opens a gap in the mcon and
+       in the licon of a lone ring at the limit (passes at one cut and its
+       space less 5 nm, fails at one cut and its space). The draw's one
+       escape that was not a ring fault, one active finger of M2 of mirror_pmos_w5_l2_r2 moved
+       20 nm, shifts M2's centroid by 2.5 nm, inside the specification's one
+       grid step; test_mirror_finger_moved_along_its_row keeps it as a case
+       that must pass, with 40 nm (5.0 nm, passes) and 45 nm (5.6 nm,
+       fails). The fault ``ring_deleted`` of
        signoff/primitives_sky130.toml (tests/faults/ring_deleted.patch)
        drops the ring of pair_nmos_w5_l1_m8, and ``signoff run`` shows the
        ring check catching it. The resistor-array and MIM-array cases come

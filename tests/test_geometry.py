@@ -2,6 +2,7 @@ import importlib.util
 import pathlib
 import shutil
 import sys
+import types
 from fractions import Fraction
 
 import klayout.db as db
@@ -103,13 +104,77 @@ def test_ring_with_a_slit_of_one_grid_step_fails(built, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("fault, reason", [("ring_side_bare", "no licon on its left side"),
-                                           ("ring_metal_slit", "its metal1 is not one closed loop")])
+                                           ("ring_metal_slit", "its met1 is not one closed loop")])
 def test_ring_without_cuts_or_metal_on_one_side_fails(built, tmp_path, capsys, fault, reason):
     path = edited(built / f"{PAIR}.gds", tmp_path, fault)
     status, out, _ = run(capsys, path)
     assert status == 1
     assert verdict(out, PAIR) == f"{PAIR}: miss in rings"
     assert f"group ma/mb: the ring around it: {reason}" in out
+
+
+# faults of the ring's upper layers that the ring check let through before it
+# read the whole stack, drawn from the review's random draw of layout faults
+# (seed 20261222): mcon cut across a side, and li cut from a side
+
+MCON = (67, 44)
+LI = (67, 20)
+LICON = (66, 44)
+
+
+@pytest.mark.parametrize("name, group, layer, box, reason", [
+    ("pair_nmos_w5_l1_m24", "ma/mb", MCON, (39.780, 3.965, 40.230, 4.710),
+     "room for another mcon on its right side, a gap of 0.910 um at y 3.845 to 4.755 um"),
+    ("mirror_pmos_w5_l2_r1", "m4/m3", MCON, (52.530, 0.400, 53.420, 0.850),
+     "room for another mcon on its bottom side, a gap of 0.975 um at x 52.445 to 53.420 um"),
+    ("pair_nmos_w1p92_l1_m8", "ma/mb", LI, (9.115, 9.660, 10.085, 10.110), "its li is not one closed loop"),
+])
+def test_ring_stack_cut_fails(built, tmp_path, capsys, name, group, layer, box, reason):
+    path = edited(built / f"{name}.gds", tmp_path, "layer_cut", layer=layer, box=box)
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, name) == f"{name}: miss in rings"
+    assert f"group {group}: the ring around it: " in out
+    assert reason in out
+
+
+@pytest.mark.parametrize("layer, name, limit", [(MCON, "mcon", 170 + 190), (LICON, "licon", 170 + 170)])
+@pytest.mark.parametrize("past", [False, True])
+def test_gap_in_a_row_of_ring_cuts_at_its_limit(built, tmp_path, capsys, layer, name, limit, past):
+    # the gap opens from the cut space to space + shift; it fails from one cut and its space
+    shift = 170 if past else 165
+    path = edited(built / "ring_ptap.gds", tmp_path, "cuts_spread", layer=layer, shift=shift)
+    status, out, _ = run(capsys, path)
+    if past:
+        assert status == 1
+        assert f"room for another {name} on its left side, a gap of {limit / 1000:.3f} um" in out
+    else:
+        assert status == 0, out
+
+
+def test_largest_gap_in_either_order():
+    # the wider of two inner gaps, first or second, with the cuts given in either order
+    assert geometry.largest_gap(0, 100, [(10, 20), (50, 60), (70, 95)]) == (30, 20, 50)
+    assert geometry.largest_gap(0, 100, [(70, 95), (50, 60), (10, 20)]) == (30, 20, 50)
+    assert geometry.largest_gap(0, 100, [(10, 40), (50, 60), (90, 95)]) == (30, 60, 90)
+    assert geometry.largest_gap(0, 100, [(90, 95), (10, 40), (50, 60)]) == (30, 60, 90)
+    # the end gaps count, the wider end wins in either order
+    assert geometry.largest_gap(0, 100, [(45, 55)]) == (45, 0, 45)  # equal ends, the first kept
+    assert geometry.largest_gap(0, 100, [(40, 50)]) == (50, 50, 100)
+    assert geometry.largest_gap(0, 100, [(50, 60)]) == (50, 0, 50)
+    # overlapping cuts leave no negative gap
+    assert geometry.largest_gap(0, 100, [(0, 60), (40, 100)]) == (0, 0, 0)
+    assert geometry.largest_gap(0, 100, []) == (100, 0, 100)
+
+
+@pytest.mark.parametrize("stack", [None, ("tap", "licon"), ("li", "mcon", "met1"), ("tap", "licon", "nolayer"),
+                                   ("tap", "met1", "li")])
+def test_a_kit_without_a_full_ring_stack_is_refused(stack):
+    kit = types.SimpleNamespace(NAME="nokit", LAYERS=KIT.LAYERS, RULES=KIT.RULES)
+    if stack is not None:
+        kit.RING_STACK = stack
+    with pytest.raises(geometry.GeometryError, match="nokit kit table"):
+        geometry.ring_stack(kit)
 
 
 def test_lone_ring_with_a_slit_fails(built, tmp_path, capsys):
@@ -164,6 +229,26 @@ def test_shifted_device_and_its_centroids(built, tmp_path, capsys, dx, dy, passe
     else:
         assert status == 1
         assert verdict(out, PAIR) == f"{PAIR}: miss in centroids"
+
+
+# one active finger of M2 moved along its row: the review's 20 nm move shifts
+# M2's centroid by 2.5 nm, within the grid step; 40 nm reaches the step, 45 nm
+# passes it
+
+FINGER = (32.500, 16.000, 34.550, 22.000)  # poly x 32.520 to 34.520 um, y 16.080 to 21.830 um
+
+
+@pytest.mark.parametrize("dx, spread, passes", [(20, 2.5, True), (40, 5.0, True), (45, 5.6, False)])
+def test_mirror_finger_moved_along_its_row(built, tmp_path, capsys, dx, spread, passes):
+    name = "mirror_pmos_w5_l2_r2"
+    path = edited(built / f"{name}.gds", tmp_path, "finger_move", box=FINGER, dx=dx)
+    status, out, _ = run(capsys, path)
+    assert figure(out, "centroids") == f"centroids: worst spread {spread:.1f} nm in x, 0.0 nm in y (group m1/m2)"
+    if passes:
+        assert status == 0, out
+    else:
+        assert status == 1
+        assert verdict(out, name) == f"{name}: miss in centroids"
 
 
 # a cell of two groups, each in its own ring, inside a larger ring

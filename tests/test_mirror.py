@@ -182,7 +182,7 @@ def test_rout_just_inside_and_just_past_a_factor_of_2():
     assert not rout_holds(hand / 2.01, hand)
 
 
-# reading sim output made up by hand
+# reading sim output: lines written for this test in the form the mirror bench prints
 
 GOOD = ("mirror_nmos_r1 tt: iout_ua=40.038, ratio=1.0009, vin_v=1.09, vbias_v=1.37, "
         "rout_mohm=21.121\nNot a sign-off. Extracted netlists\n")

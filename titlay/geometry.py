@@ -474,8 +474,6 @@ def find_rings(extraction):
     """Every tap polygon with exactly one hole, with the ring kinds it qualifies as and its faults."""
     kit = extraction.kit
     wells = {spec["well"] for spec in kit.RINGS.values() if spec["well"]}
-    licon = extraction.region("licon")
-    metal = extraction.region("met1")
     rings = []
     for polygon in extraction.region("tap").each():
         if polygon.holes() != 1:
@@ -490,24 +488,96 @@ def find_rings(extraction):
             if not spec["well"] and any(not (tap & extraction.region(well)).is_empty() for well in wells):
                 continue
             kinds.append(kind)
-
-        faults = []
-        outer = polygon.bbox()
-        hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
-        sides = {
-            "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
-            "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
-            "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
-            "top": db.Box(hole.left, hole.top, hole.right, outer.top),
-        }
-        bare = [side for side, box in sides.items() if (licon & tap & db.Region(box)).is_empty()]
-        if bare:
-            faults.append(f"no licon on its {', '.join(bare)} side")
-        loops = list((metal & tap).merged().each())
-        if len(loops) != 1 or loops[0].holes() != 1:
-            faults.append("its metal1 is not one closed loop")
-        rings.append(Ring(polygon, kinds, faults))
+        rings.append(Ring(polygon, kinds, stack_faults(extraction, polygon)))
     return rings
+
+
+def ring_stack(kit):
+    """The kit's ring layers as (below, cut, above) triples and its conductors over the tap."""
+    stack = tuple(getattr(kit, "RING_STACK", ()))
+    if len(stack) < 3 or len(stack) % 2 == 0 or stack[0] != "tap":
+        raise GeometryError(f"the {kit.NAME} kit table gives no ring stack of the form "
+                            f"tap, cut, conductor[, cut, conductor ...]: {stack!r}")
+    for name in stack:
+        if name not in kit.LAYERS:
+            raise GeometryError(f"the {kit.NAME} kit table's ring stack names {name!r}, "
+                                f"which is not one of its layers")
+    for cut in stack[1::2]:
+        if cut not in kit.RULES or f"{cut}_space" not in kit.RULES:
+            raise GeometryError(f"the {kit.NAME} kit table gives no size and space for the "
+                                f"ring's cut {cut!r}")
+    return list(zip(stack[0::2], stack[1::2], stack[2::2])), stack[2::2]
+
+
+def ring_sides(polygon):
+    """The straight part of each side of a ring, between the corners of its hole,
+    with the axis (0 for x, 1 for y) it runs along."""
+    outer = polygon.bbox()
+    hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    return {
+        "left": (db.Box(outer.left, hole.bottom, hole.left, hole.top), 1),
+        "right": (db.Box(hole.right, hole.bottom, outer.right, hole.top), 1),
+        "bottom": (db.Box(hole.left, outer.bottom, hole.right, hole.bottom), 0),
+        "top": (db.Box(hole.left, hole.top, hole.right, outer.top), 0),
+    }
+
+
+def largest_gap(start, end, intervals):
+    """The widest stretch of [start, end] that no interval covers, as (width, low, high).
+
+    intervals: (low, high) pairs in any order. Of equal widths the first is kept.
+    """
+    best = None
+    position = start
+    for low, high in sorted(intervals) + [(end, end)]:
+        if best is None or low - position > best[0]:
+            best = (low - position, position, low)
+        position = max(position, high)
+    return best
+
+
+def stack_faults(extraction, polygon):
+    """The faults of a ring's layers above its tap, as the kit's ring stack names them.
+
+    Each conductor over the tap is one closed loop. Each cut that joins the
+    conductors below and above it is the kit's square, and the cuts line the
+    straight part of every side, with no gap wide enough for one more cut and
+    its space.
+    """
+    kit = extraction.kit
+    triples, conductors = ring_stack(kit)
+    tap = db.Region(polygon)
+    faults = []
+    for conductor in conductors:
+        loops = list((extraction.region(conductor) & tap).merged().each())
+        if len(loops) != 1 or loops[0].holes() != 1:
+            faults.append(f"its {conductor} is not one closed loop")
+    sides = ring_sides(polygon)
+    for below, cut, above in triples:
+        size, space = kit.RULES[cut], kit.RULES[f"{cut}_space"]
+        joined = tap & extraction.region(below) & extraction.region(above)
+        cuts = [shape for shape in extraction.region(cut).interacting(tap).each() if covers(joined, shape)]
+        odd = [shape for shape in cuts
+               if not shape.is_box() or shape.bbox().width() != size or shape.bbox().height() != size]
+        if odd:
+            faults.append(f"{count(len(odd), cut)} on it not {size} nm square")
+        bare = []
+        for side, (box, axis) in sides.items():
+            spans = [(shape.bbox().left, shape.bbox().right) if axis == 0 else
+                     (shape.bbox().bottom, shape.bbox().top)
+                     for shape in cuts if box.contains(shape.bbox().center())]
+            if not spans:
+                bare.append(side)
+                continue
+            ends = (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+            width, low, high = largest_gap(*ends, spans)
+            if width >= size + space:
+                faults.append(f"room for another {cut} on its {side} side, a gap of "
+                              f"{extraction.um(width):.3f} um at {'xy'[axis]} "
+                              f"{extraction.um(low):.3f} to {extraction.um(high):.3f} um")
+        if bare:
+            faults.append(f"no {cut} on its {', '.join(bare)} side")
+    return faults
 
 
 def ring_of_group(group, members, others, rings, taps):

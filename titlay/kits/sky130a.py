@@ -120,6 +120,13 @@ RULES = {
     "nwell_diff_enclosure": 400,  # hvdifftap.? 330 around hv p-diff in n-well
 }
 
+# the layers of a ring from the tap up, conductor and cut in turn: the tap
+# itself, then each cut with the conductor it lands on. The geometric check
+# reads every one: each conductor a closed loop over the tap, each cut
+# lining every side with no room left for another (size and space are the
+# cut's RULES). The tap's implant and well are read from RINGS.
+RING_STACK = ("tap", "licon", "li", "mcon", "met1")
+
 # net kinds of the ring
 RINGS = {
     "ptap": {"tap_implant": "psdm", "well": None},

@@ -28,14 +28,16 @@ def draw(canvas, inner, kind, net, label=True):
     grown = db.Region(db.Box(*outer)).sized(implant) - hole.sized(-implant)
     canvas.region(kit.RINGS[kind]["tap_implant"], grown)
 
-    # licon, li, mcon and metal1 along the centre line
+    # the kit's ring stack above the tap (on sky130A licon, li, mcon and
+    # metal1): each conductor a loop along the centre line, each cut in rows
+    # along the sides
     inset = (width - 290) // 2
     band = db.Region(db.Box(outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset))
     band -= db.Region(db.Box(left - inset, bottom - inset, right + inset, top + inset))
-    canvas.region("li", band)
-    canvas.region("met1", band)
-    _side_cuts(canvas, "licon", rules["licon"], rules["licon_space"], left, bottom, right, top, width)
-    _side_cuts(canvas, "mcon", rules["mcon"], rules["mcon_space"], left, bottom, right, top, width)
+    upper = kit.RING_STACK[1:]
+    for cut, conductor in zip(upper[0::2], upper[1::2]):
+        canvas.region(conductor, band)
+        _side_cuts(canvas, cut, rules[cut], rules[f"{cut}_space"], left, bottom, right, top, width)
 
     # port on the left side
     if label:

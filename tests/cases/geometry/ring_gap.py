@@ -3,16 +3,14 @@
 # cut, so its licon and metal1 stay whole.
 
 import klayout.db as db
-from shapes import TAP, take
+from shapes import TAP, left_side, take
 
 SLIT = 5
 
 
 def edit(layout):
     index, tap = take(layout, TAP)
-    ring = next(polygon for polygon in tap.each() if polygon.holes() == 1)
-    outer = ring.bbox()
-    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    outer, hole, _ = left_side(tap)
     middle = (hole.bottom + hole.top) // 2 // SLIT * SLIT
     slit = db.Region(db.Box(outer.left, middle, hole.left, middle + SLIT))
     layout.top_cell().shapes(index).insert(tap - slit)
