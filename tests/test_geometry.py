@@ -231,6 +231,16 @@ def test_shifted_device_and_its_centroids(built, tmp_path, capsys, dx, dy, passe
         assert verdict(out, PAIR) == f"{PAIR}: miss in centroids"
 
 
+def test_kit_without_a_ring_stack_stops_the_check(built, tmp_path, capsys, monkeypatch):
+    # also on a cell whose ring is gone, where no ring polygon would ask for the stack
+    path = edited(built / f"{PAIR}.gds", tmp_path, "ring_deleted")
+    monkeypatch.delattr(KIT, "RING_STACK")
+    status, out, err = run(capsys, path)
+    assert status == 2
+    assert "sky130A kit table gives no ring stack" in err
+    assert f"{PAIR}: pass" not in out
+
+
 # one active finger of M2 moved along its row: the review's 20 nm move shifts
 # M2's centroid by 2.5 nm, within the grid step; 40 nm reaches the step, 45 nm
 # passes it

@@ -474,6 +474,7 @@ def find_rings(extraction):
     """Every tap polygon with exactly one hole, with the ring kinds it qualifies as and its faults."""
     kit = extraction.kit
     wells = {spec["well"] for spec in kit.RINGS.values() if spec["well"]}
+    stack = ring_stack(kit)  # a table without one fails here, even in a cell with no ring
     rings = []
     for polygon in extraction.region("tap").each():
         if polygon.holes() != 1:
@@ -488,7 +489,7 @@ def find_rings(extraction):
             if not spec["well"] and any(not (tap & extraction.region(well)).is_empty() for well in wells):
                 continue
             kinds.append(kind)
-        rings.append(Ring(polygon, kinds, stack_faults(extraction, polygon)))
+        rings.append(Ring(polygon, kinds, stack_faults(extraction, polygon, *stack)))
     return rings
 
 
@@ -536,8 +537,8 @@ def largest_gap(start, end, intervals):
     return best
 
 
-def stack_faults(extraction, polygon):
-    """The faults of a ring's layers above its tap, as the kit's ring stack names them.
+def stack_faults(extraction, polygon, triples, conductors):
+    """The faults of a ring's layers above its tap; triples and conductors come from ring_stack.
 
     Each conductor over the tap is one closed loop. Each cut that joins the
     conductors below and above it is the kit's square, and the cuts line the
@@ -545,7 +546,6 @@ def stack_faults(extraction, polygon):
     its space.
     """
     kit = extraction.kit
-    triples, conductors = ring_stack(kit)
     tap = db.Region(polygon)
     faults = []
     for conductor in conductors:
