@@ -368,7 +368,11 @@ another run.
        margin. The bench reads a loop that starts at -180 deg from -180 deg,
        which the amplifier's opened loop does (doc/status.md says why), and
        tests/test_cmloop.py checks the amplifier's margin against a step on
-       VCM.
+       VCM. Of two falls through 0 dB the bench prints the one with less
+       margin in either order: a resonance after the first fall makes the
+       second one worse, and a notch at 20 MHz in the stand-in makes the
+       first one worse (a hand calculation gives 22.2 deg there and 58.6 deg
+       at the second fall; the bench prints 22.5 deg).
 
 The schematic against the binding rows
 --------------------------------------

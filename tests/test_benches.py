@@ -80,20 +80,25 @@ def two_pole(gm, r1, c1, ro, rin):
     return {"dc_gain_db": 20 * math.log10(a0), "ugf_mhz": w / (2 * math.pi) / 1e6, "pm_deg": pm}
 
 
-def cm_loop_gain(f, a0, p1, p2, f0, p3, ro, sign):
+def cm_loop_gain(f, a0, p1, p2, f0, p3, ro, sign, fn, rn):
     """Common-mode loop gain of the cmloop stand-in at f in Hz.
 
     The sense node sits behind 200 kOhm from each output with the capacitor
     that makes p3, so in the common mode it sees 100 kOhm against that
     capacitor. Each output has ro from its driver, the 2 pF load and one
-    200 kOhm arm into the sense node. The pole at p2 resonates at f0.
+    200 kOhm arm into the sense node. The pole at p2 is 1 kOhm and its
+    inductor into a capacitor that resonates at f0, and the node also has
+    the notch's series resonator (2 kOhm at fn, rn of loss) to vss.
     """
     s = 2j * math.pi * f
     arm = 200e3
     sense_c = 1 / (2 * math.pi * 100e3 * p3)
     sense = 1 / (1 + s * (sense_c / 2) * arm)
     output = (1 / ro) / (1 / ro + s * LOAD + (1 - sense) / arm)
-    second = 1 + s / (2 * math.pi * p2) + (s / (2 * math.pi * f0)) ** 2
+    pole_c = 1 / (2 * math.pi * 1e3 * p2)
+    pole_l = 1 / ((2 * math.pi * f0) ** 2 * pole_c)
+    notch = rn + s * 2e3 / (2 * math.pi * fn) + 1 / (s / (2 * math.pi * 2e3 * fn))
+    second = 1 + (1e3 + s * pole_l) * (s * pole_c + 1 / notch)
     error = a0 / ((1 + s / (2 * math.pi * p1)) * second)
     return sign * error * output * sense
 
@@ -233,7 +238,8 @@ def test_loop_at_its_limits(changes, figure, target, fails):
 
 # common-mode loop
 
-CMLOOP = {"a0": 1000, "p1": 1e5, "p2": 200e6, "f0": 1e15, "p3": 1e9, "ro": 100, "sign": 1}
+CMLOOP = {"a0": 1000, "p1": 1e5, "p2": 200e6, "f0": 1e15, "p3": 1e9, "ro": 100, "sign": 1,
+          "fn": 1e15, "rn": 1}
 
 
 def check_cmloop(figures, expected):
@@ -297,6 +303,21 @@ def test_cmloop_takes_the_least_margin_of_two_falls():
     # the bench reads 50 points a decade, and the phase turns fast here
     assert figures["pm_deg"] == [pytest.approx(second_deg, abs=3)]
     assert figures["ugf_mhz"] == [pytest.approx(second_mhz, rel=0.01)]
+
+
+def test_cmloop_takes_the_least_margin_when_the_first_fall_is_worse():
+    # A notch at 20 MHz takes |T| under 0 dB with little margin, and |T|
+    # rises again past it to fall a second time near 93 MHz with more.
+    values = CMLOOP | {"fn": 20e6, "rn": 50}
+    falls = cm_loop_falls(**values)
+    assert len(falls) == 2
+    (first_mhz, first_deg), (second_mhz, second_deg) = falls
+    assert first_mhz == pytest.approx(19.02, abs=0.01) and first_deg == pytest.approx(22.22, abs=0.01)
+    assert second_mhz == pytest.approx(93.19, abs=0.01) and second_deg == pytest.approx(58.60, abs=0.01)
+    figures = run("cmloop", "cmloop", **values)
+    assert figures["crossings"] == [2]
+    assert figures["pm_deg"] == [pytest.approx(first_deg, abs=0.5)]
+    assert figures["ugf_mhz"] == [pytest.approx(first_mhz, rel=0.005)]
 
 
 def test_cmloop_without_gain():

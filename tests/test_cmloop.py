@@ -95,7 +95,7 @@ OVERSHOOT_TOLERANCE = 1.0
 def run_standin(deck, pm_deg, sign=1):
     pm = math.radians(pm_deg)
     values = {"a0": A0, "p1": GBW / A0, "p2": GBW * math.sin(pm) * math.tan(pm),
-              "f0": 1e15, "p3": 10e9, "ro": 1, "sign": sign}
+              "f0": 1e15, "p3": 10e9, "ro": 1, "sign": sign, "fn": 1e15, "rn": 1}
     header = [f".param standin_{name}={value!r}" for name, value in values.items()]
     return bench.run(deck, [STANDIN], header)
 

@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -300,9 +301,11 @@ def test_common_mode_loop_without_gain_fails(monkeypatch):
 # pair's tail, copied onto a replica of M3c whose drain sits where the
 # amplifier's folding node sits at that corner
 
-LOCKED_CORNERS = {"tt": ("tt", 3.3, 27), "ss_hot": ("ss", 2.97, 125), "ff_cold": ("ff", 3.63, -55),
-                  "ss_cold": ("ss", 2.97, -55), "ff_hot": ("ff", 2.97, 125),
-                  "sf_hot": ("sf", 3.63, 125), "fs_cold": ("fs", 2.97, -55)}
+# The locked corners' process, supply and temperature. The passive corners
+# (res and cap high or low) are not applied: the amplifier's resistors and
+# MIM, which set where its folding node sits, run at the process section's own.
+LOCKED_CORNERS = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" /
+                                "fda_sky130.limits.toml").read_text())["corner"]
 
 
 def full_scale_deck(sizes):
@@ -331,7 +334,9 @@ def test_controlled_folding_sources_reach_their_full_scale(tmp_path, fda_netlist
     deck.write_text(full_scale_deck(sizes_of()))
     need = (sizing.FOLD - sizing.FIXED) * 1e6
     reached = {}
-    for name, (section, vdd, temp) in LOCKED_CORNERS.items():
-        figures = bench.run(deck, [fda_netlist], [f'.lib "{LIBRARY}" {section}'], vdd=vdd, temp=temp)
-        reached[name] = figures["full_scale_ua"][0]
+    for corner in LOCKED_CORNERS:
+        figures = bench.run(deck, [fda_netlist], [f'.lib "{LIBRARY}" {corner["process"]}'],
+                            vdd=corner["vdd"], temp=corner["temp"])
+        reached[corner["name"]] = figures["full_scale_ua"][0]
+    assert len(reached) == 7, reached
     assert min(reached.values()) >= sizing.FULL_SCALE * need, reached

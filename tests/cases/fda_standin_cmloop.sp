@@ -1,4 +1,4 @@
-* Stand-in of fda with a common-mode loop, set by standin_a0, _p1, _p2, _f0, _p3, _ro and _sign
+* Stand-in of fda with a common-mode loop, set by standin_a0, _p1, _p2, _f0, _p3, _ro, _sign, _fn and _rn
 .subckt fda vdd vss inp inm outp outm vcm cmsp cmsm ibias
 
 * differential path, one pole, unity crossing near 160 MHz
@@ -23,6 +23,14 @@ Esecond secondx vss error vss 1
 Rsecond secondx secondl 1k
 Lsecond secondl second {6.283185307179586 * 1k * standin_p2 / (6.283185307179586 * standin_f0) ** 2}
 Csecond second vss {1 / (6.283185307179586 * 1k * standin_p2)}
+
+* A notch at standin_fn: a series resonator of 2 kOhm characteristic
+* impedance and standin_rn of loss from the pole's node to vss. At its
+* centre the node falls to about rn / (1k + rn); far out it leaves the node
+* alone.
+Lnotch second notchl {2k / (6.283185307179586 * standin_fn)}
+Cnotch notchl notchr {1 / (6.283185307179586 * 2k * standin_fn)}
+Rnotch notchr vss {standin_rn}
 
 * Outputs: the loop's correction around a fixed mid supply, plus half the
 * difference, each through standin_ro into the bench's 2 pF load. VCM
