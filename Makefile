@@ -1,6 +1,6 @@
 PYTHON ?= python3
-KITS := sky130A
-CONFIGS := signoff/primitives_sky130.toml signoff/fda_sky130.toml
+KITS := sky130A ihp-sg13g2
+CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml signoff/fda_sky130.toml
 SOURCES := $(shell find titlay -name '*.py')
 
 .PHONY: all check test geometry signoff pending lock clean tables sizes
@@ -69,3 +69,23 @@ tables/sky130A/passives.csv: titlay/tables.py
 tables/sky130A/mismatch_%.csv: titlay/tables.py titlay/mismatch.py titlay/netlist.py \
 		titlay/description.py titlay/kits/sky130a.py
 	$(PYTHON) -m titlay.tables mismatch --kit sky130A --device $* --out $@
+
+# the same tables on ihp-sg13g2, whose devices load OSDI models
+TABLES_SG13G2 := $(foreach device,$(TABLE_DEVICES),tables/ihp-sg13g2/mismatch_$(device).csv) \
+	$(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),tables/ihp-sg13g2/$(device)_$(corner).csv)) \
+	tables/ihp-sg13g2/passives.csv
+
+tables: $(TABLES_SG13G2)
+
+tables/ihp-sg13g2/nmos_hv_%.csv: titlay/tables.py titlay/bench.py titlay/kits/sg13g2.py
+	$(PYTHON) -m titlay.tables sweep --kit ihp-sg13g2 --device nmos_hv --corner $* --out $@
+
+tables/ihp-sg13g2/pmos_hv_%.csv: titlay/tables.py titlay/bench.py titlay/kits/sg13g2.py
+	$(PYTHON) -m titlay.tables sweep --kit ihp-sg13g2 --device pmos_hv --corner $* --out $@
+
+tables/ihp-sg13g2/passives.csv: titlay/tables.py titlay/bench.py titlay/kits/sg13g2.py
+	$(PYTHON) -m titlay.tables passives --kit ihp-sg13g2 --out $@
+
+tables/ihp-sg13g2/mismatch_%.csv: titlay/tables.py titlay/mismatch.py titlay/bench.py titlay/netlist.py \
+		titlay/description.py titlay/kits/sg13g2.py
+	$(PYTHON) -m titlay.tables mismatch --kit ihp-sg13g2 --device $* --out $@

@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 import re
 import subprocess
 import sys
@@ -527,3 +528,67 @@ def test_command_line():
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "not in feedback" in done.stderr
+
+
+# start-up file and the kit's OSDI models
+
+RPPD_LIBRARY = ['.lib "{}" res_typ'.format(
+    Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice",
+         "models", "cornerRES.lib"))]
+
+
+def test_startup_file_of_each_kit():
+    assert bench.startup(bench.SPICEINIT) == bench.SPICEINIT
+    assert bench.startup(bench.SPICEINIT, "sky130A") == bench.SPICEINIT
+
+    lines = bench.startup(bench.SPICEINIT, "ihp-sg13g2").splitlines()
+    assert lines[:4] == bench.SPICEINIT.splitlines()
+    root = os.environ["PDK_ROOT"]
+    assert lines[4:] == [f"osdi '{root}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi'"
+                         for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+
+
+def test_startup_refuses(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="unknown kit 'nokit'"):
+        bench.startup(bench.SPICEINIT, "nokit")
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BenchError, match=r"OSDI model \$PDK_ROOT/ihp-sg13g2/\S*/psp103.osdi "
+                                         "does not exist"):
+        bench.startup(bench.SPICEINIT, "ihp-sg13g2")
+
+    # a root whose name would end the quoted path of the osdi line
+    quoted = tmp_path / "kit's"
+    for relative in bench.OSDI["ihp-sg13g2"]:
+        (quoted / relative).parent.mkdir(parents=True, exist_ok=True)
+        (quoted / relative).write_bytes(b"")
+    monkeypatch.setenv("PDK_ROOT", str(quoted))
+    with pytest.raises(BenchError, match="holds a quote"):
+        bench.startup(bench.SPICEINIT, "ihp-sg13g2")
+
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(BenchError, match="PDK_ROOT is not set"):
+        bench.startup(bench.SPICEINIT, "ihp-sg13g2")
+
+
+def test_kit_loads_its_osdi_models():
+    # hand calculation: 260 ohm/sq over W + 12 nm for 20 um, and two heads of 35 ohm um / W
+    figures = bench.run(CASES / "bench_rppd.sp", header=RPPD_LIBRARY, kit="ihp-sg13g2")
+    assert figures["r"][0] == pytest.approx(260 * 20 / 1.012 + 70, rel=1e-3)
+
+    # r3_cmc comes only from its OSDI file
+    with pytest.raises(BenchError, match="ngspice reported"):
+        bench.run(CASES / "bench_rppd.sp", header=RPPD_LIBRARY)
+
+
+def test_command_line_kit():
+    library = RPPD_LIBRARY[0].split('"')[1]
+    command = [sys.executable, "-m", "titlay.bench", str(CASES / "bench_rppd.sp"),
+               "--lib", library, "res_typ", "--kit", "ihp-sg13g2"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert re.fullmatch(r"r = 520\d(\.\d+)?\n", done.stdout)
+
+    done = subprocess.run(command[:-1] + ["nokit"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "unknown kit 'nokit'" in done.stderr

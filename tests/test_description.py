@@ -57,6 +57,23 @@ def test_size_at_the_kit_minimum():
     block.device("m1", "nmos_hv", d="d", g="g", s="s", b="b", w=0.42, l=0.5)
 
 
+@pytest.mark.parametrize("kind, w, l, text", [
+    ("nmos_hv", 0.295, 1, "W = 0.295 um, under the ihp-sg13g2 minimum of 0.3 um for sg13_hv_nmos"),
+    ("nmos_hv", 5, 0.445, "L = 0.445 um, under the ihp-sg13g2 minimum of 0.45 um for sg13_hv_nmos"),
+    ("pmos_hv", 5, 0.395, "L = 0.395 um, under the ihp-sg13g2 minimum of 0.4 um for sg13_hv_pmos"),
+])
+def test_size_just_under_the_ihp_minimum(kind, w, l, text):
+    block = Block("small", ports="d g s b", kit="ihp-sg13g2")
+    with pytest.raises(kits.KitError, match=f"device m1 has {text}"):
+        block.device("m1", kind, d="d", g="g", s="s", b="b", w=w, l=l)
+
+
+def test_size_at_the_ihp_minimum():
+    block = Block("small", ports="d g s b", kit="ihp-sg13g2")
+    block.device("m1", "nmos_hv", d="d", g="g", s="s", b="b", w=0.3, l=0.45)
+    block.device("m2", "pmos_hv", d="d", g="g", s="s", b="b", w=0.3, l=0.4)
+
+
 def test_size_checked_when_bound_later():
     block = Block("small", ports="d g s b")
     block.device("m1", "pmos_hv", d="d", g="g", s="s", b="b", w=5, l=0.45)

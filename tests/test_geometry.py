@@ -59,15 +59,63 @@ def figure(out, check):
     return next(line.strip() for line in out.splitlines() if line.strip().startswith(f"{check}: "))
 
 
-# reference cells
+# reference cells of both kits
 
-@pytest.mark.parametrize("name", list(reference.CELLS))
+IHP = "ihp-sg13g2"
+
+
+@pytest.fixture(scope="module")
+def built_ihp(tmp_path_factory):
+    out = tmp_path_factory.mktemp(IHP)
+    assert build.main(["--kit", IHP, "--out", str(out)]) == 0
+    return out / "gds"
+
+
+def run_on(kit, capsys, *arguments):
+    status = geometry.main(["--kit", kit, *(str(a) for a in arguments)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+@pytest.mark.parametrize("name", list(reference.cells("sky130A")))
 def test_reference_cell_passes(built, capsys, name):
     status, out, err = run(capsys, built / f"{name}.gds")
     assert status == 0, out + err
     assert verdict(out, name) == f"{name}: pass"
     for check in geometry.CHECKS:
         assert figure(out, check)
+
+
+@pytest.mark.parametrize("name", list(reference.cells(IHP)))
+def test_ihp_reference_cell_passes(built_ihp, capsys, name):
+    status, out, err = run_on(IHP, capsys, built_ihp / f"{name}.gds")
+    assert status == 0, out + err
+    assert verdict(out, name) == f"{name}: pass"
+    for check in geometry.CHECKS:
+        assert figure(out, check)
+
+
+@pytest.mark.parametrize("name, fault, options, check, found", [
+    (PAIR, "ring_deleted", {}, "rings", "rings: 0 of 1 groups in a ring of their own"),
+    ("mirror_pmos_w5_l2_r2", "ring_deleted", {}, "rings", "rings: 2 of 3 groups in a ring of their own"),
+    (PAIR, "dummy_removed", {}, "dummies", "dummies: worst row end 0 found of 1 stated"),
+    (PAIR, "centroid_shift", {"dx": 10}, "centroids", "centroids: worst spread 10.0 nm in x, 0.0 nm in y"),
+    (PAIR, "centroid_shift", {"dy": 10}, "centroids", "centroids: worst spread 0.0 nm in x, 10.0 nm in y"),
+])
+def test_ihp_faults_fail(built_ihp, tmp_path, capsys, name, fault, options, check, found):
+    path = edited(built_ihp / f"{name}.gds", tmp_path, fault, kit=IHP, **options)
+    status, out, _ = run_on(IHP, capsys, path)
+    assert status == 1, out
+    assert verdict(out, name) == f"{name}: miss in {check}"
+    assert figure(out, check).startswith(found)
+
+
+@pytest.mark.parametrize("options", [{"dx": 5}, {"dy": 5}])
+def test_ihp_shift_of_one_grid_step_passes(built_ihp, tmp_path, capsys, options):
+    path = edited(built_ihp / f"{PAIR}.gds", tmp_path, "centroid_shift", kit=IHP, **options)
+    status, out, _ = run_on(IHP, capsys, path)
+    assert status == 0, out
+    assert verdict(out, PAIR) == f"{PAIR}: pass"
 
 
 def test_pair_figures(built, capsys):

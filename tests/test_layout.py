@@ -9,16 +9,18 @@ from titlay.layout import LayoutError
 from titlay.primitives import cascode_mirror, diff_pair
 
 KIT = kits.load("sky130A")
+KITS = [kits.load("sky130A"), kits.load("ihp-sg13g2")]
+KIT_IDS = [kit.NAME for kit in KITS]
 
 
 def region(canvas, name):
-    index = canvas.layout.layer(*KIT.LAYERS[name])
+    index = canvas.layout.layer(*canvas.kit.LAYERS[name])
     return db.Region(canvas.cell.begin_shapes_rec(index)).merged()
 
 
 def ring_ok(canvas):
-    """The tap and its metal1 are each one polygon with one hole, and the port is on the metal."""
-    for name in ("tap", "li", "met1"):
+    """The tap and each conductor of the ring stack are one polygon with one hole, and the port is on metal1."""
+    for name in canvas.kit.RING_STACK[0::2]:
         merged = region(canvas, name)
         polygons = list(merged.each())
         if len(polygons) != 1 or polygons[0].holes() != 1:
@@ -29,17 +31,19 @@ def ring_ok(canvas):
     return all(metal.interacting(db.Region(db.Box(*b))).count() == 1 for _, _, b in canvas.pins)
 
 
+@pytest.mark.parametrize("kit", KITS, ids=KIT_IDS)
 @pytest.mark.parametrize("name", ["ring_ptap", "ring_ntap"])
-def test_lone_ring_is_closed(name):
-    canvas, block = build.build_cell(name, KIT)
+def test_lone_ring_is_closed(name, kit):
+    canvas, block = build.build_cell(name, kit)
     assert ring_ok(canvas)
     assert [net for net, _, _ in canvas.pins] == block.ports
 
 
-def test_ring_with_a_gap_fails():
-    canvas, _ = build.build_cell("ring_ptap", KIT)
+@pytest.mark.parametrize("kit", KITS, ids=KIT_IDS)
+def test_ring_with_a_gap_fails(kit):
+    canvas, _ = build.build_cell("ring_ptap", kit)
     cut = db.Region(db.Box(-100, 2000, 1000, 2005))
-    for name in ("tap", "li", "met1"):
+    for name in kit.RING_STACK[0::2]:
         index = canvas.layer(name)
         flat = db.Region(canvas.cell.begin_shapes_rec(index)) - cut
         canvas.cell.shapes(index).clear()
@@ -53,12 +57,14 @@ def test_ring_without_a_port_fails():
     assert not ring_ok(canvas)
 
 
-PAIRS = [name for name, (primitive, _) in reference.CELLS.items() if primitive == "diff_pair"]
+PAIRS = [(kit, name) for kit in KITS
+         for name, (primitive, _) in reference.cells(kit).items() if primitive == "diff_pair"]
+PAIR_IDS = [f"{kit.NAME}-{name}" for kit, name in PAIRS]
 
 
-@pytest.mark.parametrize("name", PAIRS)
-def test_pair_ports_are_labelled(name):
-    canvas, block = build.build_cell(name, KIT)
+@pytest.mark.parametrize("kit, name", PAIRS, ids=PAIR_IDS)
+def test_pair_ports_are_labelled(kit, name):
+    canvas, block = build.build_cell(name, kit)
     assert sorted(net for net, _, _ in canvas.pins) == sorted(block.ports)
 
 
@@ -66,15 +72,15 @@ def gates(canvas):
     return (region(canvas, "poly") & region(canvas, "diff")).merged()
 
 
-@pytest.mark.parametrize("name", PAIRS)
-def test_every_finger_and_dummy_is_drawn(name):
-    canvas, block = build.build_cell(name, KIT)
+@pytest.mark.parametrize("kit, name", PAIRS, ids=PAIR_IDS)
+def test_every_finger_and_dummy_is_drawn(kit, name):
+    canvas, block = build.build_cell(name, kit)
     m = block.devices["ma"].m + block.devices["mb"].m
     dummies = 2 * 2 * block.matches[0].dummies
     assert gates(canvas).count() == m + dummies
 
     # the fingers sit in subcells, so a reader of the top cell's own shapes sees none
-    poly = canvas.layout.layer(*KIT.LAYERS["poly"])
+    poly = canvas.layout.layer(*kit.LAYERS["poly"])
     assert canvas.cell.shapes(poly).is_empty()
 
 
@@ -88,14 +94,16 @@ def test_pair_gds_hardly_grows_with_fingers(tmp_path):
     assert sizes[64] - sizes[8] < 200, sizes
 
 
-@pytest.mark.parametrize("w, fits", [(1.915, False), (1.92, True)])
-def test_narrowest_pair(w, fits):
+@pytest.mark.parametrize("kit, w, fits", [("sky130A", 1.915, False), ("sky130A", 1.92, True),
+                                           ("ihp-sg13g2", 1.935, False), ("ihp-sg13g2", 1.94, True)])
+def test_narrowest_pair(kit, w, fits):
     block = reference.pair("narrow", "nmos_hv", w, 1, 8)
+    least = {"sky130A": "1.92", "ihp-sg13g2": "1.94"}[kit]
     if fits:
-        assert gates(diff_pair.build(block, KIT)).count() == 20
+        assert gates(diff_pair.build(block, kit)).count() == 20
     else:
-        with pytest.raises(LayoutError, match="1.92 um is the least that is drawn"):
-            diff_pair.build(block, KIT)
+        with pytest.raises(LayoutError, match=f"{least} um is the least that is drawn"):
+            diff_pair.build(block, kit)
 
 
 def test_a_subcell_name_is_drawn_once():
@@ -104,7 +112,7 @@ def test_a_subcell_name_is_drawn_once():
         canvas.subcell("row0")
 
 
-MIRRORS = [name for name, (primitive, _) in reference.CELLS.items() if primitive == "cascode_mirror"]
+MIRRORS = [name for name, (primitive, _) in reference.cells(KIT).items() if primitive == "cascode_mirror"]
 
 
 def test_bias_device_follows_table_5_1():

@@ -15,8 +15,11 @@ from titlay.primitives import cascode_mirror
 from titlay.tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/primitives_sky130.toml"
-LIMITS = tomllib.loads((ROOT / "signoff" / "primitives_sky130.limits.toml").read_text())
+# kit: (configuration, its locked limits)
+KITS = {
+    "sky130A": ("signoff/primitives_sky130.toml", "signoff/primitives_sky130.limits.toml"),
+    "ihp-sg13g2": ("signoff/primitives_sg13g2.toml", "signoff/primitives_sg13g2.limits.toml"),
+}
 KIT = "sky130A"
 CORNER = "tt"
 SIM_TIMEOUT = 300
@@ -34,7 +37,7 @@ BENCHES = {
     "mirror_pmos_r1": "mirror_pmos_w5_l2_r1",
     "mirror_pmos_r2": "mirror_pmos_w5_l2_r2",
 }
-FIGURES = ("iout_ua", "ratio", "vin_v", "vbias_v", "rout_mohm")
+FIGURES = ("iout_ua", "ratio", "vin_v", "vbias_v", "vds2_v", "rout_mohm")
 
 
 class SimError(Exception):
@@ -93,67 +96,66 @@ def rout_holds(measured, hand):
     return hand / ROUT_FACTOR <= measured <= hand * ROUT_FACTOR
 
 
-def block_of(cell):
-    _, arguments = reference.CELLS[cell]
+def block_of(cell, kit=KIT):
+    _, arguments = reference.cells(kit)[cell]
     return reference.mirror(cell, **arguments)
 
 
-def drawn_ratio(cell):
-    block = block_of(cell)
+def drawn_ratio(cell, kit):
+    block = block_of(cell, kit)
     return block.devices["m2"].m / block.devices["m1"].m
 
 
-def hand_rout(cell, corner):
+def hand_rout(cell, corner, kit=KIT):
     # the benches hold out at VDD/2, which is VDD/2 from either rail
-    vdd = next(entry["vdd"] for entry in LIMITS["corner"] if entry["name"] == corner)
-    return cascode_mirror.output_resistance(block_of(cell), corner, INPUT_CURRENT, BIAS_CURRENT,
-                                            vdd / 2, kit=KIT)
+    limits = tomllib.loads((ROOT / KITS[kit][1]).read_text())
+    vdd = next(entry["vdd"] for entry in limits["corner"] if entry["name"] == corner)
+    return cascode_mirror.output_resistance(block_of(cell, kit), corner, INPUT_CURRENT, BIAS_CURRENT,
+                                            vdd / 2, kit=kit)
+
+
+def simulate(kit, bench, corner):
+    return figures(run(["signoff", "sim", KITS[kit][0], bench, "--corner", corner]), bench, corner)
 
 
 # the extracted cells
 
-@pytest.fixture(scope="module", params=list(BENCHES))
+@pytest.fixture(scope="module", params=[(kit, bench) for kit in KITS for bench in BENCHES],
+                ids=lambda param: "-".join(param))
 def measured(request):
-    bench = request.param
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER]
+    kit, bench = request.param
     try:
-        values = figures(run(command), bench, CORNER)
+        values = simulate(kit, bench, CORNER)
     except SimError as error:
         pytest.fail(str(error))
-    return bench, BENCHES[bench], values
+    return kit, bench, BENCHES[bench], values
 
 
 def test_ratio_is_the_drawn_one(measured):
-    bench, cell, values = measured
-    drawn = drawn_ratio(cell)
-    assert ratio_holds(values["ratio"], drawn), (bench, values["ratio"], drawn)
+    kit, bench, cell, values = measured
+    drawn = drawn_ratio(cell, kit)
+    assert ratio_holds(values["ratio"], drawn), (kit, bench, values["ratio"], drawn)
 
 
 def test_rout_within_a_factor_of_2_of_the_hand_figure(measured):
-    bench, cell, values = measured
-    hand = hand_rout(cell, CORNER)
-    assert rout_holds(values["rout_mohm"] * 1e6, hand), (bench, values["rout_mohm"], hand / 1e6)
+    kit, bench, cell, values = measured
+    hand = hand_rout(cell, CORNER, kit)
+    assert rout_holds(values["rout_mohm"] * 1e6, hand), (kit, bench, values["rout_mohm"], hand / 1e6)
 
 
-# At the outer corners M2 sits near or below the tables' lowest |VDS| of
-# 0.3 V, where the hand figure is high or can't be read. These cases are
-# listed in signoff/pending under misses:.
-HAND_MISSES = {
-    ("mirror_pmos_r1", "ss_hot"): "misses:mirror_hand_rout_pmos_ss_hot, measured 0.48 of the hand figure",
-    ("mirror_pmos_r2", "ss_hot"): "misses:mirror_hand_rout_pmos_ss_hot, measured 0.48 of the hand figure",
-    ("mirror_nmos_r1", "ff_cold"): "misses:mirror_hand_rout_nmos_ff_cold, hand VDS of M2 under the tables",
-    ("mirror_nmos_r2", "ff_cold"): "misses:mirror_hand_rout_nmos_ff_cold, hand VDS of M2 under the tables",
-}
-OUTER = [pytest.param(bench, corner, marks=[pytest.mark.xfail(reason=HAND_MISSES[bench, corner], strict=True)]
-                      if (bench, corner) in HAND_MISSES else [])
-         for corner in ("ss_hot", "ff_cold") for bench in BENCHES]
+# Cases whose hand figure misses, each listed in signoff/pending under misses:
+HAND_MISSES = {}
+OUTER = [pytest.param(kit, bench, corner, id=f"{kit}-{bench}-{corner}",
+                      marks=[pytest.mark.xfail(reason=HAND_MISSES[kit, bench, corner], strict=True)]
+                      if (kit, bench, corner) in HAND_MISSES else [])
+         for kit in KITS for corner in ("ss_hot", "ff_cold") for bench in BENCHES]
 
 
-@pytest.mark.parametrize("bench, corner", OUTER)
-def test_rout_hand_figure_at_the_outer_corners(bench, corner):
-    values = figures(run(["signoff", "sim", CONFIG, bench, "--corner", corner]), bench, corner)
-    hand = hand_rout(BENCHES[bench], corner)
-    assert rout_holds(values["rout_mohm"] * 1e6, hand), (bench, corner, values["rout_mohm"], hand / 1e6)
+@pytest.mark.parametrize("kit, bench, corner", OUTER)
+def test_rout_hand_figure_at_the_outer_corners(kit, bench, corner):
+    values = simulate(kit, bench, corner)
+    hand = hand_rout(BENCHES[bench], corner, kit)
+    assert rout_holds(values["rout_mohm"] * 1e6, hand), (kit, bench, corner, values["rout_mohm"], hand / 1e6)
 
 
 @pytest.mark.parametrize("bench", list(BENCHES))
@@ -185,13 +187,13 @@ def test_rout_just_inside_and_just_past_a_factor_of_2():
 # reading sim output: lines written for this test in the form the mirror bench prints
 
 GOOD = ("mirror_nmos_r1 tt: iout_ua=40.038, ratio=1.0009, vin_v=1.09, vbias_v=1.37, "
-        "rout_mohm=21.121\nNot a sign-off. Extracted netlists\n")
+        "vds2_v=0.21775, rout_mohm=21.121\nNot a sign-off. Extracted netlists\n")
 
 
 def test_result_line_read():
     values = figures(GOOD, "mirror_nmos_r1", "tt")
     assert values == {"iout_ua": 40.038, "ratio": 1.0009, "vin_v": 1.09, "vbias_v": 1.37,
-                      "rout_mohm": 21.121}
+                      "vds2_v": 0.21775, "rout_mohm": 21.121}
 
 
 def test_result_line_without_rout():
@@ -249,38 +251,88 @@ def row_at_current(rows, current_per_um):
     raise AssertionError(f"{current_per_um:g} A/um is not in the rows")
 
 
+def vgs_carrying(rows, column, current_per_um):
+    """|VGS| at which a current column of the rows reaches the current, log-linear."""
+    for low, high in zip(rows, rows[1:]):
+        if low[column] <= current_per_um <= high[column]:
+            fraction = (math.log(current_per_um / low[column])
+                        / math.log(high[column] / low[column]))
+            return low["vgs_v"] + fraction * (high["vgs_v"] - low["vgs_v"])
+    raise AssertionError(f"{current_per_um:g} A/um is not in {column}")
+
+
 def test_hand_figure_against_the_rows_nmos_ratio_1_tt():
     rows = table_rows("nmos_hv", "tt", 2.0)
     width = 4 * 5.0
 
     # M2 and M3: 40 uA in four fingers of 5 um
-    device = row_at_current(rows, 40e-6 / width)
+    current = 40e-6 / width
+    device = row_at_current(rows, current)
 
     # M5: 40 uA in two fingers of 5 um at L = 4 um, the L = 2 um row of equal current per square
     bias = row_at_current(rows, 40e-6 / (2 * 5.0) * 4.0 / 2.0)
 
-    vds2 = bias["vgs_v"] - device["vgs_v"]
+    # VGS3 at the table's VSB of 0 and 0.25 V, and VDS2 = VGS5 - VGS3(VDS2)
+    # on the straight line between them
+    vgs0 = vgs_carrying(rows, "id_w", current)
+    vgs25 = vgs_carrying(rows, "id_w_vsb0p25", current)
+    slope = (vgs25 - vgs0) / 0.25
+    vds2 = (bias["vgs_v"] - vgs0) / (1 + slope)
     vds3 = 3.3 / 2 - vds2
-    assert 0.3 < vds2 < 0.5 and vds3 > 1.0
+    assert 0.2 < vds2 < 0.25 and vds3 > 1.0
 
-    # gds of M2 between the 0.3 V and 0.5 V columns, of M3 at the 1 V column
-    gds2 = device["gds_w_0p3"] * (device["gds_w_0p5"] / device["gds_w_0p3"]) ** ((vds2 - 0.3) / 0.2)
+    # gds of M2 between the 0.2 V and 0.3 V columns, of M3 at the 1 V column
+    gds2 = device["gds_w_0p2"] * (device["gds_w_0p3"] / device["gds_w_0p2"]) ** ((vds2 - 0.2) / 0.1)
     gds3 = device["gds_w"]
-    rout = device["gm_w"] * width / (gds3 * width * gds2 * width)
+    rout = device["gm_w"] * width * (1 + slope) / (gds3 * width * gds2 * width)
 
     assert hand_rout("mirror_nmos_w5_l2_r1", "tt") == pytest.approx(rout, rel=0.02)
 
     # M2 and M3 share one row here, so only the VDS that each is given tells them apart
     block = block_of("mirror_nmos_w5_l2_r1")
     with pytest.raises(TableError, match="m3: .* below the lowest swept") as error:
-        cascode_mirror.output_resistance(block, "tt", INPUT_CURRENT, BIAS_CURRENT, 0.4)
+        cascode_mirror.output_resistance(block, "tt", INPUT_CURRENT, BIAS_CURRENT, 0.3)
     reported = float(re.search(r"\|VDS\| = (\S+) V", str(error.value)).group(1))
-    assert reported == pytest.approx(0.4 - vds2, abs=1e-3)
+    assert reported == pytest.approx(0.3 - vds2, abs=1e-3)
 
 
 def test_hand_figure_outside_the_tables():
     block = block_of("mirror_nmos_w5_l2_r1")
     with pytest.raises(TableError, match="m2: .*ID/W = 0.05 A/um is outside"):
         cascode_mirror.output_resistance(block, "tt", 1.0, BIAS_CURRENT, 1.65)
-    with pytest.raises(TableError, match="m2: .* below the lowest swept"):
+    with pytest.raises(TableError, match="m5: .* so M2 is left no VDS"):
         cascode_mirror.output_resistance(block, "tt", INPUT_CURRENT, 10e-6, 1.65)
+
+
+# Hand VDS2 against the bench's. Without the body effect of M3 the hand
+# figure of the sg13g2 PMOS cell was 0.55 V against a measured 0.39 V.
+VDS2_TOLERANCE = 0.03
+
+
+def vds2_holds(measured, hand):
+    return abs(measured - hand) <= VDS2_TOLERANCE
+
+
+@pytest.mark.parametrize("kit", list(KITS))
+@pytest.mark.parametrize("bench", ["mirror_nmos_r1", "mirror_pmos_r1"])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_hand_vds2_within_30_mv_of_the_bench(kit, bench, corner):
+    values = simulate(kit, bench, corner)
+    limits = tomllib.loads((ROOT / KITS[kit][1]).read_text())
+    vdd = next(entry["vdd"] for entry in limits["corner"] if entry["name"] == corner)
+    hand = cascode_mirror.operating_point(block_of(BENCHES[bench], kit), corner, INPUT_CURRENT,
+                                          BIAS_CURRENT, vdd / 2, kit=kit)["vds2"]
+    assert vds2_holds(values["vds2_v"], hand), (kit, bench, corner, values["vds2_v"], hand)
+
+
+def test_vds2_just_inside_and_just_past_30_mv():
+    assert vds2_holds(0.429, 0.4) and vds2_holds(0.371, 0.4)
+    assert not vds2_holds(0.431, 0.4) and not vds2_holds(0.369, 0.4)
+
+
+def test_hand_vds2_falls_with_the_body_effect():
+    block = block_of("mirror_pmos_w5_l2_r1", "ihp-sg13g2")
+    point = cascode_mirror.operating_point(block, "tt", INPUT_CURRENT, BIAS_CURRENT, 1.65,
+                                           kit="ihp-sg13g2")
+    assert 0.3 < point["gmb3"] / point["gm3"] < 0.6
+    assert point["vds2"] < 0.45

@@ -22,6 +22,29 @@ def test_pair_netlist():
     assert len(set(line.split()[0] for line in devices)) == 11
 
 
+def test_one_description_on_both_kits():
+    block = Block("pair", ports="da db ga gb tail vss")
+    block.device("ma", "nmos_hv", d="da", g="ga", s="tail", b="vss", w=5, l=1, m=2)
+    block.device("mb", "pmos_hv", d="db", g="gb", s="tail", b="vss", w=2.5, l=0.5, m=1)
+    sky130 = netlist.subcircuit(block, "sky130A").splitlines()
+    ihp = netlist.subcircuit(block, "ihp-sg13g2").splitlines()
+    assert sky130[0] == ihp[0] == ".subckt pair da db ga gb tail vss"
+    assert sky130[1:-1] == ["Xma_0 da ga tail vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1",
+                            "Xma_1 da ga tail vss sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1",
+                            "Xmb_0 db gb tail vss sky130_fd_pr__pfet_g5v0d10v5 W=2.5 L=0.5"]
+    assert ihp[1:-1] == ["Xma_0 da ga tail vss sg13_hv_nmos w=5u l=1u",
+                         "Xma_1 da ga tail vss sg13_hv_nmos w=5u l=1u",
+                         "Xmb_0 db gb tail vss sg13_hv_pmos w=2.5u l=0.5u"]
+
+
+def test_ihp_passives_carry_w_and_l():
+    block = Block("rc", ports="a b c vss")
+    block.device("r1", "res_poly", r0="a", r1="b", b="vss", w=0.5, l=20)
+    block.device("c1", "cap_mim", top="b", bottom="c", w=10, l=11)
+    assert netlist.subcircuit(block, "ihp-sg13g2").splitlines()[1:-1] == [
+        "Xr1_0 a b vss rppd w=0.5u l=20u", "Xc1_0 b c cap_cmim w=10u l=11u"]
+
+
 def test_no_multiplier_anywhere():
     block = Block("pair", ports="d g s b")
     block.device("m1", "nmos_hv", d="d", g="g", s="s", b="b", w=5, l=1, m=8)

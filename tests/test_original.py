@@ -59,16 +59,23 @@ def write_copy(path, regions, placement=db.Trans(), split=False):
 
 
 def test_no_reference_cell_has_a_twin(built):
-    for name in reference.CELLS:
+    for name in reference.cells("sky130A"):
         assert original.twins(built / "gds" / f"{name}.gds", name, "sky130A") == [], name
 
 
 def test_command_line_on_the_reference_set(built, capsys):
     compared = len(original.kit_cells("sky130A"))
     assert compared > 0
-    for name in reference.CELLS:
+    for name in reference.cells("sky130A"):
         assert original.main(["--kit", "sky130A", str(built / "gds" / f"{name}.gds"), name]) == 0
         assert f"{name}: {compared} kit cells compared, no kit cell equals it" in capsys.readouterr().out
+
+
+def test_no_ihp_reference_cell_has_a_twin(tmp_path):
+    assert build.main(["--kit", "ihp-sg13g2", "--out", str(tmp_path)]) == 0
+    assert len(original.kit_cells("ihp-sg13g2")) > 0
+    for name in reference.cells("ihp-sg13g2"):
+        assert original.twins(tmp_path / "gds" / f"{name}.gds", name, "ihp-sg13g2") == [], name
 
 
 @pytest.mark.parametrize("placement, split", [

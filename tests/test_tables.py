@@ -6,14 +6,23 @@ import re
 
 import pytest
 
-from titlay import tables
+from titlay import bench, tables
 from titlay.tables import TableError
 
 KIT = "sky130A"
-COMMITTED = os.path.join(tables.FOLDER, KIT)
-CONTINUOUS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"),
-                          "sky130A", "libs.tech", "combined", "continuous")
-MODELS = {"nmos_hv": "sky130_fd_pr__nfet_g5v0d10v5", "pmos_hv": "sky130_fd_pr__pfet_g5v0d10v5"}
+KITS = ["sky130A", "ihp-sg13g2"]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/nonexistent")
+CONTINUOUS = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "continuous")
+SG13G2_MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+MODELS = {
+    "sky130A": {"nmos_hv": "sky130_fd_pr__nfet_g5v0d10v5", "pmos_hv": "sky130_fd_pr__pfet_g5v0d10v5"},
+    "ihp-sg13g2": {"nmos_hv": "sg13_hv_nmos", "pmos_hv": "sg13_hv_pmos"},
+}
+
+# W = 5, L = 1 as each kit's netlist writes it, and the operating point of an
+# instance X<name>: the device inside it and the name of its VDSAT
+SIZES = {"sky130A": "W=5 L=1", "ihp-sg13g2": "w=5u l=1u"}
+INNER = {"sky130A": ("@m.x{name}.m{model}", "vdsat"), "ihp-sg13g2": ("@n.x{name}.n{model}", "vdss")}
 
 # fresh run point and steps, W = 5, L = 1
 VGS = 1.2
@@ -37,14 +46,17 @@ def fake_ngspice(tmp_path, body):
     return str(path)
 
 
-def committed_sweep(device, corner):
-    return tables.load(KIT, device, corner)
+def committed_sweep(device, corner, kit=KIT):
+    return tables.load(kit, device, corner)
 
 
 # names and kit
 
 @pytest.mark.parametrize("call", [
-    lambda: tables.load("ihp-sg13g2", "nmos_hv", "tt"),
+    lambda: tables.load("nokit", "nmos_hv", "tt"),
+    lambda: tables.load("ihp-sg13g2", "nmos_hv", "fs"),
+    lambda: tables.passives("ihp-sg13g2", "nominal"),
+    lambda: tables.mismatch("ihp-sg13g2", "res_poly"),
     lambda: tables.load(KIT, "res_poly", "tt"),
     lambda: tables.load(KIT, "nmos_lv", "tt"),
     lambda: tables.load(KIT, "nmos_hv", "fs"),
@@ -64,6 +76,38 @@ def test_missing_kit_library(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(TableError, match="does not exist"):
         tables.sweep_deck(KIT, "nmos_hv", "tt")
+    with pytest.raises(TableError, match="cornerMOShv.lib does not exist"):
+        tables.sweep_deck("ihp-sg13g2", "nmos_hv", "tt")
+
+
+@pytest.mark.parametrize("present, missing", [((), "cornerRES.lib"),
+                                              (("cornerRES.lib",), "cornerCAP.lib"),
+                                              (("cornerCAP.lib",), "cornerRES.lib")])
+def test_missing_passive_library(monkeypatch, tmp_path, present, missing):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder.mkdir(parents=True)
+    for name in present:
+        (folder / name).write_text("* written for this test\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(TableError, match=f"passive library .*/{missing} does not exist"):
+        tables.passive_deck("ihp-sg13g2", "typical")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(TableError, match="PDK_ROOT"):
+        tables.passive_deck("ihp-sg13g2", "typical")
+
+
+def test_passive_deck_sections():
+    deck = tables.passive_deck("ihp-sg13g2", "low").splitlines()
+    assert deck[1] == f'.lib "{SG13G2_MODELS}/cornerRES.lib" res_bcs'
+    assert deck[2] == f'.lib "{SG13G2_MODELS}/cornerCAP.lib" cap_bcs'
+    assert deck[3] == ".temp -55"
+    assert "Xlong rl 0 0 rppd w=1u l=20u" in deck
+    assert "Xcap c 0 cap_cmim w=10u l=10u" in deck
+
+    # sky130A takes both from its one library, and its resistor's W from its name
+    deck = tables.passive_deck(KIT, "low").splitlines()
+    assert deck[1].endswith("/sky130.lib.spice\" ll") and deck[2] == ".temp -55"
+    assert "Xlong rl 0 0 sky130_fd_pr__res_high_po_0p69 L=20" in deck
 
 
 # ngspice runs
@@ -116,14 +160,15 @@ def passive_output(rlong="1.0e+04", rshort="5.5e+03", cunit="2.0e-13"):
     return "echo 'Circuit: * passives'\n" + "\n".join(f"echo '{line}'" for line in lines)
 
 
-def test_passive_row_by_hand(tmp_path):
-    row = tables.passive_row(KIT, "high", fake_ngspice(tmp_path, passive_output()))
+@pytest.mark.parametrize("kit, section", [(KIT, "hh"), ("ihp-sg13g2", "wcs")])
+def test_passive_row_by_hand(tmp_path, kit, section):
+    row = tables.passive_row(kit, "high", fake_ngspice(tmp_path, passive_output()))
 
     # (10000 - 5500) / (20 - 10) = 450 per um, 10000 - 20 * 450 = 1000 of heads
     assert row["r_per_um"] == close(450.0)
     assert row["r_end"] == close(1000.0)
     assert row["c_per_um2"] == close(2e-15)
-    assert (row["setting"], row["section"], row["temp_c"]) == ("high", "hh", 125)
+    assert (row["setting"], row["section"], row["temp_c"]) == ("high", section, 125)
 
 
 @pytest.mark.parametrize("values, message", [
@@ -140,9 +185,13 @@ def test_passive_row_refuses(tmp_path, values, message):
 
 # sweeps from a stand-in ngspice
 
-OP = {"id": 5e-6, "gm": 5e-5, "vdsat": 0.2, "cgg": 1e-14, "cgs": 6e-15, "cgd": 2e-15,
-      "cdd": 3e-15, "cgso": 1e-16, "cgdo": 2e-16, "cgbo": 3e-16, "capbd": 4e-16}
-VECTOR = re.compile(r"^@m\.x(\d+)\.\w+\[(\w+)\]$")
+OP = {
+    "sky130A": {"id": 5e-6, "gm": 5e-5, "vdsat": 0.2, "cgg": 1e-14, "cgs": 6e-15, "cgd": 2e-15,
+                "cdd": 3e-15, "cgso": 1e-16, "cgdo": 2e-16, "cgbo": 3e-16, "capbd": 4e-16},
+    "ihp-sg13g2": {"ids": 5e-6, "gm": 5e-5, "vdss": 0.2, "cgg": 1e-14, "cgs": 6e-15,
+                   "cgd": 2e-15, "cdd": 3e-15, "cgsol": 1e-16, "cgdol": 2e-16, "cjd": 4e-16},
+}
+VECTOR = re.compile(r"^@([mn])\.x(\d+)\.\1\w+\[(\w+)\]$")
 
 
 def instance_gds(instance):
@@ -156,11 +205,12 @@ class MadeUpSweep:
     it came from.
     """
 
-    def __init__(self, tmp_path, device):
+    def __init__(self, tmp_path, device, kit=KIT):
         self.tmp_path = tmp_path
         self.device = device
-        self.deck, self.vectors = tables.sweep_deck(KIT, device, "tt")
-        self.keys = [tuple(VECTOR.match(vector).groups()) for vector in self.vectors]
+        self.kit = kit
+        self.deck, self.vectors = tables.sweep_deck(kit, device, "tt")
+        self.keys = [tuple(VECTOR.match(vector).groups()[1:]) for vector in self.vectors]
         sign = tables.POLARITY[device]
         self.rows = []
         for step in range(tables.sweep_count()):
@@ -169,7 +219,7 @@ class MadeUpSweep:
                 if name == "gds":
                     row.append(instance_gds(int(instance)))
                 else:
-                    row.append(sign * OP[name] if name == "id" else OP[name])
+                    row.append(sign * OP[kit][name] if name in ("id", "ids") else OP[kit][name])
             self.rows.append(row)
         self.header = "v-sweep " + " ".join(self.vectors)
 
@@ -181,7 +231,8 @@ class MadeUpSweep:
         sources = {node: abs(float(value)) for node, value in
                    re.findall(r"^Vd\w* (\w+) 0 (\S+)$", self.deck, re.MULTILINE)}
         return {int(instance): (sources[node], float(length)) for instance, node, length in
-                re.findall(r"^X(\d+) (\w+) g 0 0 \S+ W=\S+ L=(\S+)$", self.deck, re.MULTILINE)}
+                re.findall(r"^X(\d+) (\w+) g 0 0 \S+ [Ww]=5u? [Ll]=([\d.]+)u?$", self.deck,
+                           re.MULTILINE)}
 
     def ngspice(self):
         lines = [self.header] + [" ".join(value if isinstance(value, str) else f"{value:.12e}"
@@ -191,20 +242,25 @@ class MadeUpSweep:
         return fake_ngspice(self.tmp_path, f"cp '{source}' sweep.txt")
 
     def table(self):
-        return tables.sweep_rows(KIT, self.device, "tt", self.ngspice())
+        return tables.sweep_rows(self.kit, self.device, "tt", self.ngspice())
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("device", ["nmos_hv", "pmos_hv"])
-def test_sweep_row_by_hand(tmp_path, device):
-    sweep = MadeUpSweep(tmp_path, device)
+def test_sweep_row_by_hand(tmp_path, kit, device):
+    sweep = MadeUpSweep(tmp_path, device, kit)
+    assert f"X2 d g 0 0 {MODELS[kit][device]} {SIZES[kit]}" in sweep.deck.splitlines()
     table = sweep.table()
     assert len(table) == len(tables.LENGTHS) * tables.sweep_count()
     first = table[0]
 
-    # 5 um finger: 5 uA is 1 uA/um, gm/ID 10 /V, intrinsic plus overlap caps
+    # 5 um finger: 5 uA is 1 uA/um, gm/ID 10 /V, intrinsic plus overlap caps,
+    # where PSP has no gate-bulk overlap
+    bulk_overlap = {"sky130A": 3e-16, "ihp-sg13g2": 0.0}[kit]
     expected = {"l_um": 0.5, "vgs_v": 0.3, "id_w": 1e-6, "gm_id": 10.0, "gm_w": 1e-5,
-                "vdsat_v": 0.2, "cgg_w": (1e-14 + 6e-16) / 5, "cgs_w": (6e-15 + 1e-16) / 5,
-                "cgd_w": (2e-15 + 2e-16) / 5, "cdd_w": (3e-15 + 2e-16 + 4e-16) / 5}
+                "vdsat_v": 0.2, "cgg_w": (1e-14 + 3e-16 + bulk_overlap) / 5,
+                "cgs_w": (6e-15 + 1e-16) / 5, "cgd_w": (2e-15 + 2e-16) / 5,
+                "cdd_w": (3e-15 + 2e-16 + 4e-16) / 5}
     assert {name: first[name] for name in expected} == close(expected, rel=1e-9)
     assert first["gm_gds"] == close(first["gm_w"] / first["gds_w"], rel=1e-9)
 
@@ -335,7 +391,20 @@ def test_command_line_refuses(tmp_path):
     assert tables.main(["sweep", "--kit", KIT, "--device", "nmos_hv", "--corner", "fs",
                         "--out", str(out)]) == 2
     assert tables.main(["mismatch", "--kit", KIT, "--device", "res_poly", "--out", str(out)]) == 2
+    assert tables.main(["mismatch", "--kit", "ihp-sg13g2", "--device", "res_poly",
+                        "--out", str(out)]) == 2
+    assert tables.main(["passives", "--kit", "nokit", "--out", str(out)]) == 2
     assert not out.exists()
+
+
+def test_mismatch_seeds(monkeypatch):
+    # each kit's rows draw from seeds of their own
+    assert tables.mismatch_notes(KIT, "nmos_hv")[2].startswith("seed of row k (from 0) is 7100 + k")
+    assert tables.mismatch_notes("ihp-sg13g2", "pmos_hv")[2].startswith(
+        "seed of row k (from 0) is 8200 + k")
+    monkeypatch.setitem(tables.KIT_MISMATCH_SEEDS, "ihp-sg13g2", {"nmos_hv": 8100})
+    with pytest.raises(TableError, match="no mismatch seed .* 'pmos_hv' of ihp-sg13g2"):
+        tables.mismatch_notes("ihp-sg13g2", "pmos_hv")
 
 
 # lookups on made-up curves
@@ -350,6 +419,7 @@ def device_table(curves, changed=None):
                    "vdsat_v": 0.1 * vgs, "cgg_w": 2e-15, "cgs_w": 1.5e-15,
                    "cgd_w": 3e-16, "cdd_w": 3.5e-16}
             row.update((name, id_w / 20) for name in tables.LOW_GDS_COLUMNS)
+            row.update((name, id_w / 2 ** (k + 1)) for k, name in enumerate(tables.BODY_COLUMNS))
             rows.append(row)
     if changed:
         rows[-1].update(changed)
@@ -525,30 +595,37 @@ def test_mismatch_refuses():
 
 # committed tables
 
-SWEEPS = [(device, corner) for device in tables.POLARITY for corner in tables.CORNERS[KIT]]
+SWEEPS = [(kit, device, corner) for kit in KITS
+          for device in tables.POLARITY for corner in tables.CORNERS[kit]]
+DEVICES = [(kit, device) for kit in KITS for device in tables.POLARITY]
+
+# a |VGS| near threshold at L = 1 um, where the hot corner carries more than the cold
+NEAR_THRESHOLD = {"sky130A": 1.1, "ihp-sg13g2": 0.9}
 
 
-def header(name, command, notes):
-    path = os.path.join(COMMITTED, name)
+def header(kit, name, command, notes):
+    path = os.path.join(tables.FOLDER, kit, name)
     lines = open(path).read().splitlines()[:len(notes) + 1]
     assert lines[0] == (f"# generated by python3 -m titlay.tables {command} "
-                        f"--out tables/{KIT}/{name}, do not edit")
+                        f"--out tables/{kit}/{name}, do not edit")
     assert lines[1:] == [f"# {note}" for note in notes]
 
 
-def test_committed_headers():
-    for device, corner in SWEEPS:
-        header(f"{device}_{corner}.csv", f"sweep --kit {KIT} --device {device} --corner {corner}",
-               tables.sweep_notes(KIT, device, corner))
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_headers(kit):
     for device in tables.POLARITY:
-        header(f"mismatch_{device}.csv", f"mismatch --kit {KIT} --device {device}",
-               tables.mismatch_notes(KIT, device))
-    header("passives.csv", f"passives --kit {KIT}", tables.passive_notes(KIT))
+        for corner in tables.CORNERS[kit]:
+            header(kit, f"{device}_{corner}.csv",
+                   f"sweep --kit {kit} --device {device} --corner {corner}",
+                   tables.sweep_notes(kit, device, corner))
+        header(kit, f"mismatch_{device}.csv", f"mismatch --kit {kit} --device {device}",
+               tables.mismatch_notes(kit, device))
+    header(kit, "passives.csv", f"passives --kit {kit}", tables.passive_notes(kit))
 
 
-@pytest.mark.parametrize("device, corner", SWEEPS)
-def test_committed_sweep(device, corner):
-    table = committed_sweep(device, corner)
+@pytest.mark.parametrize("kit, device, corner", SWEEPS)
+def test_committed_sweep(kit, device, corner):
+    table = committed_sweep(device, corner, kit)
     assert table.lengths == list(tables.LENGTHS)
 
     checked = 0
@@ -570,30 +647,34 @@ def test_committed_sweep(device, corner):
     assert checked > 300
 
 
-def test_committed_corners_in_order():
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_corners_in_order(kit):
     def id_w(device, corner, vgs):
-        return committed_sweep(device, corner).at_vgs(1.0, vgs)["id_w"]
+        return committed_sweep(device, corner, kit).at_vgs(1.0, vgs)["id_w"]
 
     # strong inversion follows mobility (cold and fast above), near threshold hot is above cold
+    near = NEAR_THRESHOLD[kit]
     for device in tables.POLARITY:
         assert (id_w(device, "ff_cold", 2.6) > id_w(device, "ss_cold", 2.6)
                 > id_w(device, "tt", 2.6) > id_w(device, "ss_hot", 2.6))
-        assert id_w(device, "ss_hot", 1.1) > id_w(device, "ss_cold", 1.1)
-        assert id_w(device, "ff_cold", 1.1) > id_w(device, "ss_cold", 1.1)
+        assert id_w(device, "ss_hot", near) > id_w(device, "ss_cold", near)
+        assert id_w(device, "ff_cold", near) > id_w(device, "ss_cold", near)
 
 
-def test_interpolated_point_agrees_with_itself():
-    table = committed_sweep("nmos_hv", "tt")
+@pytest.mark.parametrize("kit", KITS)
+def test_interpolated_point_agrees_with_itself(kit):
+    table = committed_sweep("nmos_hv", "tt", kit)
     low, high = table.gm_id_range(1.0)
     for point in (table.at(1.0, (low + high) / 2), table.at_vgs(1.0, 1.205)):
         assert point["gm_w"] == close(point["gm_id"] * point["id_w"], rel=1e-12)
         assert point["gm_gds"] == close(point["gm_w"] / point["gds_w"], rel=1e-12)
 
 
-def test_committed_gds_falls_with_vds():
-    # VDSAT is 0.2 to 0.3 V here, so the lowest VDS is near triode
+@pytest.mark.parametrize("kit", KITS)
+def test_committed_gds_falls_with_vds(kit):
+    # VDSAT is 0.2 to 0.45 V here, so the lowest VDS is near triode
     for device in tables.POLARITY:
-        row = committed_sweep(device, "tt").at_vgs(1.0, VGS)
+        row = committed_sweep(device, "tt", kit).at_vgs(1.0, VGS)
         values = [row[name] for name in tables.LOW_GDS_COLUMNS] + [row["gds_w"]]
         assert values == sorted(values, reverse=True)
         assert values[0] > 3 * values[-1]
@@ -611,28 +692,35 @@ CASES = {"mid": (VGS, 1.0, ""), "gate_low": (VGS - DELTA, 1.0, ""),
          "drain_ac": (VGS, 1.0, "d"), "source_ac": (VGS, 1.0, "s")}
 
 
-def fresh_deck():
-    lines = ["* titlay table check", f".lib \"{tables._library(tables._kit(KIT))}\" tt", ".temp 27"]
-    for device, model in MODELS.items():
+# the tt section of each kit's model library
+TT = {"sky130A": "tt", "ihp-sg13g2": "mos_tt"}
+
+
+def fresh_deck(kit):
+    models = MODELS[kit]
+    lines = ["* titlay table check", f".lib \"{tables._library(tables._kit(kit))}\" {TT[kit]}",
+             ".temp 27"]
+    for device, model in models.items():
         sign = tables.POLARITY[device]
         for case, (vgs, vds, drive) in CASES.items():
             name = f"{device}_{case}"
-            lines += [f"X{name} d_{name} g_{name} s_{name} 0 {model} W=5 L=1",
+            lines += [f"X{name} d_{name} g_{name} s_{name} 0 {model} {SIZES[kit]}",
                       f"Vg_{name} g_{name} 0 dc {sign * vgs:g}" + (" ac 1" if drive == "g" else ""),
                       f"Vd_{name} d_{name} 0 dc {sign * vds:g}" + (" ac 1" if drive == "d" else ""),
                       f"Vs_{name} s_{name} 0 dc 0" + (" ac 1" if drive == "s" else "")]
 
     # drain current out of the nmos drain source and into the pmos one, so both positive
     lines += [".control", "option numdgt=12", "op"]
-    for device, model in MODELS.items():
+    for device, model in models.items():
         sign = tables.POLARITY[device]
-        inner = f"@m.x{device}_mid.m{model}"
+        inner, vdsat = INNER[kit]
+        inner = inner.format(name=f"{device}_mid", model=model)
         dc = [case for case, (_, _, drive) in CASES.items() if not drive]
         lines += [f"let {device}_{case} = {-sign}*i(vd_{device}_{case})" for case in dc]
-        lines += [f"let {device}_vdsat = {inner}[vdsat]", f"let {device}_vth = {inner}[vth]",
+        lines += [f"let {device}_vdsat = {inner}[{vdsat}]", f"let {device}_vth = {inner}[vth]",
                   "print " + " ".join(f"{device}_{name}" for name in dc + ["vdsat", "vth"])]
     lines.append("ac lin 1 1e6 1e6")
-    for device in MODELS:
+    for device in models:
         lines += [f"let {device}_cgg = -imag(i(vg_{device}_gate_ac))",
                   f"let {device}_cdd = -imag(i(vd_{device}_drain_ac))",
                   f"let {device}_cgd = imag(i(vg_{device}_drain_ac))",
@@ -641,17 +729,18 @@ def fresh_deck():
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
-@pytest.fixture(scope="module")
-def fresh():
-    """ID, gm and gds from differences of ID, capacitances from 1 MHz currents, per um."""
+@pytest.fixture(scope="module", params=KITS)
+def fresh(request):
+    """The kit, and ID, gm and gds from differences of ID, capacitances from 1 MHz currents, per um."""
+    kit = request.param
     names = [case for case, (_, _, drive) in CASES.items() if not drive]
     names += ["vdsat", "vth", "cgg", "cdd", "cgd", "cgs"]
-    output = tables.run_deck(fresh_deck())
-    values = tables.printed_values(output, [f"{device}_{name}" for device in MODELS
+    output = tables.run_deck(fresh_deck(kit), kit=kit)
+    values = tables.printed_values(output, [f"{device}_{name}" for device in MODELS[kit]
                                             for name in names])
 
     results = {}
-    for device in MODELS:
+    for device in MODELS[kit]:
         value = {name: values[f"{device}_{name}"] for name in names}
         results[device] = {
             "id_w": value["mid"] / 5,
@@ -663,13 +752,14 @@ def fresh():
             "cgd_w": value["cgd"] / OMEGA / 5, "cdd_w": value["cdd"] / OMEGA / 5,
             "vdsat_v": abs(value["vdsat"]), "vth": abs(value["vth"]),
         }
-    return results
+    return kit, results
 
 
-@pytest.mark.parametrize("device", list(MODELS))
+@pytest.mark.parametrize("device", list(tables.POLARITY))
 def test_table_against_fresh_run(fresh, device):
-    result = fresh[device]
-    row = committed_sweep(device, "tt").at_vgs(1.0, VGS)
+    kit, results = fresh
+    result = results[device]
+    row = committed_sweep(device, "tt", kit).at_vgs(1.0, VGS)
     assert row["vgs_v"] == VGS
     for name in ("id_w", "gm_w", "gds_w", tables.LOW_GDS_COLUMNS[0],
                  "cgg_w", "cgs_w", "cgd_w", "cdd_w"):
@@ -715,17 +805,75 @@ def test_passives_by_hand(setting, files):
     assert relative(row["c_per_um2"] * tables.CAPACITOR_SIDE ** 2, capacitance) < 0.005
 
 
-def test_passive_settings_in_order():
-    rows = {setting: tables.passives(KIT, setting) for setting in tables.SETTINGS[KIT]}
-    for name in ("r_per_um", "r_end", "c_per_um2"):
+def sg13g2_parameter(filename, section, name):
+    """A .param of one .LIB section of an sg13g2 corner library, a product of numbers."""
+    text = open(os.path.join(SG13G2_MODELS, filename)).read()
+    body = re.search(rf"^\.LIB {section}$(.*?)^\.ENDL {section}$", text, re.MULTILINE | re.DOTALL)
+    assert body, (filename, section)
+    match = re.search(rf"^\s*\.param {name}\s*=\s*([-+.\deE*]+)\s*$", body.group(1), re.MULTILINE)
+    assert match, (filename, section, name)
+    return math.prod(float(factor) for factor in match.group(1).split("*"))
+
+
+@pytest.mark.parametrize("setting", ["typical", "high", "low"])
+def test_sg13g2_passives_by_hand(setting):
+    section, temperature = tables.SETTINGS["ihp-sg13g2"][setting]
+    sheet = sg13g2_parameter("cornerRES.lib", f"res_{section}", "rsh_rppd")
+    area = sg13g2_parameter("cornerCAP.lib", f"cap_{section}", "cap_carea")
+    change = temperature - 27
+
+    # rppd in resistors_mod.lib: the subcircuit's weff and the model's xw
+    # each add 6 nm to W, tc1 and tc2 from 27 C, and each head is
+    # rzspec = 35 ohm um over W with its own tc1rc
+    width = tables.RESISTOR_W + 0.012
+    drift = 1 + 170e-6 * change + 0.4e-6 * change ** 2
+    heads = 2 * 35 / tables.RESISTOR_W * (1 - 950e-6 * change)
+
+    # cmim_core in capacitors_mod.lib takes W and L in um, so cap_carea is
+    # per um2, with 40 aF/um of edge and TC1 and TC2 from 27 C on both
+    side = tables.CAPACITOR_SIDE
+    capacitance = ((area * side ** 2 + 40e-18 * 4 * side)
+                   * (1 + 3.6e-6 * change + 2e-9 * change ** 2))
+
+    row = tables.passives("ihp-sg13g2", setting)
+    assert relative(row["r_per_um"], sheet / width * drift) < 0.005
+    assert relative(row["r_end"], heads) < 0.005
+    assert relative(row["c_per_um2"] * side ** 2, capacitance) < 0.005
+
+    # near the kit's own figures of 260 ohm/sq and 1.5 fF/um2 at typical
+    if setting == "typical":
+        assert relative(row["r_per_um"] * width, 260) < 0.005
+        assert relative(row["c_per_um2"], 1.5e-15) < 0.02
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_passive_settings_in_order(kit):
+    rows = {setting: tables.passives(kit, setting) for setting in tables.SETTINGS[kit]}
+    for name in ("r_per_um", "c_per_um2"):
         assert rows["low"][name] < rows["typical"][name] < rows["high"][name]
+
+    # the rppd heads keep their resistance at every corner and fall as they
+    # warm, so on sg13g2 r_end is highest in the cold low setting
+    if kit == "sky130A":
+        assert rows["low"]["r_end"] < rows["typical"]["r_end"] < rows["high"]["r_end"]
+    else:
+        assert rows["low"]["r_end"] > rows["typical"]["r_end"] > rows["high"]["r_end"]
 
 
 # mismatch against Pelgrom scaling and the kit's matching constant
 
-@pytest.mark.parametrize("device", list(MODELS))
-def test_committed_mismatch(device):
-    table = tables.mismatch(KIT, device)
+# file below $PDK_ROOT and name of each device's delvto mismatch constant
+DELVTO = {
+    "sky130A": ("sky130A/libs.tech/combined/continuous/models_global.spice",
+                {device: f"sw_mm_vth0_{model}" for device, model in MODELS["sky130A"].items()}),
+    "ihp-sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib",
+                   {"nmos_hv": "sg13g2_hv_nmos_delvto_mm", "pmos_hv": "sg13g2_hv_pmos_delvto_mm"}),
+}
+
+
+@pytest.mark.parametrize("kit, device", DEVICES)
+def test_committed_mismatch(kit, device):
+    table = tables.mismatch(kit, device)
     rows = [row for length in table.lengths for row in table.rows[length]]
     points = tables.mismatch_points()
     assert [(row["l_um"], row["fingers"]) for row in rows] == points
@@ -738,9 +886,10 @@ def test_committed_mismatch(device):
         area = row["w_um"] * row["l_um"]
         assert row["avt_mv_um"] == close(row["sigma_mv"] * math.sqrt(area), rel=1e-8)
 
-    # each side draws delvto with sigma sw_mm_vth0 / sqrt(W L), so the pair has sqrt(2) of it
-    text = open(os.path.join(CONTINUOUS, "models_global.spice")).read()
-    constant = float(re.search(rf"sw_mm_vth0_{MODELS[device]} = ([-+.\deE]+)", text).group(1))
+    # each side draws delvto with sigma constant / sqrt(W L), so the pair has sqrt(2) of it
+    filename, names = DELVTO[kit]
+    text = open(os.path.join(PDK_ROOT, filename)).read()
+    constant = float(re.search(rf"\b{names[device]}\s*=\s*([-+.\deE]+)", text).group(1))
     hand = math.sqrt(2) * constant * 1e3
     pooled = math.sqrt(sum(row["avt_mv_um"] ** 2 for row in rows) / len(rows))
     assert relative(pooled, hand) < 0.12
@@ -756,3 +905,71 @@ def test_committed_mismatch(device):
     slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
              / sum((x - mean_x) ** 2 for x in xs))
     assert -0.6 < slope < -0.4
+
+
+# the body-effect lookup on a made-up curve: a decade of current every 0.2 V,
+# and a bulk bias that moves the curve by 0.5 V a volt up to 0.5 V and by
+# 0.3 V a volt beyond
+
+def body_shift(vsb):
+    return 0.5 * min(vsb, 0.5) + 0.3 * max(vsb - 0.5, 0)
+
+
+def body_table(changed=None):
+    rows = []
+    for step in range(21):
+        vgs = 0.8 + 0.1 * step
+        id_w = 1e-8 * 10 ** ((vgs - 0.8) / 0.2)
+        row = {"l_um": 1.0, "vgs_v": vgs, "id_w": id_w, "gm_id": 11.5 / (1 + step),
+               "gm_w": 11.5 / (1 + step) * id_w, "gds_w": id_w / 50, "gm_gds": 50.0,
+               "vdsat_v": 0.1, "cgg_w": 2e-15, "cgs_w": 1.5e-15, "cgd_w": 3e-16, "cdd_w": 3.5e-16}
+        row.update((name, id_w / 20) for name in tables.LOW_GDS_COLUMNS)
+        row.update((name, id_w / 10 ** (body_shift(vsb) / 0.2))
+                   for name, vsb in zip(tables.BODY_COLUMNS, tables.BODY_VSB))
+        rows.append(row)
+    if changed:
+        rows[10].update(changed)
+    return tables.DeviceTable("made up", rows)
+
+
+@pytest.mark.parametrize("vsb, slope", [(0.0, 0.5), (0.3, 0.5), (0.5, 0.3), (0.6, 0.3), (1.0, 0.3)])
+def test_body_vgs_on_a_made_up_curve(vsb, slope):
+    vgs, found = body_table().body_vgs(1.0, 1e-6, vsb)
+    assert vgs == pytest.approx(1.2 + body_shift(vsb), abs=1e-9)
+    assert found == pytest.approx(slope, abs=1e-9)
+
+
+@pytest.mark.parametrize("vsb", [-0.001, tables.BODY_VSB[-1] + 0.001])
+def test_body_vgs_just_past_the_swept_vsb(vsb):
+    with pytest.raises(TableError, match="VSB"):
+        body_table().body_vgs(1.0, 1e-6, vsb)
+
+
+def test_body_vgs_of_a_current_past_a_column():
+    # 20 A/um is on the curve up to VSB = 0.25 V and out of reach from 0.5 V
+    vgs = 0.8 + 0.2 * math.log10(20.0 / 1e-8) + body_shift(0.1)
+    assert body_table().body_vgs(1.0, 20.0, 0.1)[0] == pytest.approx(vgs, abs=1e-9)
+    with pytest.raises(TableError, match="id_w_vsb0p5 = 20 A/um is outside"):
+        body_table().body_vgs(1.0, 20.0, 0.6)
+
+
+def test_body_vgs_of_a_column_that_does_not_rise():
+    table = body_table({tables.BODY_COLUMNS[0]: 1e-12})
+    with pytest.raises(TableError, match="id_w_vsb0p25 does not rise with VGS"):
+        table.body_vgs(1.0, 1e-6, 0.1)
+
+
+# the committed body columns against a run of one device
+
+@pytest.mark.parametrize("kit, device, vsb", [("sky130A", "nmos_hv", 0.22), ("ihp-sg13g2", "pmos_hv", 0.39)])
+def test_body_vgs_against_a_fresh_run(tmp_path, kit, device, vsb):
+    polarity = tables.POLARITY[device]
+    sizes = {"sky130A": "W=5 L=2", "ihp-sg13g2": "w=5u l=2u"}[kit]
+    cell = tmp_path / "dut.spice"
+    cell.write_text(f".subckt dut d g s b\nX1 d g s b {MODELS[kit][device]} {sizes}\n.ends dut\n")
+    section, _ = tables.CORNERS[kit]["tt"]
+    header = [f'.lib "{tables._library(tables._kit(kit))}" {section}',
+              f".param polarity={polarity} vsb={vsb}"]
+    values = bench.run("tests/cases/body_vgs.sp", [cell], header, kit=kit)
+    vgs, _ = tables.load(kit, device, "tt").body_vgs(2.0, 2e-6, vsb)
+    assert values["vgs_v"][0] == pytest.approx(vgs, abs=0.005)

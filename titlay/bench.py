@@ -8,6 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from titlay import kits
+
 
 class BenchError(RuntimeError):
     def __init__(self, message, output=""):
@@ -21,6 +23,14 @@ set ngbehavior=hsa
 set ng_nomodcheck
 set numdgt=10
 """
+
+# OSDI models of each kit below $PDK_ROOT, in the order that the kit's own
+# libs.tech/ngspice/.spiceinit loads them. The start-up file of the run
+# folder loads them after its settings.
+OSDI = {
+    "ihp-sg13g2": tuple(f"ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi"
+                        for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")),
+}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -64,22 +74,56 @@ def compose(deck_text, cells=(), header=(), vdd=3.3, temp=27, seed=1):
     return "\n".join(lines) + "\n" + body
 
 
+def startup(text, kit=None):
+    """The start-up file text followed by an osdi line for each model of the kit.
+
+    Without a kit, or for a kit whose models are all built into ngspice,
+    the text comes back unchanged.
+    """
+    if kit is None:
+        return text
+    try:
+        kit = kits.load(kit)
+    except kits.KitError as error:
+        raise BenchError(str(error)) from None
+    models = OSDI.get(kit.NAME, ())
+    if not models:
+        return text
+
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError(f"PDK_ROOT is not set, so the {kit.NAME} OSDI models cannot be found")
+    lines = []
+    for relative in models:
+        path = os.path.join(root, relative)
+        if not os.path.isfile(path):
+            raise BenchError(f"OSDI model $PDK_ROOT/{relative} does not exist")
+        if "'" in path:
+            raise BenchError(f"OSDI model path {path!r} holds a quote, which its osdi line can't")
+        lines.append(f"osdi '{path}'")
+    return text + "\n".join(lines) + "\n"
+
+
 def errors(output):
     return [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
 
 
-def batch(files, deck, ngspice="ngspice", folder=None, result=None, label=""):
+def batch(files, deck, ngspice="ngspice", folder=None, result=None, label="", kit=None):
     """Run `ngspice -b deck` in a folder holding the files (name: text) and a start-up file.
 
     Returns the standard output, the whole output, and with result set the
-    text of that file as the deck wrote it (else None). A missing ngspice,
-    an error line, a non-zero exit or a missing result file raises.
+    text of that file as the deck wrote it (else None). With a kit set, the
+    start-up file loads the kit's OSDI models. A missing ngspice, a missing
+    OSDI model, an error line, a non-zero exit or a missing result file
+    raises.
     """
     prefix = f"{label}: " if label else ""
+    files = {".spiceinit": SPICEINIT, **files}
+    files[".spiceinit"] = startup(files[".spiceinit"], kit)
     with tempfile.TemporaryDirectory(prefix="titlay_ngspice_") as scratch:
         folder = folder or scratch
         os.makedirs(folder, exist_ok=True)
-        for name, text in {".spiceinit": SPICEINIT, **files}.items():
+        for name, text in files.items():
             (Path(folder) / name).write_text(text)
 
         # The run folder's start-up file stands in for any in $HOME.
@@ -105,7 +149,7 @@ def batch(files, deck, ngspice="ngspice", folder=None, result=None, label=""):
     return done.stdout, output, text
 
 
-def run(deck, cells=(), header=(), vdd=3.3, temp=27, ngspice="ngspice", seed=1):
+def run(deck, cells=(), header=(), vdd=3.3, temp=27, ngspice="ngspice", seed=1, kit=None):
     """Run the deck once in a folder of its own and return {name: [values]}."""
     deck = Path(deck)
     if not deck.is_file():
@@ -115,7 +159,7 @@ def run(deck, cells=(), header=(), vdd=3.3, temp=27, ngspice="ngspice", seed=1):
             raise BenchError(f"cell file {cell} does not exist")
 
     text = compose(deck.read_text(), cells, header, vdd, temp, seed)
-    stdout, output, _ = batch({"deck.sp": text}, "deck.sp", ngspice, label=deck.name)
+    stdout, output, _ = batch({"deck.sp": text}, "deck.sp", ngspice, label=deck.name, kit=kit)
     values = figures(stdout)
     if not values:
         raise BenchError(f"{deck.name} printed no figure", output)
@@ -131,6 +175,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--lib", nargs=2, action="append", default=[], metavar=("FILE", "SECTION"),
                         help="a model library and its section, for example the kit's tt")
+    parser.add_argument("--kit", help="the kit whose OSDI models the start-up file loads")
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args(argv)
@@ -138,7 +183,7 @@ def main(argv=None):
     header = [f'.lib "{path}" {section}' for path, section in arguments.lib]
     try:
         values = run(arguments.deck, arguments.cells, header, arguments.vdd, arguments.temp,
-                     arguments.ngspice, arguments.seed)
+                     arguments.ngspice, arguments.seed, arguments.kit)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -15,9 +15,17 @@ SIZE_LIMIT = 50 * 1024
 DRAW = {"diff_pair": diff_pair.build, "cascode_mirror": cascode_mirror.build}
 
 
+def reference_cell(name, kit):
+    """The primitive and arguments of a reference cell of the kit."""
+    known = reference.cells(kit)
+    if name not in known:
+        raise LayoutError(f"no reference cell {name} on {kits.load(kit).NAME}")
+    return known[name]
+
+
 def build_cell(name, kit):
     block = describe(name, kit)
-    primitive, arguments = reference.CELLS[name]
+    primitive, arguments = reference_cell(name, kit)
     if primitive == "guard_ring":
         canvas, _ = guard_ring.ring_cell(kit, arguments["kind"], arguments["width_um"],
                                          arguments["height_um"], name=name)
@@ -29,9 +37,7 @@ def build_cell(name, kit):
 
 def describe(name, kit):
     """The description of a reference cell, without drawing it."""
-    if name not in reference.CELLS:
-        raise LayoutError(f"no reference cell {name}")
-    primitive, arguments = reference.CELLS[name]
+    primitive, arguments = reference_cell(name, kit)
     arguments = {key: value for key, value in arguments.items() if key != "netlist"}
     if primitive == "guard_ring":
         net = "vss" if arguments["kind"] == "ptap" else "vdd"
@@ -43,8 +49,8 @@ def describe(name, kit):
     raise LayoutError(f"cell {name}: unknown primitive {primitive}")
 
 
-def netlist_periods(name, block):
-    primitive, arguments = reference.CELLS[name]
+def netlist_periods(name, block, kit):
+    primitive, arguments = reference_cell(name, kit)
     style = arguments.get("netlist", "flat")
     if style == "flat":
         return None
@@ -68,16 +74,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
-        names = args.cells or list(reference.CELLS)
+        names = args.cells or list(reference.cells(kit))
         for folder in ("gds", "spice", "lef"):
             os.makedirs(os.path.join(args.out, folder), exist_ok=True)
         for name in names:
-            if name not in reference.CELLS:
-                raise LayoutError(f"no reference cell {name}")
+            reference_cell(name, kit)
             canvas, block = build_cell(name, kit)
             paths = [canvas.write(os.path.join(args.out, "gds", f"{name}.gds")),
                      netlist.write(block, kit, os.path.join(args.out, "spice", f"{name}.spice"),
-                                   netlist_periods(name, block)),
+                                   netlist_periods(name, block, kit)),
                      lef.write(canvas, block, os.path.join(args.out, "lef", f"{name}.lef"))]
             for path in paths:
                 check_size(path)

@@ -96,7 +96,7 @@ class Block:
                                    f"which is not a whole number of 1 or more")
         device = Device(name, kind, nets, float(w), float(l), m)
         if self.kit is not None:
-            self.kit.check_size(device, self.name)
+            kits.check_size(self.kit, device, self.name)
         self.devices[name] = device
         return device
 
@@ -152,7 +152,7 @@ class Block:
         """Bind to a kit and check every device against its minimum sizes."""
         self.kit = kits.load(kit) if isinstance(kit, str) else kit
         for device in self.devices.values():
-            self.kit.check_size(device, self.name)
+            kits.check_size(self.kit, device, self.name)
         return self
 
 

@@ -212,20 +212,41 @@ class Extraction:
 
     def _deep(self, name):
         if name not in self.layers:
-            index = self.layout.find_layer(*self.kit.LAYERS[name])
-            if index is None:
-                self.layers[name] = self.l2n.make_layer(name)
+            derive = derived(self.kit).get(name)
+            if derive is not None:
+                self.layers[name] = derive(self._drawn_deep)
+                self.l2n.register(self.layers[name], f"{name}_derived")
             else:
-                self.layers[name] = self.l2n.make_layer(index, name)
+                self.layers[name] = self._drawn_deep(name)
         return self.layers[name]
 
+    def _drawn_deep(self, name):
+        key = f"drawn {name}"
+        if key not in self.layers:
+            index = self.layout.find_layer(*self.kit.LAYERS[name])
+            if index is None:
+                self.layers[key] = self.l2n.make_layer(name)
+            else:
+                self.layers[key] = self.l2n.make_layer(index, name)
+        return self.layers[key]
+
     def region(self, name):
-        """Merged flat shapes of a kit layer."""
+        """Merged flat shapes of a kit layer, or of a layer the kit derives from its drawn ones."""
         if name not in self._flat:
+            derive = derived(self.kit).get(name)
+            if derive is not None:
+                self._flat[name] = derive(self._drawn).merged()
+            else:
+                self._flat[name] = self._drawn(name)
+        return self._flat[name]
+
+    def _drawn(self, name):
+        key = f"drawn {name}"
+        if key not in self._flat:
             index = self.layout.find_layer(*self.kit.LAYERS[name])
             region = db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
-            self._flat[name] = region.merged()
-        return self._flat[name]
+            self._flat[key] = region.merged()
+        return self._flat[key]
 
     def net(self, conductor, point):
         net = self.l2n.probe_net(self.layers[conductor], point)
@@ -238,6 +259,19 @@ class Extraction:
         return float(value * self.nm) / 1000
 
 
+def derived(kit):
+    """The kit's derived layers by name: functions of a getter of drawn regions."""
+    return getattr(kit, "DERIVED", {})
+
+
+def doped(extraction, implant, polygon):
+    """Whether the polygon has the implant, or with implant None, none of the kit's implants."""
+    if implant:
+        return covers(extraction.region(implant), polygon)
+    shape = db.Region(polygon)
+    return all((extraction.region(other) & shape).is_empty() for other in extraction.kit.IMPLANTS)
+
+
 # units
 
 def polarity(extraction, gate):
@@ -245,7 +279,7 @@ def polarity(extraction, gate):
     kinds = []
     wells = {layers["well"] for layers in extraction.kit.DEVICE_LAYERS.values() if layers["well"]}
     for kind, layers in extraction.kit.DEVICE_LAYERS.items():
-        if not covers(extraction.region(layers["implant"]), gate):
+        if not doped(extraction, layers["implant"], gate):
             continue
         if layers["well"] and not covers(extraction.region(layers["well"]), gate):
             continue
@@ -482,7 +516,7 @@ def find_rings(extraction):
         tap = db.Region(polygon)
         kinds = []
         for kind, spec in kit.RINGS.items():
-            if not covers(extraction.region(spec["tap_implant"]), polygon):
+            if not doped(extraction, spec["tap_implant"], polygon):
                 continue
             if spec["well"] and not covers(extraction.region(spec["well"]), polygon):
                 continue
@@ -750,7 +784,7 @@ def judge(layout, cell, block, kit, checks=CHECKS):
 
 
 def reference_description(name, kit):
-    if name not in reference.CELLS:
+    if name not in reference.cells(kit):
         raise GeometryError(f"{name} is not a reference cell, so its description must be "
                             f"given with --description")
     return build.describe(name, kit)

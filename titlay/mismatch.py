@@ -17,11 +17,14 @@ class MismatchError(RuntimeError):
 
 
 # mismatch library and section of each kit, below $PDK_ROOT
-# The combined library loads several times faster than libs.tech/ngspice.
-# Its tt_mm section sets MC_MM_SWITCH=1, which switches on the AGAUSS term
-# of every device's threshold shift.
+# The combined sky130 library loads several times faster than
+# libs.tech/ngspice. Its tt_mm section sets MC_MM_SWITCH=1, which switches
+# on the AGAUSS term of every device's threshold shift. The mos_tt_mismatch
+# section of sg13g2 loads the devices whose instance draws delvto, factuo,
+# w and l with AGAUSS, the first two scaled by 1/sqrt(m W L).
 LIBRARIES = {
     "sky130A": ("sky130A/libs.tech/combined/sky130.lib.spice", "tt_mm"),
+    "ihp-sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib", "mos_tt_mismatch"),
 }
 
 # pair port to bench net, each side diode connected
@@ -37,7 +40,10 @@ SUBCKT_LINE = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTIL
 
 
 def library(kit):
-    kit = kits.load(kit)
+    try:
+        kit = kits.load(kit)
+    except kits.KitError as error:
+        raise MismatchError(str(error)) from None
     if kit.NAME not in LIBRARIES:
         raise MismatchError(f"no mismatch library is known for {kit.NAME}")
     root = os.environ.get("PDK_ROOT")
@@ -150,7 +156,7 @@ def run(subcircuit, kit, count, seed, folder, current=200e-6, ngspice="ngspice")
         "runner.spice": runner(count, seed),
     }
     try:
-        _, output, _ = ngspice_batch(files, "runner.spice", ngspice, folder=folder)
+        _, output, _ = ngspice_batch(files, "runner.spice", ngspice, folder=folder, kit=kit)
     except BenchError as error:
         raise MismatchError(str(error)) from None
     return parse_offsets(output, count)

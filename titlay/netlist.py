@@ -17,8 +17,9 @@ def _finger_lines(device, kit, count):
     """
     model = kit.DEVICES[device.kind]
     pins = " ".join(device.nets[pin] for pin in kits.KINDS[device.kind])
-    sizes = {"W": device.w, "L": device.l}
-    values = " ".join(f"{key}={_number(sizes[key])}" for key in kit.PARAMETERS[device.kind])
+    sizes = {"w": device.w, "l": device.l}
+    unit = getattr(kit, "SIZE_UNIT", "")
+    values = " ".join(f"{key}={_number(sizes[key.lower()])}{unit}" for key in kit.PARAMETERS[device.kind])
     return [f"X{device.name}_{index} {pins} {model} {values}" for index in range(count)]
 
 

@@ -28,6 +28,12 @@ CORNERS = {
         "ff_cold": ("ff", -55),
         "ss_cold": ("ss", -55),
     },
+    "ihp-sg13g2": {
+        "tt": ("mos_tt", 27),
+        "ss_hot": ("mos_ss", 125),
+        "ff_cold": ("mos_ff", -55),
+        "ss_cold": ("mos_ss", -55),
+    },
 }
 
 # Passive setting: (library section, temperature in C). The rescap/ files of
@@ -41,16 +47,32 @@ CORNERS = {
 #   typical: tt, parameters_res_nom, parameters_cap_nom, rescap/res_typical__cap_typical.spice
 #   high:    hh, parameters_res_high, parameters_cap_high, rescap/res_high__cap_high.spice
 #   low:     ll, parameters_res_low, parameters_cap_low, rescap/res_low__cap_low.spice
+#
+# sg13g2 keeps its passives in libraries of their own, so a setting names
+# the common part of a section of each. Best case (bcs) is the low sheet
+# resistance and area capacitance, worst case (wcs) the high.
 SETTINGS = {
     "sky130A": {
         "typical": ("tt", 27),
         "high": ("hh", 125),
         "low": ("ll", -55),
     },
+    "ihp-sg13g2": {
+        "typical": ("typ", 27),
+        "high": ("wcs", 125),
+        "low": ("bcs", -55),
+    },
 }
 
-RESISTORS = {"sky130A": "sky130_fd_pr__res_high_po_0p69"}
-CAPACITORS = {"sky130A": "sky130_fd_pr__cap_mim_m3_1"}
+# passive libraries below $PDK_ROOT and the pattern of their section names,
+# for a kit that does not keep its passives in the mismatch library
+PASSIVE_LIBRARIES = {
+    "ihp-sg13g2": (("ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib", "res_{}"),
+                   ("ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib", "cap_{}")),
+}
+
+RESISTORS = {"sky130A": "sky130_fd_pr__res_high_po_0p69", "ihp-sg13g2": "rppd"}
+CAPACITORS = {"sky130A": "sky130_fd_pr__cap_mim_m3_1", "ihp-sg13g2": "cap_cmim"}
 
 POLARITY = {"nmos_hv": 1, "pmos_hv": -1}
 
@@ -59,7 +81,10 @@ FINGER_W = 5.0
 LENGTHS = (0.5, 1.0, 2.0)
 VDS = 1.0
 # lower |VDS| at which gds is also read, for devices near the edge of saturation
-LOW_VDS = (0.3, 0.5, 0.7)
+LOW_VDS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.7)
+# source-bulk voltages at which the drain current is also read, for the body
+# effect of a cascode whose source sits above its bulk
+BODY_VSB = (0.25, 0.5, 0.75, 1.0)
 VGS_START = 0.3
 VGS_STOP = 2.6
 VGS_STEP = 0.01
@@ -68,6 +93,8 @@ MIN_ID_W = 1e-9
 # passives
 RESISTOR_LONG = 20.0
 RESISTOR_SHORT = 10.0
+# width of a resistor whose kit does not fix it by name
+RESISTOR_W = 1.0
 CAPACITOR_SIDE = 10.0
 CAPACITOR_FREQUENCY = 1e6
 
@@ -76,20 +103,53 @@ MISMATCH_LENGTHS = (0.5, 1.0, 2.0)
 MISMATCH_FINGERS = (1, 2, 4, 8, 16, 24)
 MISMATCH_SAMPLES = 40
 MISMATCH_SEEDS = {"nmos_hv": 7100, "pmos_hv": 7200}
+MISMATCH_SEEDS_SG13G2 = {"nmos_hv": 8100, "pmos_hv": 8200}
+KIT_MISMATCH_SEEDS = {"sky130A": MISMATCH_SEEDS, "ihp-sg13g2": MISMATCH_SEEDS_SG13G2}
 REFERENCE_CURRENT = 200e-6
 REFERENCE_RATIO = 120.0
 
 LOW_GDS_COLUMNS = tuple(f"gds_w_{vds:g}".replace(".", "p") for vds in LOW_VDS)
+BODY_COLUMNS = tuple(f"id_w_vsb{vsb:g}".replace(".", "p") for vsb in BODY_VSB)
 SWEEP_COLUMNS = ("l_um", "vgs_v", "id_w", "gm_id", "gm_w", "gds_w", "gm_gds", "vdsat_v",
-                 "cgg_w", "cgs_w", "cgd_w", "cdd_w") + LOW_GDS_COLUMNS
+                 "cgg_w", "cgs_w", "cgd_w", "cdd_w") + LOW_GDS_COLUMNS + BODY_COLUMNS
 # every sweep figure but the length and VGS is a magnitude above zero
 POSITIVE_COLUMNS = SWEEP_COLUMNS[2:]
 PASSIVE_COLUMNS = ("setting", "section", "temp_c", "r_per_um", "r_end", "c_per_um2")
 MISMATCH_COLUMNS = ("l_um", "w_um", "fingers", "current_a", "samples", "sigma_mv", "avt_mv_um")
 
-# BSIM4 operating point values read from each device
-PARAMETERS = ("id", "gm", "gds", "vdsat", "cgg", "cgs", "cgd", "cdd",
-              "cgso", "cgdo", "cgbo", "capbd")
+# Operating point probes of each kit: the vector of a parameter of sweep
+# instance X<index>, the parameters saved for each instance, and the
+# parameters whose magnitudes add up to each figure. Both models give
+# intrinsic capacitances, so the overlap and drain junction parts are added.
+# An sg13g2 device is a subcircuit holding one PSP 103 instance named N and
+# the model name, whose drain current is ids and saturation voltage vdss.
+# PSP reports no gate-bulk overlap, and a 1 MHz drive at the drain reads
+# more than the sum for cdd, partly through the instance's gate resistance,
+# so both can sit a few per cent under an AC reading (see the table notes).
+PROBES = {
+    "sky130A": {
+        "model": "BSIM4",
+        "vector": "@m.x{index}.m{model}[{parameter}]",
+        "parameters": ("id", "gm", "gds", "vdsat", "cgg", "cgs", "cgd", "cdd",
+                       "cgso", "cgdo", "cgbo", "capbd"),
+        "figures": {"id": ("id",), "gm": ("gm",), "gds": ("gds",), "vdsat": ("vdsat",),
+                    "cgg": ("cgg", "cgso", "cgdo", "cgbo"), "cgs": ("cgs", "cgso"),
+                    "cgd": ("cgd", "cgdo"), "cdd": ("cdd", "cgdo", "capbd")},
+    },
+    "ihp-sg13g2": {
+        "model": "PSP 103",
+        "vector": "@n.x{index}.n{model}[{parameter}]",
+        "parameters": ("ids", "gm", "gds", "vdss", "cgg", "cgs", "cgd", "cdd",
+                       "cgsol", "cgdol", "cjd"),
+        "figures": {"id": ("ids",), "gm": ("gm",), "gds": ("gds",), "vdsat": ("vdss",),
+                    "cgg": ("cgg", "cgsol", "cgdol"), "cgs": ("cgs", "cgsol"),
+                    "cgd": ("cgd", "cgdol"), "cdd": ("cdd", "cgdol", "cjd")},
+        "notes": ("the kit's subcircuit works out AS, AD, PS and PD from W",
+                  "cgg leaves out the gate-bulk overlap that PSP does not report (up to 4 % "
+                  "of nmos_hv cgg, none on pmos_hv), and a 1 MHz drive at the drain reads "
+                  "up to 8 % more than cdd in strong inversion"),
+    },
+}
 
 GENERATOR = re.compile(r"^# generated by python3 -m titlay\.tables \S.*, do not edit$")
 
@@ -135,17 +195,54 @@ def _library(kit):
     return path
 
 
+def _passive_libraries(kit, section):
+    """(path, section) of each library that the passive deck loads."""
+    if kit.NAME not in PASSIVE_LIBRARIES:
+        return [(_library(kit), section)]
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TableError("PDK_ROOT is not set, so the passive models cannot be found")
+    found = []
+    for relative, pattern in PASSIVE_LIBRARIES[kit.NAME]:
+        path = os.path.join(root, relative)
+        if not os.path.isfile(path):
+            raise TableError(f"passive library $PDK_ROOT/{relative} does not exist")
+        found.append((path, pattern.format(section)))
+    return found
+
+
+def _probes(kit):
+    if kit.NAME not in PROBES:
+        raise TableError(f"no operating point probes are set up for kit {kit.NAME}")
+    return PROBES[kit.NAME]
+
+
+def _seed(kit, device):
+    seed = KIT_MISMATCH_SEEDS.get(kit.NAME, {}).get(device)
+    if seed is None:
+        raise TableError(f"no mismatch seed is set for device {device!r} of {kit.NAME}")
+    return seed
+
+
+def _sizes(kit, kind, w, l):
+    """Instance parameters as the kit's netlist takes them, for example W=5 L=1 or w=5u l=1u."""
+    sizes = {"w": w, "l": l}
+    unit = getattr(kit, "SIZE_UNIT", "")
+    return " ".join(f"{key}={sizes[key.lower()]:g}{unit}" for key in kit.PARAMETERS[kind])
+
+
 # ngspice
 
-def run_deck(deck, ngspice="ngspice", result=None):
+def run_deck(deck, ngspice="ngspice", result=None, kit=None):
     """Run one deck in its own folder with one thread, and return its output.
 
     With result set, the text of that file, written by the deck, is
-    returned as well.
+    returned as well. With kit set, the start-up file loads the kit's OSDI
+    models.
     """
     files = {".spiceinit": pair_mismatch.SPICEINIT, "deck.spice": deck}
     try:
-        _, output, text = bench.batch(files, "deck.spice", ngspice, result=result)
+        _, output, text = bench.batch(files, "deck.spice", ngspice, result=result, kit=kit)
     except bench.BenchError as error:
         raise TableError(str(error)) from None
     return output if result is None else (output, text)
@@ -178,8 +275,8 @@ def printed_values(output, names):
 
 # device sweep
 
-def _vector(index, model, parameter):
-    return f"@m.x{index}.m{model}[{parameter}]"
+def _vector(probes, index, model, parameter):
+    return probes["vector"].format(index=index, model=model, parameter=parameter)
 
 
 def sweep_count():
@@ -190,23 +287,34 @@ def sweep_deck(kit, device, corner):
     kit = _kit(kit)
     model = _model(kit, device)
     section, temperature = _corner(kit, corner)
+    probes = _probes(kit)
     sign = POLARITY[device]
     count = len(LENGTHS)
-    vectors = [_vector(index, model, parameter)
-               for index in range(1, count + 1) for parameter in PARAMETERS]
-    vectors += [_vector(count * (1 + step) + index, model, "gds")
+    gds, = probes["figures"]["gds"]
+    current, = probes["figures"]["id"]
+    vectors = [_vector(probes, index, model, parameter)
+               for index in range(1, count + 1) for parameter in probes["parameters"]]
+    vectors += [_vector(probes, count * (1 + step) + index, model, gds)
                 for step in range(len(LOW_VDS)) for index in range(1, count + 1)]
+    body_start = count * (1 + len(LOW_VDS))
+    vectors += [_vector(probes, body_start + count * step + index, model, current)
+                for step in range(len(BODY_VSB)) for index in range(1, count + 1)]
 
     lines = [f"* {kit.NAME} {device} {corner} gm/id sweep",
              f".lib \"{_library(kit)}\" {section}",
              f".temp {temperature}"]
     for index, length in enumerate(LENGTHS, 1):
-        lines.append(f"X{index} d g 0 0 {model} W={FINGER_W:g} L={length:g}")
+        lines.append(f"X{index} d g 0 0 {model} {_sizes(kit, device, FINGER_W, length)}")
     for step, vds in enumerate(LOW_VDS):
         for index, length in enumerate(LENGTHS, 1):
             lines.append(f"X{count * (1 + step) + index} d{step} g 0 0 {model} "
-                         f"W={FINGER_W:g} L={length:g}")
+                         f"{_sizes(kit, device, FINGER_W, length)}")
         lines.append(f"Vd{step} d{step} 0 {sign * vds:g}")
+    for step, vsb in enumerate(BODY_VSB):
+        for index, length in enumerate(LENGTHS, 1):
+            lines.append(f"X{body_start + count * step + index} d g 0 b{step} {model} "
+                         f"{_sizes(kit, device, FINGER_W, length)}")
+        lines.append(f"Vb{step} b{step} 0 {-sign * vsb:g}")
     lines += [f"Vd d 0 {sign * VDS:g}",
               "Vg g 0 0",
               ".control",
@@ -243,17 +351,24 @@ def parse_sweep(text, vectors):
 
 def sweep_rows(kit, device, corner, ngspice="ngspice"):
     deck, vectors = sweep_deck(kit, device, corner)
-    _, text = run_deck(deck, ngspice, result="sweep.txt")
+    _, text = run_deck(deck, ngspice, result="sweep.txt", kit=kit)
     points = parse_sweep(text, vectors)
+    probes = _probes(_kit(kit))
+    parameters = probes["parameters"]
 
     table = []
-    low_start = 1 + len(LENGTHS) * len(PARAMETERS)
+    low_start = 1 + len(LENGTHS) * len(parameters)
     for index, length in enumerate(LENGTHS):
         for point in points:
-            values = point[1 + index * len(PARAMETERS):1 + (index + 1) * len(PARAMETERS)]
+            values = point[1 + index * len(parameters):1 + (index + 1) * len(parameters)]
             low = [abs(point[low_start + step * len(LENGTHS) + index])
                    for step in range(len(LOW_VDS))]
-            op = {name: abs(value) for name, value in zip(PARAMETERS, values)}
+            body_start = low_start + len(LOW_VDS) * len(LENGTHS)
+            body = [abs(point[body_start + step * len(LENGTHS) + index])
+                    for step in range(len(BODY_VSB))]
+            magnitudes = {name: abs(value) for name, value in zip(parameters, values)}
+            op = {figure: sum(magnitudes[name] for name in names)
+                  for figure, names in probes["figures"].items()}
             id_w = op["id"] / FINGER_W
             if id_w < MIN_ID_W or op["id"] == 0:
                 continue
@@ -261,9 +376,8 @@ def sweep_rows(kit, device, corner, ngspice="ngspice"):
             if not math.isfinite(gm_id):
                 continue
 
-            # ngspice gives the intrinsic BSIM4 capacitances, so the overlap
-            # and drain junction parts are added. cdd_w is the whole drain
-            # capacitance to small-signal ground with gate and source held.
+            # cdd_w is the whole drain capacitance to small-signal ground
+            # with gate and source held
             row = {
                 "l_um": length,
                 "vgs_v": round(abs(point[0]), 6),
@@ -273,12 +387,13 @@ def sweep_rows(kit, device, corner, ngspice="ngspice"):
                 "gds_w": op["gds"] / FINGER_W,
                 "gm_gds": op["gm"] / op["gds"] if op["gds"] > 0 else math.inf,
                 "vdsat_v": op["vdsat"],
-                "cgg_w": (op["cgg"] + op["cgso"] + op["cgdo"] + op["cgbo"]) / FINGER_W,
-                "cgs_w": (op["cgs"] + op["cgso"]) / FINGER_W,
-                "cgd_w": (op["cgd"] + op["cgdo"]) / FINGER_W,
-                "cdd_w": (op["cdd"] + op["cgdo"] + op["capbd"]) / FINGER_W,
+                "cgg_w": op["cgg"] / FINGER_W,
+                "cgs_w": op["cgs"] / FINGER_W,
+                "cgd_w": op["cgd"] / FINGER_W,
+                "cdd_w": op["cdd"] / FINGER_W,
             }
             row.update((name, value / FINGER_W) for name, value in zip(LOW_GDS_COLUMNS, low))
+            row.update((name, value / FINGER_W) for name, value in zip(BODY_COLUMNS, body))
             for name, value in row.items():
                 if not math.isfinite(value):
                     raise TableError(f"{device} {corner} L = {length:g} um, "
@@ -293,14 +408,18 @@ def sweep_notes(kit, device, corner):
     kit = _kit(kit)
     model = _model(kit, device)
     section, temperature = _corner(kit, corner)
+    probes = _probes(kit)
+    overlaps = ", ".join(probes["figures"]["cgg"][1:])
+    junction = probes["figures"]["cdd"][-1]
     return [f"kit {kit.NAME}, device {device}, corner {corner}",
             f"{model}, section {section}, {temperature} C, one finger of W = {FINGER_W:g} um "
             f"as titlay.netlist writes it (no AD, AS, PD, PS), |VDS| = {VDS:g} V, VSB = 0",
-            "gds_w_0pN is gds at |VDS| = 0.N V and the same VGS, "
+            "gds_w_0pN is gds at |VDS| = 0.N V and the same VGS, id_w_vsb0pN the drain current "
+            "with the source 0.N V above the bulk (below it for pmos) at the same VGS and VDS, "
             "values per um of drawn W, magnitudes, rows under "
             f"{MIN_ID_W:g} A/um dropped",
-            "cgg, cgs, cgd and cdd are the BSIM4 intrinsic values plus cgso, cgdo, cgbo, "
-            "and capbd for cdd"]
+            f"cgg, cgs, cgd and cdd are the {probes['model']} intrinsic values plus {overlaps}, "
+            f"and {junction} for cdd", *probes.get("notes", ())]
 
 
 # passives
@@ -310,34 +429,40 @@ def passive_deck(kit, setting):
     section, temperature = _setting(kit, setting)
     resistor = RESISTORS[kit.NAME]
     capacitor = CAPACITORS[kit.NAME]
+    width = _resistor_width(kit)
     omega = 2 * math.pi * CAPACITOR_FREQUENCY
-    lines = [f"* {kit.NAME} passives, {setting}",
-             f".lib \"{_library(kit)}\" {section}",
-             f".temp {temperature}",
-             f"Xlong rl 0 0 {resistor} L={RESISTOR_LONG:g}",
-             f"Xshort rs 0 0 {resistor} L={RESISTOR_SHORT:g}",
-             f"Xcap c 0 {capacitor} W={CAPACITOR_SIDE:g} L={CAPACITOR_SIDE:g}",
-             "Vlong rl 0 1",
-             "Vshort rs 0 1",
-             "Vcap c 0 dc 0 ac 1",
-             ".control",
-             "set numdgt=12",
-             "op",
-             "let rlong = -1/i(vlong)",
-             "let rshort = -1/i(vshort)",
-             "print rlong rshort",
-             f"ac lin 1 {CAPACITOR_FREQUENCY:g} {CAPACITOR_FREQUENCY:g}",
-             f"let cunit = -imag(i(vcap))/{omega!r}",
-             "print cunit",
-             "quit",
-             ".endc",
-             ".end"]
+    lines = [f"* {kit.NAME} passives, {setting}"]
+    lines += [f".lib \"{path}\" {name}" for path, name in _passive_libraries(kit, section)]
+    lines += [f".temp {temperature}",
+              f"Xlong rl 0 0 {resistor} {_sizes(kit, 'res_poly', width, RESISTOR_LONG)}",
+              f"Xshort rs 0 0 {resistor} {_sizes(kit, 'res_poly', width, RESISTOR_SHORT)}",
+              f"Xcap c 0 {capacitor} {_sizes(kit, 'cap_mim', CAPACITOR_SIDE, CAPACITOR_SIDE)}",
+              "Vlong rl 0 1",
+              "Vshort rs 0 1",
+              "Vcap c 0 dc 0 ac 1",
+              ".control",
+              "set numdgt=12",
+              "op",
+              "let rlong = -1/i(vlong)",
+              "let rshort = -1/i(vshort)",
+              "print rlong rshort",
+              f"ac lin 1 {CAPACITOR_FREQUENCY:g} {CAPACITOR_FREQUENCY:g}",
+              f"let cunit = -imag(i(vcap))/{omega!r}",
+              "print cunit",
+              "quit",
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
+def _resistor_width(kit):
+    return getattr(kit, "FIXED_W", {}).get("res_poly", RESISTOR_W)
+
+
 def passive_row(kit, setting, ngspice="ngspice"):
-    section, temperature = _setting(_kit(kit), setting)
-    output = run_deck(passive_deck(kit, setting), ngspice)
+    kit = _kit(kit)
+    section, temperature = _setting(kit, setting)
+    output = run_deck(passive_deck(kit, setting), ngspice, kit=kit)
     values = printed_values(output, ("rlong", "rshort", "cunit"))
     for name, value in values.items():
         if not value > 0:
@@ -356,14 +481,24 @@ def passive_row(kit, setting, ngspice="ngspice"):
 
 def passive_notes(kit):
     kit = _kit(kit)
+    width = "" if "res_poly" in getattr(kit, "FIXED_W", {}) else f"W = {RESISTOR_W:g} um, "
+    if kit.NAME in PASSIVE_LIBRARIES:
+        loads = []
+        for setting, (section, _) in SETTINGS[kit.NAME].items():
+            sections = [f"{pattern.format(section)} of {os.path.basename(relative)}"
+                        for relative, pattern in PASSIVE_LIBRARIES[kit.NAME]]
+            loads.append(f"{setting} loads {' and '.join(sections)}")
+        settings = ", ".join(loads)
+    else:
+        settings = ("high loads continuous/parameters_res_high, parameters_cap_high and "
+                    "rescap/res_high__cap_high.spice (section hh), low the _low files "
+                    "and rescap/res_low__cap_low.spice (section ll)")
     return [f"kit {kit.NAME}",
-            f"{RESISTORS[kit.NAME]} from L = {RESISTOR_LONG:g} and {RESISTOR_SHORT:g} um, "
+            f"{RESISTORS[kit.NAME]} from {width}L = {RESISTOR_LONG:g} and {RESISTOR_SHORT:g} um, "
             "r_end is the resistance that does not grow with L, both ends together",
             f"{CAPACITORS[kit.NAME]} from a {CAPACITOR_SIDE:g} x {CAPACITOR_SIDE:g} um unit "
             "over its drawn area, edge included",
-            "high loads continuous/parameters_res_high, parameters_cap_high and "
-            "rescap/res_high__cap_high.spice (section hh), low the _low files "
-            "and rescap/res_low__cap_low.spice (section ll)"]
+            settings]
 
 
 # mismatch
@@ -411,10 +546,12 @@ def mismatch_row(kit, device, length, fingers, seed, ngspice="ngspice"):
 
 def mismatch_notes(kit, device):
     kit = _kit(kit)
+    _model(kit, device)
+    section = pair_mismatch.LIBRARIES[kit.NAME][1]
     return [f"kit {kit.NAME}, device {device}",
-            f"sigma of VGS(a) - VGS(b), diode-connected pair in tt_mm, {FINGER_W:g} um fingers "
-            "repeated as kit lines, VSB = 0",
-            f"seed of row k (from 0) is {MISMATCH_SEEDS[device]} + k, "
+            f"sigma of VGS(a) - VGS(b), diode-connected pair in {section}, "
+            f"{FINGER_W:g} um fingers repeated as kit lines, VSB = 0",
+            f"seed of row k (from 0) is {_seed(kit, device)} + k, "
             f"{MISMATCH_SAMPLES} samples in one ngspice run a row"]
 
 
@@ -597,6 +734,35 @@ class DeviceTable:
         point["gm_w"] = point["gm_id"] * id_w
         return point
 
+    def body_vgs(self, length, id_w, vsb):
+        """|VGS| that carries a current per um with the source |VSB| off the bulk, and its slope.
+
+        The slope d|VGS|/d|VSB| at equal current is gmb/gm. Between the
+        tabulated VSB the VGS is linear.
+        """
+        steps = (0.0,) + BODY_VSB
+        if not 0 <= vsb <= steps[-1]:
+            raise TableError(f"{self.path}: |VSB| = {vsb:g} V is outside 0 to {steps[-1]:g} V")
+        curve = self._curve(length, self.rows)
+        columns = ("id_w",) + BODY_COLUMNS
+        index = min(max(bisect.bisect_right(steps, vsb), 1), len(steps) - 1)
+        low, high = (self._vgs_carrying(curve, columns[k], id_w, length) for k in (index - 1, index))
+        slope = (high - low) / (steps[index] - steps[index - 1])
+        return low + slope * (vsb - steps[index - 1]), slope
+
+    def _vgs_carrying(self, curve, column, id_w, length):
+        currents = [row[column] for row in curve]
+        for first, second in zip(currents, currents[1:]):
+            if not second > first:
+                raise TableError(f"{self.path}: L = {length:g} um, {column} does not rise with VGS")
+        if not currents[0] <= id_w <= currents[-1]:
+            raise TableError(f"{self.path}: {column} = {id_w:g} A/um is outside {currents[0]:.4g} "
+                             f"to {currents[-1]:.4g} A/um at L = {length:g} um")
+        keys = [math.log(current) for current in currents]
+        index = min(max(bisect.bisect_left(keys, math.log(id_w)), 1), len(curve) - 1)
+        fraction = (math.log(id_w) - keys[index - 1]) / (keys[index] - keys[index - 1])
+        return curve[index - 1]["vgs_v"] + fraction * (curve[index]["vgs_v"] - curve[index - 1]["vgs_v"])
+
 
 def gds_at(point, vds):
     """gds per um of a table point at |VDS|, log-linear between the swept VDS.
@@ -622,7 +788,8 @@ def _blend(first, second, fraction):
     point = {}
     for name in SWEEP_COLUMNS:
         a, b = first[name], second[name]
-        if (name in ("id_w", "gds_w") or name in LOW_GDS_COLUMNS) and a > 0 and b > 0:
+        if (name in ("id_w", "gds_w") or name in LOW_GDS_COLUMNS or name in BODY_COLUMNS) \
+                and a > 0 and b > 0:
             point[name] = a * (b / a) ** fraction
         else:
             point[name] = a + (b - a) * fraction
@@ -731,9 +898,9 @@ def main(argv=None):
             rows = [passive_row(args.kit, setting) for setting in SETTINGS[_kit(args.kit).NAME]]
             write_table(args.out, command, passive_notes(args.kit), PASSIVE_COLUMNS, rows)
         else:
-            seed = MISMATCH_SEEDS.get(args.device)
-            if seed is None:
-                raise TableError(f"no mismatch seed is set for device {args.device!r}")
+            kit = _kit(args.kit)
+            _model(kit, args.device)
+            seed = _seed(kit, args.device)
             rows = [mismatch_row(args.kit, args.device, length, fingers, seed + index)
                     for index, (length, fingers) in enumerate(mismatch_points())]
             write_table(args.out, command, mismatch_notes(args.kit, args.device),

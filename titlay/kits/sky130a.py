@@ -4,8 +4,6 @@ All lengths are in nm on the 5 nm grid. Where a value is larger than the
 kit's minimum, the comment says why.
 """
 
-from titlay.kits import KitError
-
 NAME = "sky130A"
 SIGNOFF_KIT = "sky130"
 GRID = 5
@@ -113,12 +111,22 @@ RULES = {
     "diff_tap_space": 450,        # hv diff to tap 370 in Magic's mvdiff rules
     "gate_tap_space": 450,        # poly to tap, kept equal to the diff spacing
     "tap_width": 450,             # difftap.1 150; wide enough for licon, li and met1
-    "implant_enclosure": 125,     # nsd.4/psd.4 (nsdm, psdm around diff and tap)
+    "ring_band": 290,             # mcon 170 and met1 60 either side (ct.4, met1.5): the ring's li and met1 band
+    "implant_enclosure": 125,     # nsd.4/psd.4 (nsdm, psdm around diff)
+    "tap_implant_enclosure": 125, # nsd.4/psd.4 (nsdm, psdm around tap)
     "hvntm_enclosure": 185,       # hvntm.4 n+ diff in hvi
     "hvi_enclosure": 250,         # hvi.4 185 around diff and tap
     "nwell_tap_enclosure": 400,   # nwell.5 330 around hv n-tap
     "nwell_diff_enclosure": 400,  # hvdifftap.? 330 around hv p-diff in n-well
 }
+
+# the layers from a diffusion and a gate up to metal1, conductor and cut in turn
+DIFF_STACK = ("diff", "licon", "li", "mcon", "met1")
+POLY_STACK = ("poly", "licon", "li", "mcon", "met1")
+
+# the layer that marks the 3.3 V devices, and the one around gate contacts
+THICK_OXIDE = "hvi"
+POLY_CONTACT_MARKER = "npc"
 
 # the layers of a ring from the tap up, conductor and cut in turn: the tap
 # itself, then each cut with the conductor it lands on. The geometric check
@@ -139,25 +147,12 @@ DEVICE_LAYERS = {
     "pmos_hv": {"implant": "psdm", "well": "nwell", "hvntm": False, "ring": "ntap"},
 }
 
+# implants that make a region n+ or p+
+IMPLANTS = ("nsdm", "psdm")
 
-def check_size(device, block):
-    fixed = FIXED_W.get(device.kind)
-    if fixed is not None and abs(device.w - fixed) > 1e-9:
-        raise KitError(f"block {block}: device {device.name} has W = {device.w} um, but "
-                       f"{DEVICES[device.kind]} is {fixed} um wide by its name")
-    min_w = MIN_W[device.kind]
-    min_l = MIN_L[device.kind]
-    if device.w < min_w - 1e-9:
-        raise KitError(f"block {block}: device {device.name} has W = {device.w} um, under the "
-                       f"{NAME} minimum of {min_w} um for {DEVICES[device.kind]}")
-    if device.l < min_l - 1e-9:
-        raise KitError(f"block {block}: device {device.name} has L = {device.l} um, under the "
-                       f"{NAME} minimum of {min_l} um for {DEVICES[device.kind]}")
-    for size, label in ((device.w, "W"), (device.l, "L")):
-        nm = round(size * 1000)
-        if abs(size * 1000 - nm) > 1e-6 or nm % GRID:
-            raise KitError(f"block {block}: device {device.name} has {label} = {size} um, "
-                           f"which is off the {GRID} nm grid")
+# device diffusion and taps have layers of their own here
+DERIVED = {}
+
 
 # kit cells of the original check
 ORIGINAL_LIBRARIES = ("sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds",)

@@ -152,14 +152,24 @@ def build(block, kit):
 
 def output_resistance(block, corner, input_current, bias_current, output_voltage,
                       kit="sky130A", folder=None):
-    """Rout = gm3 ro3 ro2 in ohms, from the device tables of one corner.
+    """Rout = (gm3 + gmb3) ro3 ro2 in ohms, from the device tables of one corner.
 
     The currents are in A. The output voltage is taken from the mirror's own
     rail, so a PMOS mirror with its output at V(out) has VDD - V(out).
     """
+    point = operating_point(block, corner, input_current, bias_current, output_voltage, kit, folder)
+    return (point["gm3"] + point["gmb3"]) / (point["gds3"] * point["gds2"])
+
+
+def operating_point(block, corner, input_current, bias_current, output_voltage,
+                    kit="sky130A", folder=None):
+    """|VDS| of M2 and M3, gm3, gmb3, gds2 and gds3 (in V and S) from the device tables."""
     m1, m2, m3, m5 = (block.devices[name] for name in ("m1", "m2", "m3", "m5"))
     table = tables.load(kit, m2.kind, corner, folder)
     finger_current = input_current / m1.m
+
+    def fail(device, error):
+        return tables.TableError(f"block {block.name}, {device.name}: {error}")
 
     def point(device, current):
         # M5 is drawn longer than the tables reach, so it takes the row of
@@ -170,26 +180,46 @@ def output_resistance(block, corner, input_current, bias_current, output_voltage
         try:
             return table.at_current(length, current_per_um)
         except tables.TableError as error:
-            raise tables.TableError(f"block {block.name}, {device.name}: {error}") from None
+            raise fail(device, error) from None
 
     def gds(device, row, vds):
         try:
             return tables.gds_at(row, vds) * device.w * device.m
         except tables.TableError as error:
-            raise tables.TableError(f"block {block.name}, {device.name}: {error}") from None
+            raise fail(device, error) from None
 
     mirror = point(m2, finger_current)
-    cascode = point(m3, finger_current * m2.m / m3.m)
+    cascode_current = finger_current * m2.m / m3.m
+    cascode = point(m3, cascode_current)
     bias = point(m5, bias_current / m5.m)
 
-    # wide-swing bias, the cascode source sits one VGS3 below the diode's VGS
-    vds2 = bias["vgs_v"] - cascode["vgs_v"]
+    # Wide-swing bias: the cascode source sits one VGS3 below the diode's
+    # VGS, and VGS3 rises with its own source-bulk voltage, which is VDS2.
+    # Bisection of VGS5 - VGS3(VDS2) - VDS2, which falls as VDS2 rises.
+    def cascode_vgs(vsb):
+        try:
+            return table.body_vgs(m3.l, cascode_current / m3.w, vsb)
+        except tables.TableError as error:
+            raise fail(m3, error) from None
+
+    low, high = 0.0, min(bias["vgs_v"], tables.BODY_VSB[-1])
+    if bias["vgs_v"] <= cascode_vgs(0.0)[0]:
+        raise fail(m5, f"|VGS| of {bias['vgs_v']:.3f} V is no more than the cascode's "
+                       f"{cascode_vgs(0.0)[0]:.3f} V, so M2 is left no VDS")
+    if bias["vgs_v"] - cascode_vgs(high)[0] - high > 0:
+        raise fail(m3, f"VDS2 lies above the tables' largest |VSB| of {high:g} V")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if bias["vgs_v"] - cascode_vgs(middle)[0] - middle > 0:
+            low = middle
+        else:
+            high = middle
+    vds2 = (low + high) / 2
     vds3 = output_voltage - vds2
 
-    # Left out: the body effect of M3, whose source sits VDS2 above its bulk
-    # (it raises VGS3, which takes VDS2 down, and adds gmb3 to gm3), the
-    # ro2 + ro3 terms of the full expression, and the change of threshold
-    # from L = 2 um to 4 um at M5. Above the tables' top VDS the top gds
-    # stands, which is a little high.
+    # Left out: the ro2 + ro3 terms of the full expression, the change of
+    # threshold from L = 2 um to 4 um at M5, and the VDS of M3 above the
+    # tables' 1 V, where the top gds stands (a little high)
     gm3 = cascode["gm_w"] * m3.w * m3.m
-    return gm3 / (gds(m3, cascode, vds3) * gds(m2, mirror, vds2))
+    return {"vds2": vds2, "vds3": vds3, "gm3": gm3, "gmb3": gm3 * cascode_vgs(vds2)[1],
+            "gds2": gds(m2, mirror, vds2), "gds3": gds(m3, cascode, vds3)}

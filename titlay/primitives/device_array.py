@@ -139,7 +139,7 @@ def draw(canvas, block, group, rows, exits=(), label=True):
 
     planned = [Row(strips_for(row, block), group.dummies, width) for row in rows]
     buses = max(len(row.sd_nets) for row in planned)
-    need = buses * BUS_PITCH + 2 * rules["licon_diff_enclosure"]
+    need = buses * BUS_PITCH + 2 * rules[f"{kit.DIFF_STACK[1]}_diff_enclosure"]
     if width < need:
         raise LayoutError(f"block {block.name}: W = {width / 1000} um is too narrow for "
                           f"{buses} source/drain buses across the row; {need / 1000} um is the "
@@ -176,7 +176,8 @@ def draw(canvas, block, group, rows, exits=(), label=True):
             placed.append((net, gap + sign * (base + y), starts[index]))
 
     # connectors at the left join a net's buses and take it out of the group
-    content_top = canvas.bbox(["diff", "poly", "li", "met1", "met2"]).top
+    conductors = list(kit.DIFF_STACK[2::2]) + ["met2"]
+    content_top = canvas.bbox(["diff", "poly"] + conductors).top
     exit_y = content_top + EXIT_RISE
     needed = [net for net in block.ports + block.inner
               if sum(1 for n, _, _ in placed if n == net) > 1 or net in exits]
@@ -206,28 +207,23 @@ def draw(canvas, block, group, rows, exits=(), label=True):
                              x + PAD_WIDTH // 2, y + BUS_WIDTH // 2)
                 labelled.add(net)
 
-    # implants over the diffusion
+    # implants over the diffusion, where the kind needs one
     diff = canvas.bbox(["diff"])
-    implant = rules["implant_enclosure"]
-    canvas.box(layers["implant"], diff.left - implant, diff.bottom - implant,
-               diff.right + implant, diff.top + implant)
+    if layers["implant"]:
+        implant = rules["implant_enclosure"]
+        canvas.box(layers["implant"], diff.left - implant, diff.bottom - implant,
+                   diff.right + implant, diff.top + implant)
     if layers["hvntm"]:
         grow = rules["hvntm_enclosure"]
         canvas.box("hvntm", diff.left - grow, diff.bottom - grow, diff.right + grow, diff.top + grow)
 
     # ring around it all
     front = canvas.bbox(["diff", "poly"]).enlarged(rules["diff_tap_space"], rules["diff_tap_space"])
-    metal = canvas.bbox(["li", "met1", "met2"]).enlarged(300, 300)
+    metal = canvas.bbox(conductors).enlarged(300, 300)
     hole = front + metal
     outer = guard_ring.draw(canvas, (hole.left, hole.bottom, hole.right, hole.top), group.ring, body,
                             label=label)
-    if layers["well"]:
-        grow = rules["nwell_tap_enclosure"]
-        canvas.box(layers["well"], outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-        canvas.box("hvi", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    else:
-        grow = rules["hvi_enclosure"]
-        canvas.box("hvi", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    guard_ring.wells(canvas, outer, group.ring)
     return outer, {net: (connector_x[net], exit_y) for net in exits}
 
 
@@ -240,18 +236,29 @@ class Shapes:
     """
 
     def __init__(self, canvas, width, length):
-        rules = canvas.kit.RULES
+        kit = canvas.kit
+        rules = kit.RULES
         self.canvas = canvas
         self.rules = rules
         self.width = width
         self.length = length
-        self.strip = rules["licon"] + 2 * rules["licon_gate_space"]
+
+        # diffusion and gate stacks up to metal1: the first cut, then each
+        # conductor with the cut above it
+        self.diff_stack = kit.DIFF_STACK
+        self.poly_stack = kit.POLY_STACK
+        contact = self.diff_stack[1]
+        self.contact = contact
+        self.poly_contact = self.poly_stack[1]
+        top_cut = self.poly_stack[-2]
+        self.strip = rules[contact] + 2 * rules[f"{contact}_gate_space"]
         self.pitch = self.strip + length
-        self.head_width = max(length, rules["licon"] + 2 * rules["licon_poly_enclosure"])
-        self.head_lo = width + rules["poly_licon_diff_space"]
-        self.head_hi = self.head_lo + rules["licon"]
-        self.pad_lo = self.head_lo - rules["met1_mcon_enclosure"]
-        self.pad_hi = self.head_hi + rules["met1_mcon_enclosure"]
+        poly_contact = rules[self.poly_contact]
+        self.head_width = max(length, poly_contact + 2 * rules[f"{self.poly_contact}_poly_enclosure"])
+        self.head_lo = width + rules[f"poly_{self.poly_contact}_diff_space"]
+        self.head_hi = self.head_lo + poly_contact
+        self.pad_lo = self.head_lo - rules[f"met1_{top_cut}_enclosure"]
+        self.pad_hi = self.head_hi + rules[f"met1_{top_cut}_enclosure"]
 
     def box(self, cell, layer, left, bottom, right, top):
         return self.canvas.box(layer, left, bottom, right, top, cell=cell)
@@ -298,10 +305,12 @@ class Shapes:
         total = self.row_width(row)
         self.box(cell, "diff", 0, 0, total, self.width)
         rules = self.rules
-        first = self.strip + self.length // 2 - self.head_width // 2
-        last = (row.count - 1) * pitch + self.strip + self.length // 2 - self.head_width // 2 + self.head_width
-        self.box(cell, "npc", first - rules["npc_enclosure"], self.head_lo - rules["npc_enclosure"],
-                 last + rules["npc_enclosure"], self.head_hi + rules["npc_enclosure"])
+        marker = canvas.kit.POLY_CONTACT_MARKER
+        if marker:
+            first = self.strip + self.length // 2 - self.head_width // 2
+            last = (row.count - 1) * pitch + self.strip + self.length // 2 - self.head_width // 2 + self.head_width
+            grow = rules[f"{marker}_enclosure"]
+            self.box(cell, marker, first - grow, self.head_lo - grow, last + grow, self.head_hi + grow)
         for y in list(row.bus_y.values()) + list(row.gate_y.values()):
             self.box(cell, "met2", 0, y - BUS_WIDTH // 2, total, y + BUS_WIDTH // 2)
         return cell
@@ -314,20 +323,27 @@ class Shapes:
         rules = self.rules
         canvas = self.canvas
         centre = x0 + self.strip // 2
-        half = rules["licon"] // 2
-        enclosure = rules["licon_diff_enclosure"]
-        span = canvas.cuts("licon", rules["licon"], rules["licon_space"], centre - half, enclosure,
+        contact = self.contact
+        half = rules[contact] // 2
+        enclosure = rules[f"{contact}_diff_enclosure"]
+        span = canvas.cuts(contact, rules[contact], rules[f"{contact}_space"], centre - half, enclosure,
                            centre + half, self.width - enclosure, cell=cell)
-        self.box(cell, "li", centre - half, span[1] - rules["li_licon_enclosure"],
-                 centre + half, span[3] + rules["li_licon_enclosure"])
-        mspan = canvas.cuts("mcon", rules["mcon"], rules["mcon_space"], centre - half, span[1],
-                            centre + half, span[3], cell=cell)
 
-        # metal1 encloses the mcons and the via, which sits near the diffusion
-        # edge on a narrow row
+        # each conductor between the contact and metal1, with the cuts above it
+        below = contact
+        stack = self.diff_stack
+        for conductor, cut in zip(stack[2:-1:2], stack[3::2]):
+            grow = rules[f"{conductor}_{below}_enclosure"]
+            self.box(cell, conductor, centre - half, span[1] - grow, centre + half, span[3] + grow)
+            span = canvas.cuts(cut, rules[cut], rules[f"{cut}_space"], centre - half, span[1],
+                               centre + half, span[3], cell=cell)
+            below = cut
+
+        # metal1 encloses the top cuts and the via, which sits near the
+        # diffusion edge on a narrow row
         reach = rules["via1"] // 2 + rules["via1_enclosure"]
-        bottom = min(mspan[1] - rules["met1_mcon_enclosure"], bus - reach)
-        top = max(mspan[3] + rules["met1_mcon_enclosure"], bus + reach)
+        bottom = min(span[1] - rules[f"met1_{below}_enclosure"], bus - reach)
+        top = max(span[3] + rules[f"met1_{below}_enclosure"], bus + reach)
         if outermost:
             top = max(top, self.pad_hi)
         self.box(cell, "met1", centre - PAD_WIDTH // 2, bottom, centre + PAD_WIDTH // 2, top)
@@ -337,15 +353,18 @@ class Shapes:
         """A gate with its contacted head; a dummy (bus None) stops at the head."""
         rules = self.rules
         centre = x0 + self.length // 2
-        self.box(cell, "poly", x0, -rules["poly_endcap"], x0 + self.length,
-                 self.head_hi + rules["licon_poly_enclosure"])
-        self.box(cell, "poly", centre - self.head_width // 2, self.head_lo - rules["licon_poly_enclosure"],
-                 centre - self.head_width // 2 + self.head_width, self.head_hi + rules["licon_poly_enclosure"])
-        half = rules["licon"] // 2
-        self.box(cell, "licon", centre - half, self.head_lo, centre + half, self.head_hi)
-        self.box(cell, "li", centre - half - rules["li_licon_enclosure"], self.head_lo,
-                 centre + half + rules["li_licon_enclosure"], self.head_hi)
-        self.box(cell, "mcon", centre - half, self.head_lo, centre + half, self.head_hi)
+        reach = rules[f"{self.poly_contact}_poly_enclosure"]
+        self.box(cell, "poly", x0, -rules["poly_endcap"], x0 + self.length, self.head_hi + reach)
+        self.box(cell, "poly", centre - self.head_width // 2, self.head_lo - reach,
+                 centre - self.head_width // 2 + self.head_width, self.head_hi + reach)
+        middle = (self.head_lo + self.head_hi) // 2
+        stack = self.poly_stack
+        for cut in stack[1::2]:
+            half = rules[cut] // 2
+            self.box(cell, cut, centre - half, middle - half, centre + half, middle + half)
+        for conductor, below in zip(stack[2:-1:2], stack[1::2]):
+            half = rules[below] // 2 + rules[f"{conductor}_{below}_enclosure"]
+            self.box(cell, conductor, centre - half, self.head_lo, centre + half, self.head_hi)
         pad_top = self.pad_hi if bus is None else top_gate
         self.box(cell, "met1", centre - PAD_WIDTH // 2, self.pad_lo, centre + PAD_WIDTH // 2, pad_top)
         if bus is not None:

@@ -23,15 +23,17 @@ def draw(canvas, inner, kind, net, label=True):
     ring = db.Region(db.Box(*outer)) - hole
     canvas.region("tap", ring)
 
-    # implant and well
-    implant = rules["implant_enclosure"]
-    grown = db.Region(db.Box(*outer)).sized(implant) - hole.sized(-implant)
-    canvas.region(kit.RINGS[kind]["tap_implant"], grown)
+    # implant, where the tie needs one
+    tap_implant = kit.RINGS[kind]["tap_implant"]
+    if tap_implant:
+        implant = rules["tap_implant_enclosure"]
+        grown = db.Region(db.Box(*outer)).sized(implant) - hole.sized(-implant)
+        canvas.region(tap_implant, grown)
 
-    # the kit's ring stack above the tap (on sky130A licon, li, mcon and
-    # metal1): each conductor a loop along the centre line, each cut in rows
-    # along the sides
-    inset = (width - 290) // 2
+    # the kit's ring stack above the tap: each conductor a loop along the
+    # centre line, each cut in rows along the sides
+    band_width = rules["ring_band"]
+    inset = (width - band_width) // 2
     band = db.Region(db.Box(outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset))
     band -= db.Region(db.Box(left - inset, bottom - inset, right + inset, top + inset))
     upper = kit.RING_STACK[1:]
@@ -41,8 +43,8 @@ def draw(canvas, inner, kind, net, label=True):
 
     # port on the left side
     if label:
-        canvas.label("met1", net, outer[0] + inset, (bottom + top) // 2 - 145,
-                     left - inset, (bottom + top) // 2 + 145)
+        canvas.label("met1", net, outer[0] + inset, (bottom + top) // 2 - band_width // 2,
+                     left - inset, (bottom + top) // 2 + band_width // 2)
     return outer
 
 
@@ -68,15 +70,17 @@ def ring_cell(kit, kind, width_um, height_um, name=None):
 
 
 def _wells(canvas, outer, kind):
+    """The ring's well, if it has one, and the thick-oxide marker over it all."""
     rules = canvas.kit.RULES
+    thick = canvas.kit.THICK_OXIDE
     well = canvas.kit.RINGS[kind]["well"]
     if well:
         box = db.Box(*outer).enlarged(rules["nwell_tap_enclosure"], rules["nwell_tap_enclosure"])
         canvas.box(well, box.left, box.bottom, box.right, box.top)
-        canvas.box("hvi", box.left, box.bottom, box.right, box.top)
+        canvas.box(thick, box.left, box.bottom, box.right, box.top)
     else:
-        grow = rules["hvi_enclosure"]
-        canvas.box("hvi", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        grow = rules[f"{thick}_enclosure"]
+        canvas.box(thick, outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
 
 
 wells = _wells

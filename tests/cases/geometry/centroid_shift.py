@@ -6,11 +6,11 @@
 # runs past the diffusion and a moved poly would leave the gate where it was.
 
 import klayout.db as db
-from shapes import DIFF, POLY, take
+from shapes import KIT_LAYERS, rows_of, take
 
 
 def gates_of_ma(poly, diff):
-    rows = sorted(diff.each(), key=lambda polygon: -polygon.bbox().top)
+    rows = sorted(rows_of(diff), key=lambda polygon: -polygon.bbox().top)
     found = db.Region()
     for number, row in enumerate(rows):
         gates = sorted((poly & db.Region(row)).each(), key=lambda polygon: polygon.bbox().left)
@@ -22,9 +22,10 @@ def gates_of_ma(poly, diff):
     return found
 
 
-def edit(layout, dx=0, dy=0):
-    poly_index, poly = take(layout, POLY)
-    diff_index, diff = take(layout, DIFF)
+def edit(layout, dx=0, dy=0, kit="sky130A"):
+    layers = KIT_LAYERS[kit]
+    poly_index, poly = take(layout, layers["poly"])
+    diff_index, diff = take(layout, layers["diff"])
     gates = gates_of_ma(poly, diff)
     if dx:
         poly = poly - gates + gates.moved(dx, 0)

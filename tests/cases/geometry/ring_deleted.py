@@ -1,29 +1,28 @@
 # Deliberate test fault for the geometry checks: removes one tap ring with its
-# licon, li, mcon and metal1 loop. Of the rings that hold no other tap, the
+# cuts and conductors up to metal1 (on sky130A licon, li, mcon and metal1, on
+# ihp-sg13g2 Cont and Metal1). Of the rings that hold no other ring, the
 # leftmost goes, so a pair loses its only ring and a cell of several groups
 # loses the ring of its leftmost group.
 
 import klayout.db as db
-from shapes import TAP, take
-
-OVER_TAP = [(66, 44), (67, 20), (67, 44), (68, 20)]
+from shapes import KIT_LAYERS, take
 
 
-def edit(layout):
+def edit(layout, kit="sky130A"):
+    layers = KIT_LAYERS[kit]
     cell = layout.top_cell()
-    tap_index, tap = take(layout, TAP)
+    tap_index, tap = take(layout, layers["tap"])
 
     # innermost rings, leftmost first
+    holed = [polygon for polygon in tap.each() if polygon.holes() == 1]
     rings = []
-    for polygon in tap.each():
-        if polygon.holes() != 1:
-            continue
+    for polygon in holed:
         hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
-        if (tap & hole).is_empty():
+        if all((db.Region(other) & hole).is_empty() for other in holed if other != polygon):
             rings.append(polygon)
     ring = db.Region(min(rings, key=lambda polygon: polygon.bbox().left))
 
     cell.shapes(tap_index).insert(tap - ring)
-    for layer in OVER_TAP:
+    for layer in layers["over_tap"]:
         index, region = take(layout, layer)
         cell.shapes(index).insert(region - region.overlapping(ring))

@@ -1,5 +1,6 @@
-# Shared by the deliberate test faults of this folder: sky130A layers and a
-# helper that lifts a layer out of the whole hierarchy.
+# Shared by the deliberate test faults of this folder: sky130A layers, the
+# layers of each kit for the faults that run on both, and a helper that lifts
+# a layer out of the whole hierarchy.
 
 import klayout.db as db
 
@@ -7,6 +8,19 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
+
+# diffusion, tap, poly and the ring's layers above its tap; on ihp-sg13g2
+# diffusion and taps are both Activ
+KIT_LAYERS = {
+    "sky130A": {"diff": DIFF, "tap": TAP, "poly": POLY,
+                "over_tap": [(66, 44), (67, 20), (67, 44), (68, 20)]},
+    "ihp-sg13g2": {"diff": (1, 0), "tap": (1, 0), "poly": (5, 0), "over_tap": [(6, 0), (8, 0)]},
+}
+
+
+def rows_of(diff):
+    """The diffusion polygons that are rows, not rings."""
+    return [polygon for polygon in diff.each() if polygon.holes() == 0]
 
 
 def take(layout, layer):

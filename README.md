@@ -1,10 +1,10 @@
 # titlay
 
-titlay is a Python library of analog layout primitives. One block description (devices, multiplicity and matching groups) is drawn on sky130A and, later, on ihp-sg13g2 with klayout.db, with common-centroid placement, dummy units at both row ends and a closed guard ring around each matching group. The first primitives are the guard ring, the common-centroid differential pair and the wide-swing cascode mirror, on sky130A, with the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5). The blocks built from them (the fully differential amplifier of the video-chain thesis, then the attenuator and the VGA) follow.
+titlay is a Python library of analog layout primitives. One block description (devices, multiplicity and matching groups) is drawn on sky130A and on ihp-sg13g2 with klayout.db, through one code path, with common-centroid placement, dummy units at both row ends and a closed guard ring around each matching group. The first primitives are the guard ring, the common-centroid differential pair and the wide-swing cascode mirror, with the 3.3 V devices (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 on sky130A, sg13_hv_nmos and sg13_hv_pmos on ihp-sg13g2). The blocks built from them (the fully differential amplifier of the video-chain thesis, then the attenuator and the VGA) follow.
 
 ## Set-up
 
-The tools come from the chip machine image: ngspice, Magic, Netgen, KLayout and its Python module, and a process kit under `$PDK_ROOT` with sky130A. Then:
+The tools come from the chip machine image: ngspice, Magic, Netgen, KLayout and its Python module, and the process kits under `$PDK_ROOT` with sky130A and ihp-sg13g2. Then:
 
 ```sh
 python3 -m pip install -e ".[test]"
@@ -20,7 +20,7 @@ The project also needs `signoff`, the sign-off command on the machine's PATH. It
 | `make check` | the test command: prints signoff/pending, runs pytest and the geometric checks, then `signoff run` on every configuration, and fails on SIGNOFF FAIL or SIGNOFF ERROR |
 | `make geometry` | checks the rings, dummies and centroids of every built cell against its description (`python3 -m titlay.geometry`) |
 | `make lock` | copies the locked limits into signoff/ |
-| `make tables` | sweeps the device tables under tables/sky130A/ with ngspice (committed, about 90 s with `make -j8`) |
+| `make tables` | sweeps the device tables under tables/sky130A/ and tables/ihp-sg13g2/ with ngspice (committed, about 90 s with `make -j8`) |
 | `make sizes` | sizes the amplifier from the tables and writes blocks/fda/sizes_sky130A.toml (committed) |
 
 Nothing under build/ is committed.
@@ -42,9 +42,9 @@ A description can also be a TOML file (tests/cases/pair_ok.toml), read with `tit
 
 ## Layout of the pair
 
-A pair is drawn in two rows, ABBA over BAAB, with neighbouring fingers sharing source or drain. Each row starts and ends with dummy fingers whose gate, source and drain sit on the net of the row's end strip. Sources and drains are collected on metal2 buses across the diffusion, the gates are contacted above the upper row and below the lower one, and the rows are joined by metal1 at the left side. A p-tap ring (NMOS) or an n-tap ring in the n-well (PMOS) closes around it, with licon, li, mcon and metal1 all round. Each port is labelled on metal in the top cell.
+A pair is drawn in two rows, ABBA over BAAB, with neighbouring fingers sharing source or drain. Each row starts and ends with dummy fingers whose gate, source and drain sit on the net of the row's end strip. Sources and drains are collected on metal2 buses across the diffusion, the gates are contacted above the upper row and below the lower one, and the rows are joined by metal1 at the left side. A p-tap ring (NMOS) or an n-tap ring in the n-well (PMOS) closes around it, with the kit's contact stack all round (licon, li, mcon and metal1 on sky130A, Cont and Metal1 on ihp-sg13g2). Each port is labelled on metal in the top cell.
 
-The GDS is hierarchical, so it hardly grows with m. One period of a row (ABBA with its strips, gate heads, pads and vias) is a cell placed as an array, the dummies at each row end are cells of their own, and the lower row is the upper row's cell mirrored. The diffusion, buses, implants and ring are single shapes. A pair of W = 5 um writes about 10 KB of GDS whether it has 8 or 64 fingers a side. W may go down to 1.92 um, where the three source and drain buses just fit across the diffusion, and L down to the kit's 0.5 um.
+The GDS is hierarchical, so it hardly grows with m. One period of a row (ABBA with its strips, gate heads, pads and vias) is a cell placed as an array, the dummies at each row end are cells of their own, and the lower row is the upper row's cell mirrored. The diffusion, buses, implants and ring are single shapes. A pair of W = 5 um writes about 10 KB of GDS whether it has 8 or 64 fingers a side. W may go down to 1.92 um on sky130A and 1.94 um on ihp-sg13g2, where the three source and drain buses just fit across the diffusion, and L down to the kit's shortest (0.5 um on sky130A, 0.45 um for the NMOS and 0.40 um for the PMOS on ihp-sg13g2).
 
 The netlist keeps one kit device line a finger. `titlay.netlist.write(block, kit, path, periods=[{"ma": 4, "mb": 4}])` puts the fingers of one period into a subcircuit of their own and repeats it by instance lines, which pair_pmos_w5_l1_m64 uses.
 
@@ -54,7 +54,7 @@ The netlist keeps one kit device line a finger. `titlay.netlist.write(block, kit
 
 ## Geometric checks
 
-LVS and R-C extraction can't see a missing ring or dummy, so `python3 -m titlay.geometry --kit sky130A GDS...` reads each built cell with its description and checks that every group has a closed, contacted ring of its own around all its units and no other, that every row has the stated number of dummies at each end, and that the centroids of matched devices lie within one grid step. It prints the worst figure of each check and exits 1 on a miss and 2 when it can't run. `--description FILE.toml` checks a cell that is not in the reference set. doc/status.md has the details.
+LVS and R-C extraction can't see a missing ring or dummy, so `python3 -m titlay.geometry --kit KIT GDS...` reads each built cell with its description and checks that every group has a closed, contacted ring of its own around all its units and no other, that every row has the stated number of dummies at each end, and that the centroids of matched devices lie within one grid step. It prints the worst figure of each check and exits 1 on a miss and 2 when it can't run. `--description FILE.toml` checks a cell that is not in the reference set. doc/status.md has the details.
 
 ## The amplifier
 
@@ -73,6 +73,6 @@ The benches under benches/fda are plain ngspice decks (loop by Tian's method, st
 
 ## Status
 
-See signoff/pending for every open item. A test case of ours that fails stays in the suite as a strict expected failure and is listed there under misses:, so CI reports it without failing. The sky130A reference set and the figures of its last signoff run are in doc/status.md.
+See signoff/pending for every open item. A test case of ours that fails stays in the suite as a strict expected failure and is listed there under misses:, so CI reports it without failing. The reference sets of both kits and the figures of their last signoff runs are in doc/status.md. `signoff run signoff/primitives_sky130.toml` and `signoff/primitives_sg13g2.toml` both end SIGNOFF OPEN on the two lone rings, which signoff's lvs refuses because they hold no device.
 
-signoff's 'original' check (no cell equals a kit cell in diffusion, poly and first metal) runs only for cell libraries, not for our analog configurations. Until it does, `python3 -m titlay.original --kit sky130A GDS CELL...` stands in, and tests/test_original.py runs it on every reference cell.
+signoff's 'original' check (no cell equals a kit cell in diffusion, poly and first metal) runs only for cell libraries, not for our analog configurations. Until it does, `python3 -m titlay.original --kit KIT GDS CELL...` stands in, and tests/test_original.py runs it on every reference cell of both kits.

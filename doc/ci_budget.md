@@ -6,9 +6,10 @@ CI must end within 60 minutes on a machine with two cores. We time each `signoff
 |---|---|---|---|---|
 | signoff/fda_sky130.toml | 41 s | 102 s | 2026-12-23 | 8 cores (nproc), signoff 1.6c |
 | signoff/primitives_sky130.toml | 10 s | 12 s | 2026-12-22 | 8 cores (nproc), signoff 1.6c |
+| signoff/primitives_sg13g2.toml | 11 s | 23 s | 2026-12-23 | 8 cores (nproc), signoff 1.6c |
 
 The amplifier run holds 60 ngspice runs on the schematic netlist: loop, step, supply and cmloop at the seven locked corners, startup at ss_cold and fs_cold, and 30 mismatch samples of the offset bench at tt. The step bench is the longest single run, near 16 s at tt with plain ngspice. Its verdict was SIGNOFF OPEN both times, with the same figures.
 
-The primitives run holds drc, lvs, pex and lef of 13 cells, three pair benches and four mirror benches at three corners each, and the ring fault. Its verdict was SIGNOFF OPEN both times, for the two lone rings that lvs can't match.
+The primitives run holds drc, lvs, pex and lef of 13 cells, three pair benches and four mirror benches at three corners each, and the ring fault. Its verdict was SIGNOFF OPEN both times, for the two lone rings that lvs can't match. The ihp-sg13g2 run holds the same on its own 13 cells. Its KLayout DRC takes about 9 s of it, and its verdict was SIGNOFF OPEN both times, for the same two rings.
 
 The amplifier's figures are of the schematic alone. The thd and rejection benches, the layout checks and the extracted netlist will add to them, and each of those is timed again when it lands.

@@ -1,4 +1,4 @@
-# Status of the sky130A reference set
+# Status of the reference sets
 
 The figures below come from `signoff run signoff/primitives_sky130.toml` on the built reference set (signoff 1.6c, 2026-12-22, 8 cores), the run that added the cascode mirrors. The pairs' figures are the same as in the run before, because their drawing did not change (the flattened shapes of all seven pairs were compared with the earlier build layer by layer, and their XOR was empty).
 
@@ -23,6 +23,40 @@ The run ends SIGNOFF OPEN, not PASS. signoff's lvs refuses a cell whose schemati
 signoff also has an 'original' check (no cell equals a kit cell in diffusion, poly and first metal), but it runs only for kind cells, and our locked kind is analog. titlay.original stands in for it. tests/test_original.py compares every reference cell with the 266 cells of the kit's sky130_fd_pr.gds in all eight orientations and finds no twin, and it finds a copied kit cell whether it is turned, mirrored, shifted or split into subcells. The row stands in signoff/pending as views:original.
 
 Our own rows in the configuration hold the extracted pairs, diode-connected at 200 uA a side, to a systematic offset within 0.1 mV at tt, ss_hot and ff_cold. That covers the NMOS pair of 24 fingers a side and the PMOS pairs of 8 and of 64 fingers a side. Each gave under 2e-9 mV at every corner, which is what a complete common-centroid pair with capacitance-only extraction should give. A finger lost on one side would show as several mV. The area of the 120 um2 pair is held under 1000 um2.
+
+## The ihp-sg13g2 reference set
+
+The same descriptions are drawn on ihp-sg13g2 with sg13_hv_nmos and sg13_hv_pmos, through the same klayout.db code as on sky130A. The kit table titlay/kits/sg13g2.py takes its layers from the kit's sg13g2.lyp and its rules from the layout rules that the KLayout deck reads (sg13g2_tech_default.json), each with the rule's name. The differences that the drawing code sees are these:
+
+- There is no local interconnect. A strip, a gate head and the ring each go from Cont straight to Metal1, so the kit table names its contact stacks (DIFF_STACK, POLY_STACK, RING_STACK) and the row code draws whatever cuts and conductors they list.
+- Device diffusion and taps are both Activ. n+ is Activ without pSD, so an NMOS row and an n-tap ring draw no implant, and the PMOS row and the p-tap ring draw pSD. The geometric check tells taps from device diffusion by their doping and well (DERIVED in the kit table).
+- pSD encloses a PFET gate in ThickGateOx by 0.40 um (pSD.i1), more than the 0.18 um it needs around p+ Activ, so the tap's implant enclosure is a rule of its own in both tables.
+- ThickGateOx covers the whole cell, as hvi does on sky130A, and NWell encloses the n-tap and the p+ Activ by 0.62 um (NW.c1, NW.e1).
+- Cont needs 70 nm of Activ around it against licon's 60 nm, so three buses fit across 1.94 um of W, not 1.92 um. The kit's shortest L is 0.45 um for the NMOS and 0.40 um for the PMOS, so the three cells at the edges of the accepted sizes have other names than on sky130A.
+
+The sky130A cells are unchanged by this. Their flattened shapes were compared layer by layer with a build of commit b0cc673, and the XOR was empty on every layer of all 13 cells, with equal GDS sizes.
+
+The figures below come from `signoff run signoff/primitives_sg13g2.toml` (signoff 1.6c, 2026-12-23, 8 cores).
+
+| cell | drawn | area (um2) | wiring (fF) | drc | lvs | pex | lef |
+|---|---|---|---|---|---|---|---|
+| ring_ptap | p-tap ring, hole 10 by 6 um | 85.87 | 0.0 | pass | open, as on sky130A | pass | pass |
+| ring_ntap | n-tap ring in an n-well, hole 10 by 6 um | 96.80 | 0.9 | pass | open, as on sky130A | pass | pass |
+| pair_nmos_w5_l1_m8 | NMOS pair, W = 5 um, L = 1 um, 8 a side | 329.18 | 51.7 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m8 | PMOS pair, W = 5 um, L = 1 um, 8 a side | 349.89 | 53.4 | pass | pass | pass | pass |
+| pair_nmos_w5_l1_m24 | NMOS pair, 120 um2 a device | 695.71 | 120.8 | pass | pass | pass | pass |
+| pair_nmos_w1p94_l1_m8 | NMOS pair at the narrowest W, 1.94 um | 207.82 | 38.9 | pass | pass | pass | pass |
+| pair_nmos_w5_l0p45_m8 | NMOS pair at the kit's shortest L, 0.45 um | 237.88 | 38.6 | pass | pass | pass | pass |
+| pair_pmos_w1p94_l0p4_m8 | PMOS pair at both edges, L = 0.40 um | 158.87 | 28.4 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m64 | PMOS pair, 64 a side, netlist in period subcircuits | 1676.02 | 298.9 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r1 | NMOS wide-swing cascode mirror, 1 to 1 | 2144.35 | 129.6 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r2 | NMOS wide-swing cascode mirror, 1 to 2 | 2479.84 | 151.2 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r1 | PMOS wide-swing cascode mirror, 1 to 1 | 2221.07 | 134.6 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r2 | PMOS wide-swing cascode mirror, 1 to 2 | 2559.22 | 155.4 | pass | pass | pass | pass |
+
+The run ends SIGNOFF OPEN, for the same reason as on sky130A: lvs refuses the two lone rings, which stand in signoff/pending with a 'tool:' reason. The kit's KLayout deck finds no error in any cell, and lvs matches W, L and the count of every device of the eleven other cells. The first build failed pSD.i and pSD.i1 in the four PMOS cells (pSD was drawn 0.18 um around the diffusion), which the 0.40 um enclosure mended. The ring fault of the configuration (tests/faults/ring_deleted.patch, the same patch as on sky130A) is caught by the ring check.
+
+The pair benches give systematic offsets under 7e-5 mV at every corner. That is more than the 2e-9 mV on sky130A and still far under the 0.1 mV row. The mirror ratios lie within 0.8 % of the drawn ones. An sg13_hv_pmos has a much higher output resistance than the sky130 pfet at these sizes (ro of four fingers at 40 uA and 1 V is 3.8 MOhm at tt, against 0.59 MOhm), so the PMOS mirrors measure 79 to 154 MOhm, and our own rows for them are set at 20 MOhm (1 to 1) and 10 MOhm (1 to 2), above what a mirror whose cascode does not work would give. The GDS of the cells is 0.9 to 30 KB, under the sky130A figures, because Cont and Metal1 take fewer shapes than licon, li, mcon and metal1.
 
 ## Size of the views
 
@@ -56,6 +90,17 @@ tests/test_mismatch.py runs 24 fixed-seed samples with the kit's tt_mm models, b
 
 The kit's Pelgrom term for nfet_g5v0d10v5 (8.2 mV um over the square root of the area, one draw per instance) gives 1.83 mV for the first three and 5.19 mV for the last, so the simulation agrees with that hand figure within the scatter of 24 samples. The repeated and period forms each pass the factor of 1.5 against the single wide device. Note that a sigma from 24 samples scatters by about 15 %, so that limit is only about two standard deviations of the ratio. The seeds are fixed and were not changed after the first run.
 
+The same test runs on ihp-sg13g2's mismatch models (section mos_tt_mismatch of cornerMOShv.lib), with the same seeds and W = 5 um, L = 1 um.
+
+| netlist | sigma (mV) |
+|---|---|
+| 8 repeated instances a side (titlay.netlist) | 1.37 |
+| the same 8 a side as two period subcircuits of 4 | 1.57 |
+| W = 40 um, L = 1 um, one instance a side | 1.51 |
+| one instance with m=8 (written by the test) | 2.10 |
+
+The kit's own Pelgrom constant for sg13_hv_nmos (7 mV um a device, 9.9 mV um for the difference of two) gives 1.57 mV for the first three. Unlike sky130A, the sg13g2 subcircuit scales its mismatch with its m parameter, so the m=8 line is near the others (200 samples from the test's seed of 3000 read 1.67 mV, a run made for this page and not repeated in CI), and the test that m overstates the offset runs on sky130A alone. Note that the single device of W = 40 um lies beyond the 10 um that the kit's device generator accepts for one finger, so that row leans on the model outside its documented range.
+
 A second test shows that the period form gives every finger its own draw. ngspice draws in the order of the expanded fingers, so the period netlist and a flat netlist written in the same order (ma 0 to 3, mb 0 to 3, ma 4 to 7, mb 4 to 7) give exactly the same six samples from one seed, and the flat netlist in its own order gives other values.
 
 ## The cascode mirrors
@@ -81,21 +126,36 @@ The benches feed 40 uA into the input and 40 uA into the bias diode and hold the
 
 Our own rows hold the ratio within 1 % of the drawn one and Rout above 4 MOhm (1 to 1) and 2 MOhm (1 to 2) at every corner. A cascode that does not work would leave about ro of M2, which the tables put under 1.8 MOhm for four fingers at 40 uA and |VDS| = 1 V.
 
-tests/test_mirror.py compares Rout at tt with gm3 ro3 ro2 from the device tables (cascode_mirror.output_resistance). The measured figure is 0.68 of the hand figure for NMOS and 0.514 for PMOS, so the PMOS cells pass the factor of 2 by only 3 %. The hand figure is high because the tables stop at |VDS| = 0.3 V, while M2 really sits near its saturation voltage. With alpha = 1 the thesis's bias puts VDS of M1 and M2 at VDSsat by design, and the body effect of M3 takes the NMOS cell a little below it (0.218 V against a VDSAT of 0.220 V at tt, and 0.270 V against 0.283 V at ss_hot). The same comparison also runs at ss_hot and ff_cold. At ss_hot the PMOS cells measure 0.48 of the hand figure, outside the factor of 2, and at ff_cold the hand VDS of the NMOS M2 is 0.235 V, under the tables' lowest 0.3 V, so no hand figure can be read. These four cases stay in tests/test_mirror.py as expected failures and are listed under misses: in signoff/pending. The amplifier's own bias (mbc of L = 4 um against the 2.9 um of the table) keeps a margin that the reference cells do not.
+### The hand figure
+
+tests/test_mirror.py compares Rout at tt, ss_hot and ff_cold on both kits with (gm3 + gmb3) ro3 ro2 from the device tables (cascode_mirror.output_resistance), within a factor of 2. The hand calculation finds VDS2 first. The wide-swing bias puts the cascode's source one VGS3 below the diode's VGS5, and the source of M3 sits VDS2 above its bulk, so VGS3 rises with VDS2. The tables give the drain current at VSB of 0, 0.25, 0.5, 0.75 and 1 V (columns id_w_vsb0pN), from which cascode_mirror finds the VDS2 where VGS5 - VGS3(VDS2) = VDS2 and the slope d|VGS3|/dVSB, which is gmb3/gm3. gds of M2 is read at VDS2 between the columns at 0.1 to 0.7 V.
+
+The first form of the hand figure left the body effect out. It put VDS2 of the sg13g2 PMOS mirror at 0.55 V, where the bench reads 0.39 V, and because gds of M2 falls about seventeenfold from 0.3 V to 0.5 V there, it came out 2.4 to 3.4 times the measured Rout. On sky130A it failed at ss_hot (PMOS) and could not be read at ff_cold (NMOS, VDS2 under the tables' 0.3 V of then). Those four sky130A cases were listed misses, and they pass now.
+
+On the extracted cells (`signoff sim` at each corner, 2026-12-23, the build of this commit):
+
+| kit | cell | measured over hand Rout at tt, ss_hot, ff_cold | hand VDS2 over the bench's, tt (V) |
+|---|---|---|---|
+| sky130A | NMOS, 1 to 1 and 1 to 2 | 1.45, 1.09, 1.74 | 0.223 / 0.218 |
+| sky130A | PMOS, 1 to 1 and 1 to 2 | 1.20, 0.75, 1.21 | 0.408 / 0.417 |
+| ihp-sg13g2 | NMOS, 1 to 1 and 1 to 2 | 1.15, 1.01, 1.22 | 0.222 / 0.222 |
+| ihp-sg13g2 | PMOS, 1 to 1 and 1 to 2 | 1.49, 1.05, 1.87 | 0.378 / 0.390 |
+
+Every hand VDS2 lies within 16 mV of the bench's at all three corners, and the test holds it within 30 mV. The largest Rout gap is the sg13g2 PMOS cell at ff_cold, 1.87 times the hand figure, near the factor of 2. The hand figure still leaves out the ro2 + ro3 terms, the threshold of M5 at L = 4 um (the L = 2 um row at equal current per square stands in, 18 mV low on the sg13g2 PMOS) and gds of M3 above 1 V. tests/test_tables.py compares the body columns with a run of one device: |VGS| with the source 0.22 V (sky130A NMOS) and 0.39 V (sg13g2 PMOS) off the bulk agrees with the table within 5 mV. With alpha = 1 the thesis's bias puts VDS of M1 and M2 at VDSsat by design, and the body effect of M3 takes them a little below it. The amplifier's own bias (mbc of L = 4 um against the 2.9 um of the table) keeps a margin that the reference cells do not.
 
 The area is large for the devices it holds, 2100 to 2500 um2 against 200 to 280 um2 of active gate, because each of the three groups has its own ring and the channel runs above all of them.
 
 ## Geometric checks
 
-`make geometry` runs `python3 -m titlay.geometry --kit sky130A build/sky130A/gds/*.gds`. It reads each GDS with the cell's description and extracts the nets with klayout.db's LayoutToNetlist over the kit's layer connections. Units are MOS gates (poly over diffusion), NMOS or PMOS by the implant and well over them. A unit whose gate, source and drain are on one net is a dummy, and the other units are mapped onto the description's devices by their nets, with the ports known by their labels. Then three checks run, each printing its worst figure:
+`make geometry` runs `python3 -m titlay.geometry --kit KIT build/KIT/gds/*.gds` for sky130A and ihp-sg13g2. It reads each GDS with the cell's description and extracts the nets with klayout.db's LayoutToNetlist over the kit's layer connections. Units are MOS gates (poly over diffusion), NMOS or PMOS by the implant and well over them. A unit whose gate, source and drain are on one net is a dummy, and the other units are mapped onto the description's devices by their nets, with the ports known by their labels. Then three checks run, each printing its worst figure:
 
 | check | passes when |
 |---|---|
-| rings | every match group and every device drawn alone has a tap ring of its own kind with one hole, licon on all four sides and one closed metal1 loop, and the hole holds all the group's units with their dummies, no unit of another group and no other tap |
+| rings | every match group and every device drawn alone has a tap ring of its own kind with one hole, whose every conductor of the kit's ring stack is one closed loop and whose every cut lines all four sides, and the hole holds all the group's units with their dummies, no unit of another group and no other tap |
 | dummies | every row of a group has exactly the stated number of dummies at each end and none between its active units |
 | centroids | the area-weighted centroids of the devices of each match group lie within 5 nm of each other, in x and in y |
 
-It exits 1 on a miss and 2 when it can't run (a missing or unreadable GDS, a cell not in the file, a layer that the kit table doesn't name, a bad description or a crash). On the run of this page every reference cell passed, with a worst centroid spread of 0.0 nm and every row end holding its one stated dummy. The must-fail cases are in tests/cases/geometry and are listed in doc/design_review.rst under findings 3, 4 and 14.
+It exits 1 on a miss and 2 when it can't run (a missing or unreadable GDS, a cell not in the file, a layer that the kit table doesn't name, a bad description or a crash). On the run of this page every reference cell of both kits passed, with a worst centroid spread of 0.0 nm and every row end holding its one stated dummy. The must-fail cases are in tests/cases/geometry and are listed in doc/design_review.rst under findings 3, 4 and 14. On ihp-sg13g2, tests/test_geometry.py runs the deleted ring (of a pair and of a mirror's group), the removed dummy and the centroid shifted by 10 nm in x and in y, which must fail, and the shift of 5 nm, which must pass.
 
 ## What the pair does not do yet
 
