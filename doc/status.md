@@ -54,9 +54,9 @@ The figures below come from `signoff run signoff/primitives_sg13g2.toml` (signof
 | mirror_pmos_w5_l2_r1 | PMOS wide-swing cascode mirror, 1 to 1 | 2221.07 | 134.6 | pass | pass | pass | pass |
 | mirror_pmos_w5_l2_r2 | PMOS wide-swing cascode mirror, 1 to 2 | 2559.22 | 155.4 | pass | pass | pass | pass |
 
-The run ends SIGNOFF OPEN, for the same reason as on sky130A: lvs refuses the two lone rings, which stand in signoff/pending with a 'tool:' reason. The kit's KLayout deck finds no error in any cell, and lvs matches W, L and the count of every device of the eleven other cells. The first build failed pSD.i and pSD.i1 in the four PMOS cells (pSD was drawn 0.18 um around the diffusion), which the 0.40 um enclosure mended. The ring fault of the configuration (tests/faults/ring_deleted.patch, the same patch as on sky130A) is caught by the ring check.
+The run ends SIGNOFF OPEN, for the same reason as on sky130A: lvs refuses the two lone rings, which stand in signoff/pending with a 'tool:' reason. The kit's KLayout deck finds no error in any cell, and lvs matches W, L and the count of every device of the eleven other cells. The first build failed pSD.i and pSD.i1 in the five PMOS cells (pSD was drawn 0.18 um around the diffusion), which the 0.40 um enclosure mended. The ring fault of the configuration (tests/faults/ring_deleted.patch, the same patch as on sky130A) is caught by the ring check.
 
-The pair benches give systematic offsets under 7e-5 mV at every corner. That is more than the 2e-9 mV on sky130A and still far under the 0.1 mV row. The mirror ratios lie within 0.8 % of the drawn ones. An sg13_hv_pmos has a much higher output resistance than the sky130 pfet at these sizes (ro of four fingers at 40 uA and 1 V is 3.8 MOhm at tt, against 0.59 MOhm), so the PMOS mirrors measure 79 to 154 MOhm, and our own rows for them are set at 20 MOhm (1 to 1) and 10 MOhm (1 to 2), above what a mirror whose cascode does not work would give. The GDS of the cells is 0.9 to 30 KB, under the sky130A figures, because Cont and Metal1 take fewer shapes than licon, li, mcon and metal1.
+The pair benches give systematic offsets under 7e-5 mV at every corner. That is more than the 2e-9 mV on sky130A and still far under the 0.1 mV row. The mirror ratios lie within 0.4 % of the drawn ones. An sg13_hv_pmos has a much higher output resistance than the sky130 pfet at these sizes (ro of four fingers at 40 uA and 1 V is 3.8 MOhm at tt, against 0.59 MOhm), so the PMOS mirrors measure 40 to 154 MOhm, and our own rows for them are set at 20 MOhm (1 to 1) and 10 MOhm (1 to 2), above what a mirror whose cascode does not work would give. The GDS of the cells is 0.9 to 30 KB, under the sky130A figures, because Cont and Metal1 take fewer shapes than licon, li, mcon and metal1.
 
 ## Size of the views
 
