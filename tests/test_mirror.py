@@ -106,12 +106,15 @@ def drawn_ratio(cell, kit):
     return block.devices["m2"].m / block.devices["m1"].m
 
 
-def hand_rout(cell, corner, kit=KIT):
+def half_supply(kit, corner):
     # the benches hold out at VDD/2, which is VDD/2 from either rail
     limits = tomllib.loads((ROOT / KITS[kit][1]).read_text())
-    vdd = next(entry["vdd"] for entry in limits["corner"] if entry["name"] == corner)
+    return next(entry["vdd"] for entry in limits["corner"] if entry["name"] == corner) / 2
+
+
+def hand_rout(cell, corner, kit=KIT):
     return cascode_mirror.output_resistance(block_of(cell, kit), corner, INPUT_CURRENT, BIAS_CURRENT,
-                                            vdd / 2, kit=kit)
+                                            half_supply(kit, corner), kit=kit)
 
 
 def simulate(kit, bench, corner):
@@ -143,12 +146,7 @@ def test_rout_within_a_factor_of_2_of_the_hand_figure(measured):
     assert rout_holds(values["rout_mohm"] * 1e6, hand), (kit, bench, values["rout_mohm"], hand / 1e6)
 
 
-# Cases whose hand figure misses, each listed in signoff/pending under misses:
-HAND_MISSES = {}
-OUTER = [pytest.param(kit, bench, corner, id=f"{kit}-{bench}-{corner}",
-                      marks=[pytest.mark.xfail(reason=HAND_MISSES[kit, bench, corner], strict=True)]
-                      if (kit, bench, corner) in HAND_MISSES else [])
-         for kit in KITS for corner in ("ss_hot", "ff_cold") for bench in BENCHES]
+OUTER = [(kit, bench, corner) for kit in KITS for corner in ("ss_hot", "ff_cold") for bench in BENCHES]
 
 
 @pytest.mark.parametrize("kit, bench, corner", OUTER)
@@ -318,10 +316,8 @@ def vds2_holds(measured, hand):
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_hand_vds2_within_30_mv_of_the_bench(kit, bench, corner):
     values = simulate(kit, bench, corner)
-    limits = tomllib.loads((ROOT / KITS[kit][1]).read_text())
-    vdd = next(entry["vdd"] for entry in limits["corner"] if entry["name"] == corner)
     hand = cascode_mirror.operating_point(block_of(BENCHES[bench], kit), corner, INPUT_CURRENT,
-                                          BIAS_CURRENT, vdd / 2, kit=kit)["vds2"]
+                                          BIAS_CURRENT, half_supply(kit, corner), kit=kit)["vds2"]
     assert vds2_holds(values["vds2_v"], hand), (kit, bench, corner, values["vds2_v"], hand)
 
 

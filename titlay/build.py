@@ -78,7 +78,6 @@ def main(argv=None):
         for folder in ("gds", "spice", "lef"):
             os.makedirs(os.path.join(args.out, folder), exist_ok=True)
         for name in names:
-            reference_cell(name, kit)
             canvas, block = build_cell(name, kit)
             paths = [canvas.write(os.path.join(args.out, "gds", f"{name}.gds")),
                      netlist.write(block, kit, os.path.join(args.out, "spice", f"{name}.spice"),

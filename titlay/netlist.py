@@ -17,10 +17,15 @@ def _finger_lines(device, kit, count):
     """
     model = kit.DEVICES[device.kind]
     pins = " ".join(device.nets[pin] for pin in kits.KINDS[device.kind])
-    sizes = {"w": device.w, "l": device.l}
-    unit = getattr(kit, "SIZE_UNIT", "")
-    values = " ".join(f"{key}={_number(sizes[key.lower()])}{unit}" for key in kit.PARAMETERS[device.kind])
+    values = instance_sizes(kit, device.kind, device.w, device.l)
     return [f"X{device.name}_{index} {pins} {model} {values}" for index in range(count)]
+
+
+def instance_sizes(kit, kind, w, l):
+    """The size parameters of one kit instance, for example W=5 L=1 or w=5u l=1u."""
+    sizes = {"w": w, "l": l}
+    unit = getattr(kit, "SIZE_UNIT", "")
+    return " ".join(f"{key}={_number(sizes[key.lower()])}{unit}" for key in kit.PARAMETERS[kind])
 
 
 def _check_periods(block, periods):

@@ -224,13 +224,6 @@ def _seed(kit, device):
     return seed
 
 
-def _sizes(kit, kind, w, l):
-    """Instance parameters as the kit's netlist takes them, for example W=5 L=1 or w=5u l=1u."""
-    sizes = {"w": w, "l": l}
-    unit = getattr(kit, "SIZE_UNIT", "")
-    return " ".join(f"{key}={sizes[key.lower()]:g}{unit}" for key in kit.PARAMETERS[kind])
-
-
 # ngspice
 
 def run_deck(deck, ngspice="ngspice", result=None, kit=None):
@@ -304,16 +297,16 @@ def sweep_deck(kit, device, corner):
              f".lib \"{_library(kit)}\" {section}",
              f".temp {temperature}"]
     for index, length in enumerate(LENGTHS, 1):
-        lines.append(f"X{index} d g 0 0 {model} {_sizes(kit, device, FINGER_W, length)}")
+        lines.append(f"X{index} d g 0 0 {model} {netlist.instance_sizes(kit, device, FINGER_W, length)}")
     for step, vds in enumerate(LOW_VDS):
         for index, length in enumerate(LENGTHS, 1):
             lines.append(f"X{count * (1 + step) + index} d{step} g 0 0 {model} "
-                         f"{_sizes(kit, device, FINGER_W, length)}")
+                         f"{netlist.instance_sizes(kit, device, FINGER_W, length)}")
         lines.append(f"Vd{step} d{step} 0 {sign * vds:g}")
     for step, vsb in enumerate(BODY_VSB):
         for index, length in enumerate(LENGTHS, 1):
             lines.append(f"X{body_start + count * step + index} d g 0 b{step} {model} "
-                         f"{_sizes(kit, device, FINGER_W, length)}")
+                         f"{netlist.instance_sizes(kit, device, FINGER_W, length)}")
         lines.append(f"Vb{step} b{step} 0 {-sign * vsb:g}")
     lines += [f"Vd d 0 {sign * VDS:g}",
               "Vg g 0 0",
@@ -434,9 +427,9 @@ def passive_deck(kit, setting):
     lines = [f"* {kit.NAME} passives, {setting}"]
     lines += [f".lib \"{path}\" {name}" for path, name in _passive_libraries(kit, section)]
     lines += [f".temp {temperature}",
-              f"Xlong rl 0 0 {resistor} {_sizes(kit, 'res_poly', width, RESISTOR_LONG)}",
-              f"Xshort rs 0 0 {resistor} {_sizes(kit, 'res_poly', width, RESISTOR_SHORT)}",
-              f"Xcap c 0 {capacitor} {_sizes(kit, 'cap_mim', CAPACITOR_SIDE, CAPACITOR_SIDE)}",
+              f"Xlong rl 0 0 {resistor} {netlist.instance_sizes(kit, 'res_poly', width, RESISTOR_LONG)}",
+              f"Xshort rs 0 0 {resistor} {netlist.instance_sizes(kit, 'res_poly', width, RESISTOR_SHORT)}",
+              f"Xcap c 0 {capacitor} {netlist.instance_sizes(kit, 'cap_mim', CAPACITOR_SIDE, CAPACITOR_SIDE)}",
               "Vlong rl 0 1",
               "Vshort rs 0 1",
               "Vcap c 0 dc 0 ac 1",

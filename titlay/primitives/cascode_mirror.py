@@ -203,9 +203,10 @@ def operating_point(block, corner, input_current, bias_current, output_voltage,
             raise fail(m3, error) from None
 
     low, high = 0.0, min(bias["vgs_v"], tables.BODY_VSB[-1])
-    if bias["vgs_v"] <= cascode_vgs(0.0)[0]:
+    unbiased = cascode_vgs(0.0)[0]
+    if bias["vgs_v"] <= unbiased:
         raise fail(m5, f"|VGS| of {bias['vgs_v']:.3f} V is no more than the cascode's "
-                       f"{cascode_vgs(0.0)[0]:.3f} V, so M2 is left no VDS")
+                       f"{unbiased:.3f} V, so M2 is left no VDS")
     if bias["vgs_v"] - cascode_vgs(high)[0] - high > 0:
         raise fail(m3, f"VDS2 lies above the tables' largest |VSB| of {high:g} V")
     for _ in range(40):
