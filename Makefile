@@ -51,8 +51,10 @@ clean:
 # gm/ID, passive and mismatch tables, committed, so only `make tables` remakes them
 TABLE_DEVICES := nmos_hv pmos_hv
 TABLE_CORNERS := tt ss_hot ff_cold ss_cold
+# sky130A also covers the other locked corners of the amplifier
+TABLE_CORNERS_SKY130 := $(TABLE_CORNERS) ff_hot sf_hot fs_cold
 TABLES := $(foreach device,$(TABLE_DEVICES),tables/sky130A/mismatch_$(device).csv) \
-	$(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),tables/sky130A/$(device)_$(corner).csv)) \
+	$(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS_SKY130),tables/sky130A/$(device)_$(corner).csv)) \
 	tables/sky130A/passives.csv
 
 tables: $(TABLES)

@@ -37,11 +37,12 @@ another run.
      - benches/fda/startup.sp runs an operating point from an all-zero start
        (``.nodeset all=0``) and a ramp of VDD, VCM and IBIAS from 0 V, and our
        own row ``startup`` holds the output common mode within 100 mV of VCM at
-       ss_cold and fs_cold. The schematic gives 58.4 mV at ss_cold and 57.6 mV
-       at fs_cold after both starts (14.3 and 11.2 mV before the common-mode
-       loop was mended, see finding 20). The row stays open in signoff/pending
-       until the layout exists. The fixed part of each folding source is
-       50 uA, a sixth of 300 uA, against sinks of 100 uA.
+       ss_cold and fs_cold. The schematic gives 0.01 mV at ss_cold and 0.28 mV
+       at fs_cold after both starts (58.4 and 57.6 mV before the gain-margin
+       repair, 14.3 and 11.2 mV before the common-mode loop was mended). The
+       row stays open in signoff/pending until the layout exists. The fixed
+       part of each folding source is 50 uA, under a sixth of 350 uA, against
+       sinks of 200 uA.
    * - 2\. The quartered tail leaves no operating point
      - With the tail cut to 100 uA, each folding node carries 50 uA more than
        it can sink at any setting of the old common-mode loop. The fault run
@@ -60,8 +61,10 @@ another run.
        than the 100 mV that the fix asks for, so this part of the second
        simulation is a miss. With the mended common-mode loop the same probe
        reads a UGF of 46.7 MHz and a common-mode error of 189 mV, so the
-       miss stands. tests/test_fda.py keeps it as an expected failure, listed
-       as ``misses:fda_quartered_tail_common_mode``.
+       miss stood. After the gain-margin repair (cascoded error-pair loads,
+       M0 at 7 of 30 fingers) the probe reads a UGF of 28.7 MHz, settling of
+       122.7 ns and a common-mode error of 74.3 mV at tt, and tests/test_fda.py
+       runs the case as a plain test, so the listed miss is closed.
    * - 3\. The ring check is blind to passive arrays and enclosing rings
      - The check looked only at diffusion, so a resistor or MIM array without
        its ring passed. A pair whose ring was deleted also passed inside the
@@ -131,14 +134,14 @@ another run.
      - The pair is sized for a sigma of at most 1.3 mV, near 120 um2 a device
        at L of 1 um or more. The size comes from a measured tt_mm table.
      - The offset row, 30 tt_mm samples of benches/fda/offset.sp on the
-       schematic, gives a 3 sigma from -4.17 to 4.23 mV. The sizing script
-       sizes the pair from tables/sky130A/mismatch_nmos_hv.csv at 28 fingers
-       of W = 5 um, L = 1 um a side (140 um2 a device) and predicts 2.76 mV
-       for the pair and 3.49 mV with the folding sources and the sinks. A
-       first sizing with L = 1 um sources and a 4.5 mV target predicted
-       4.42 mV and read 5.96 mV in an earlier run of the same day, so the
-       sources now run at L = 2 um and the target is 3.6 mV. The row stays
-       open until the layout exists.
+       schematic, gives a 3 sigma from -4.33 to 4.75 mV (signoff run of
+       2026-12-23 on the sizes of the gain-margin repair). The sizing script
+       sizes the pair from tables/sky130A/mismatch_nmos_hv.csv at 58 fingers
+       of W = 5 um, L = 1 um a side (290 um2 a device) and predicts 1.92 mV
+       for the pair and 3.98 mV with the folding sources and the sinks, whose
+       part reaches the input divided by gm1 and now takes most of it. The
+       estimate read 19 % under the simulation, so its target of 4.0 mV sits
+       that far under the row. The row stays open until the layout exists.
    * - 6\. gm/ID near 11 is not reached at W/L of 40
      - At 200 uA the measured gm was 1.28 mS at tt and 0.97 mS at ss and
        125 C. With 3.5 pF this gives a UGF of only 44 MHz at ss_hot, below
@@ -334,14 +337,13 @@ another run.
      - The controlled part is not made smaller, the fixed part stays at most
        50 uA, the controlled full scale stays at least 1.5 times its need at
        every corner, and every repair reruns startup and the quartered tail.
-     - The controlled part still carries 250 uA and the fixed part 50 uA.
-       blocks/fda/sizing.py refuses a mirror ratio whose full scale is under
-       1.5 times the need, and tests/test_fda.py drives a replica of MCD with
-       the whole 200 uA tail into a replica of M3c whose drain sits at the
-       amplifier's folding node, at all seven corners. It reaches 383 to
-       399 uA against 375 uA, a thin margin. Startup reads 58.4 mV at most
-       (row of 100 mV). The quartered tail reads 189 mV of common-mode error
-       (144 mV before), and ``misses:fda_quartered_tail_common_mode`` stays.
+     - The controlled part carries 300 uA and the fixed part 50 uA, under
+       the 200 uA sinks. blocks/fda/sizing.py refuses a mirror ratio whose
+       full scale is under 1.5 times the need, and tests/test_fda.py drives a
+       replica of MCD with its cascode at the whole 300 uA tail into a
+       replica of M3c whose drain sits at the amplifier's folding node, at
+       all seven corners. Startup reads 0.28 mV at most (row of 100 mV), and
+       the quartered tail 74.3 mV of common-mode error at tt (finding 2).
        Stronger-inverted error pairs, tried on the way, failed startup.
    * - 21\. The corner crossings can't see the common-mode loop
      - The crossings ran only differential benches, and the likely worst case
@@ -454,3 +456,35 @@ bench is not written.
 The offset row runs 30 tt_mm samples at tt only, and gives a 3 sigma from
 -3.83 to 3.61 mV against the limits of -6 and 6 mV. The startup row is
 ours and runs at ss_cold and fs_cold only.
+   * - Review benches: the differential loop has almost no gain margin
+     - Above the unity crossing the loop gain came back to -1.1 to -1.7 dB
+       where its phase passed -180 deg (408 to 654 MHz), and the closed loop
+       peaked by 14.5 dB at tt. loop.sp read only the first crossing, where
+       the phase margin was 64 to 74 deg, so no row saw it. The inner loop
+       of the cascode compensation resonates there, with a peak near
+       gm1 / (gm5 + gm7).
+     - high
+     - loop.sp and cmloop.sp read the gain margin at every pass of the phase
+       through -180 deg above the crossing, our rows hold both at 6 dB, and
+       the sizing lowers gm1 against the cascodes (150 uA a side against
+       200 uA cascodes at L = 0.5 um) and predicts the margin from a
+       half-circuit model.
+     - Rows gain_margin and cmloop_gain_margin of signoff/fda_sky130.toml,
+       8.0 and 17.0 dB at worst on the schematic. tests/test_benches.py holds
+       both readings against hand calculations of stand-ins (a case each
+       side of 6 dB, two passes in both orders, no pass), and
+       tests/test_fda.py the model against the bench at tt within 3 dB.
+       The budget's 10 dB is not reached (doc/status.md, The gain margin).
+   * - Review benches: the common-mode feedback runs at the edge of saturation
+     - M3c and M4c sat 12 to 27 mV from the edge of saturation, copied 0.82
+       to 0.88 of MCD's current, and the output common mode sat 49 to 76 mV
+       above VCM. The error pair's tail had 46 mV at ss_hot.
+     - high
+     - The error pair's loads are diodes with cascodes at the folding
+       cascodes' density, the shorter cascodes give the folding sources their
+       headroom, and M23/M24 at 18 fingers give M25 its own. Our row holds the
+       output common mode within 20 mV at every corner.
+     - Row output_cm, 1.73 mV at worst. tests/test_headroom.py holds every
+       device of the common-mode feedback at 100 mV or more at every corner
+       (least 116 mV, M25 at fs_cold) and the sizing's estimate of M3c and
+       M25 within 25 % at tt.

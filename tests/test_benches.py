@@ -58,6 +58,15 @@ def corner(name):
     return next(entry for entry in LIMITS["corner"] if entry["name"] == name)
 
 
+def holds(name, deck, figures):
+    """Whether the row holds on one deck's figures, which it never does on a missing figure."""
+    row = spec(name)
+    assert row["figure"].startswith(f"{deck}.")
+    values = figures.get(row["figure"].split(".", 1)[1], [])
+    low, high = row.get("min", -math.inf), row.get("max", math.inf)
+    return bool(values) and all(low <= value <= high for value in values)
+
+
 # hand calculations
 
 def two_pole(gm, r1, c1, ro, rin):
@@ -104,32 +113,112 @@ def cm_loop_gain(f, a0, p1, p2, f0, p3, ro, sign, fn, rn):
     return sign * error * output * sense
 
 
+def follow(gain):
+    """(f in Hz, T, phase in degrees) from 1 Hz to 10 GHz in 2000 steps a decade.
+
+    The phase is followed continuously from 1 Hz, and a start near +180
+    degrees counts as 180 degrees of lag, as the cmloop bench reads it. The
+    differential stand-in's loop gain is positive at DC, so it never starts
+    there.
+    """
+    steps = 20000
+    frequency = 1.0
+    value = gain(frequency)
+    phase = math.degrees(cmath.phase(value))
+    if phase > 90:
+        phase -= 360
+    yield frequency, value, phase
+    for k in range(1, steps + 1):
+        frequency = 10 ** (10 * k / steps)
+        now = gain(frequency)
+        phase += math.degrees(cmath.phase(now / value))
+        value = now
+        yield frequency, value, phase
+
+
 def cm_loop_falls(**values):
     """(UGF in MHz, margin in degrees) of every fall of the stand-in's |T| through 0 dB.
 
-    The phase is followed from 1 Hz in small steps, and a start near +180
-    degrees counts as 180 degrees of lag, as the bench reads it. Each fall is
-    placed by |T| in dB and log f between the two steps around it.
+    Each fall is placed by |T| in dB and log f between the two steps around it.
     """
-    steps = 20000
     falls = []
-    frequency = 1.0
-    previous = cm_loop_gain(frequency, **values)
-    phase = math.degrees(cmath.phase(previous))
-    if phase > 90:
-        phase -= 360
-    for k in range(1, steps + 1):
-        last_frequency, last_phase = frequency, phase
-        frequency = 10 ** (10 * k / steps)
-        now = cm_loop_gain(frequency, **values)
-        phase += math.degrees(cmath.phase(now / previous))
+    points = follow(lambda frequency: cm_loop_gain(frequency, **values))
+    last_frequency, previous, last_phase = next(points)
+    for frequency, now, phase in points:
         if abs(previous) >= 1 > abs(now):
             before, after = 20 * math.log10(abs(previous)), 20 * math.log10(abs(now))
             share = before / (before - after)
             falls.append((last_frequency * (frequency / last_frequency) ** share / 1e6,
                           180 + last_phase + share * (phase - last_phase)))
-        previous = now
+        last_frequency, previous, last_phase = frequency, now, phase
     return falls
+
+
+def bisect(low, high, below):
+    """Frequency between low and high in Hz where below(f) turns false, halving log f."""
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if below(middle):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def phase_passes(gain):
+    """First fall of |T| through 0 dB, and every pass of its phase through a line.
+
+    The lines are -180 degrees and every further multiple of 360 degrees,
+    passed in either direction. A pass is (MHz, margin in dB, line in
+    degrees), its margin being the distance of |T| under 0 dB there. Each
+    fall and pass is found by bisection between the two steps around it, so
+    its frequency and |T| are exact, where the bench interpolates within its
+    own steps of 1.2 % in frequency.
+    """
+    first_hz = None
+    passes = []
+    points = follow(gain)
+    low, low_value, low_phase = next(points)
+    for high, high_value, high_phase in points:
+        if first_hz is None and abs(low_value) >= 1 > abs(high_value):
+            first_hz = bisect(low, high, lambda frequency: abs(gain(frequency)) >= 1)
+
+        zones = [math.floor((phase + 180) / 360) for phase in (low_phase, high_phase)]
+        if zones[0] != zones[1]:
+            line = 360 * max(zones) - 180
+            side = low_phase > line
+            pass_hz = bisect(low, high, lambda frequency: side == (
+                low_phase + math.degrees(cmath.phase(gain(frequency) / low_value)) > line))
+            passes.append((pass_hz / 1e6, -20 * math.log10(abs(gain(pass_hz))), line))
+        low, low_value, low_phase = high, high_value, high_phase
+    return first_hz / 1e6, passes
+
+
+def gain_margins(gain):
+    """The passes above the first fall of |T| through 0 dB, which the benches read."""
+    first_mhz, passes = phase_passes(gain)
+    return [entry for entry in passes if entry[0] >= first_mhz]
+
+
+def loop_gain(f, gm, r1, c1, ro, rin, p3, fn, rn, f0, q, shift):
+    """Differential loop gain of the two-pole stand-in at f in Hz.
+
+    It is the loop gain of two_pole() times the three buffered sections, a
+    real pole at p3, the notch (a series resonator of 1 kOhm characteristic
+    impedance and rn of loss, behind 1 kOhm) and the resonance
+    1 / (1 + s/(w0 q) + (s/w0)^2). The shift moves the common mode alone.
+    """
+    s = 2j * math.pi * f
+    half = rin / 2
+    k = half / (ro + half)
+    rp = ro * half / (ro + half)
+    two_poles = gm * r1 * k / ((1 + s * r1 * c1) * (1 + s * rp * LOAD))
+    third = 1 / (1 + s / (2 * math.pi * p3))
+    resonator = rn + s * 1e3 / (2 * math.pi * fn) + 2 * math.pi * 1e3 * fn / s
+    notch = resonator / (1e3 + resonator)
+    w0 = 2 * math.pi * f0
+    resonance = 1 / (1 + s / (w0 * q) + (s / w0) ** 2)
+    return two_poles * third * notch * resonance
 
 
 def cm_loop(**values):
@@ -192,6 +281,9 @@ def test_startup_deck_holds_every_node_at_zero_first():
 
 LOOP = {"gm": 1e-3, "r1": 12.5e6, "c1": 1.414e-12, "ro": 500, "rin": 4e3}
 
+# the twopole stand-in's further sections out of the way, and no common-mode shift
+PLAIN = {"p3": 1e15, "fn": 1e15, "rn": 1, "f0": 1e15, "q": 1, "shift": 0}
+
 
 def check_loop(figures, expected):
     assert figures["dc_gain_db"] == [pytest.approx(expected["dc_gain_db"], abs=0.05)]
@@ -206,7 +298,7 @@ def test_loop_of_two_pole_standin():
     assert expected["dc_gain_db"] == pytest.approx(80)
     assert expected["ugf_mhz"] == pytest.approx(83.09, abs=0.01)
     assert expected["pm_deg"] == pytest.approx(67.34, abs=0.01)
-    figures = run("loop", "twopole", **LOOP)
+    figures = run("loop", "twopole", **LOOP, **PLAIN)
     check_loop(figures, expected)
     assert all(passes(f"loop.{name}", figures[name]) for name in expected)
 
@@ -231,10 +323,103 @@ def test_loop_at_its_limits(changes, figure, target, fails):
     values = LOOP | changes
     expected = two_pole(**values)
     assert expected[figure] == pytest.approx(target, abs=0.01)
-    figures = run("loop", "twopole", **values)
+    figures = run("loop", "twopole", **values, **PLAIN)
     check_loop(figures, expected)
     failing = {name for name in expected if not passes(f"loop.{name}", figures[name])}
     assert failing == ({figure} if fails else set())
+
+
+# gain margin and output common mode of the loop
+
+def check_gain_margin(figures, margins):
+    # Within each step of 1.2 % in frequency the bench interpolates the phase
+    # and |T| in dB linearly, which puts it within 0.01 dB and 0.02 % of the
+    # exact figure on these stand-ins. Under 0.1 dB, the tolerance also keeps
+    # the cases 0.1 dB either side of a row on their own side.
+    mhz, db, _ = min(margins, key=lambda entry: entry[1])
+    assert figures["gm_falls"] == [len(margins)]
+    assert figures["gm_db"] == [pytest.approx(db, abs=0.05)]
+    assert figures["gm_mhz"] == [pytest.approx(mhz, rel=0.005)]
+
+
+def loop_margins(values):
+    return gain_margins(lambda frequency: loop_gain(frequency, **values))
+
+
+# The resonance lifts |T| above 0 dB again where the phase passes -180 deg,
+# so that margin is negative.
+@pytest.mark.parametrize("changes, hand", [
+    ({"p3": 100e6}, (141.06, 10.42, -180)),
+    ({"f0": 250e6, "q": 8}, (232.41, -2.98, -180)),
+], ids=["third_pole", "resonance"])
+def test_loop_gain_margin(changes, hand):
+    values = LOOP | PLAIN | changes
+    margins = loop_margins(values)
+    assert margins == [pytest.approx(hand, abs=0.01)]
+    check_gain_margin(run("loop", "twopole", **values), margins)
+
+
+# The third pole sets the phase, and gm moves |T| alone.
+@pytest.mark.parametrize("gm, target, fails", [(1.645e-3, 6.1, False), (1.683e-3, 5.9, True)])
+def test_loop_gain_margin_at_its_limit(gm, target, fails):
+    values = LOOP | PLAIN | {"gm": gm, "p3": 100e6}
+    margins = loop_margins(values)
+    assert len(margins) == 1
+    assert margins[0][1] == pytest.approx(target, abs=0.01)
+    figures = run("loop", "twopole", **values)
+    check_gain_margin(figures, margins)
+    assert spec("gain_margin")["figure"] == "loop.gm_db"
+    assert holds("gain_margin", "loop", figures) is not fails
+
+
+# Worse first: the notch's lag below its centre takes the two-pole loop
+# through -180 deg where it cuts |T| by 3.7 dB, and its lead brings the phase
+# back where it cuts |T| by 13.9 dB. Worse second: with the third pole and
+# twice the gm the phase is already under -180 deg at the crossing, which
+# leaves one pass below it. The notch's lead brings the phase back where it
+# cuts |T| by 20.8 dB, and the phase falls again where it cuts |T| by 2 dB.
+@pytest.mark.parametrize("changes, hand, below", [
+    ({"fn": 400e6, "rn": 200}, [(247.00, 16.51), (373.34, 32.83)], 0),
+    ({"gm": 2e-3, "p3": 100e6, "fn": 140e6, "rn": 100}, [(139.94, 25.09), (271.90, 19.40)], 1),
+], ids=["worse_first", "worse_second"])
+def test_loop_takes_the_least_gain_margin(changes, hand, below):
+    values = LOOP | PLAIN | changes
+    first_mhz, passes = phase_passes(lambda frequency: loop_gain(frequency, **values))
+    margins = loop_margins(values)
+    assert [entry[:2] for entry in margins] == [pytest.approx(pair, abs=0.01) for pair in hand]
+    assert len(passes) == len(margins) + below
+    figures = run("loop", "twopole", **values)
+    assert figures["ugf_mhz"] == [pytest.approx(first_mhz, rel=0.005)]
+    check_gain_margin(figures, margins)
+
+
+def test_loop_without_a_gain_margin():
+    # the phase of the plain two-pole stand-in only tends to -180 deg
+    values = LOOP | PLAIN
+    assert phase_passes(lambda frequency: loop_gain(frequency, **values))[1] == []
+    figures = run("loop", "twopole", **values)
+    assert figures["gm_falls"] == [0]
+    assert "gm_db" not in figures and "gm_mhz" not in figures
+    assert not holds("gain_margin", "loop", figures)
+
+
+# Hand calculation: the drivers sit either side of VCM + shift, and the loads,
+# Rin and the feedback paths carry no common-mode current at DC, so the
+# output common mode is VCM + shift.
+@pytest.mark.parametrize("shift_mv, fails", [(20.1, True), (-20.1, True), (19.9, False), (-19.9, False)])
+def test_loop_output_common_mode(shift_mv, fails):
+    figures = run("loop", "twopole", **LOOP | PLAIN | {"shift": shift_mv / 1000})
+    assert figures["vocm_mv"] == [pytest.approx(shift_mv, abs=1e-3)]
+    assert spec("output_cm")["figure"] == "loop.vocm_mv"
+    assert holds("output_cm", "loop", figures) is not fails
+
+
+@pytest.mark.parametrize("name", PLAIN)
+def test_loop_standin_without_one_parameter(name):
+    values = LOOP | PLAIN
+    del values[name]
+    with pytest.raises(BenchError, match="(?i)undefined parameter"):
+        run("loop", "twopole", **values)
 
 
 # common-mode loop
@@ -301,8 +486,7 @@ def test_cmloop_takes_the_least_margin_of_two_falls():
     assert second_mhz > 400 and second_deg < 0
     figures = run("cmloop", "cmloop", **values)
     assert figures["crossings"] == [2]
-    # the bench reads 50 points a decade, and the phase turns fast here
-    assert figures["pm_deg"] == [pytest.approx(second_deg, abs=3)]
+    assert figures["pm_deg"] == [pytest.approx(second_deg, abs=0.25)]
     assert figures["ugf_mhz"] == [pytest.approx(second_mhz, rel=0.01)]
 
 
@@ -324,6 +508,78 @@ def test_cmloop_takes_the_least_margin_when_the_first_fall_is_worse():
 def test_cmloop_without_gain():
     with pytest.raises(BenchError, match="never falls through 0 dB"):
         run("cmloop", "cmloop", **CMLOOP | {"a0": 0.5})
+
+
+# gain margin of the common-mode loop
+
+def cm_loop_margins(values):
+    return gain_margins(lambda frequency: cm_loop_gain(frequency, **values))
+
+
+# The resonance lifts |T| above 0 dB again between the two falls, where the
+# phase passes -180 deg. The regenerative loop starts at -180 deg and passes
+# -540 deg above its resonance.
+@pytest.mark.parametrize("changes, falls_mhz, hand", [
+    ({}, [90.21], (282.46, 14.63, -180)),
+    ({"p2": 3.2e9, "f0": 400e6}, [105.94, 426.29], (375.12, -2.56, -180)),
+    ({"p2": 3.2e9, "f0": 400e6, "sign": -1}, [105.94, 426.29], (951.34, 39.60, -540)),
+], ids=["four_poles", "resonance", "regenerative"])
+def test_cmloop_gain_margin(changes, falls_mhz, hand):
+    values = CMLOOP | changes
+    assert [fall[0] for fall in cm_loop_falls(**values)] == pytest.approx(falls_mhz, abs=0.01)
+    margins = cm_loop_margins(values)
+    assert margins == [pytest.approx(hand, abs=0.01)]
+    check_gain_margin(run("cmloop", "cmloop", **values), margins)
+
+
+# The four poles set the phase, and a0 moves |T| alone.
+@pytest.mark.parametrize("a0, target, fails", [(2670, 6.1, False), (2733, 5.9, True)])
+def test_cmloop_gain_margin_at_its_limit(a0, target, fails):
+    values = CMLOOP | {"a0": a0}
+    margins = cm_loop_margins(values)
+    assert len(margins) == 1
+    assert margins[0][1] == pytest.approx(target, abs=0.01)
+    figures = run("cmloop", "cmloop", **values)
+    assert figures["crossings"] == [1]
+    check_gain_margin(figures, margins)
+    assert spec("cmloop_gain_margin")["figure"] == "cmloop.gm_db"
+    assert holds("cmloop_gain_margin", "cmloop", figures) is not fails
+
+
+# Worse first: the loop of p1 and the output pole alone, whose phase the
+# notch takes through -180 deg where it cuts |T| by 2.3 dB and brings back
+# where it cuts |T| by 11.5 dB. Worse second: the three-pole loop of
+# test_cmloop_negative_margin, under -180 deg at its crossing, with the notch
+# above the crossing. Its lead brings the phase back where it cuts |T| by
+# 17.3 dB, and the phase falls again where the notch, now inductive against
+# the pole's capacitor, lifts |T| by 3.3 dB.
+@pytest.mark.parametrize("changes, hand, below", [
+    ({"p2": 1e15, "p3": 1e15, "ro": 500, "fn": 400e6, "rn": 300}, [(278.24, 17.27), (382.89, 31.52)], 0),
+    ({"p2": 50e6, "p3": 26e6, "fn": 54e6, "rn": 100}, [(53.55, 22.46), (68.25, 6.95)], 1),
+], ids=["worse_first", "worse_second"])
+def test_cmloop_takes_the_least_gain_margin(changes, hand, below):
+    values = CMLOOP | changes
+    passes = phase_passes(lambda frequency: cm_loop_gain(frequency, **values))[1]
+    margins = cm_loop_margins(values)
+    assert [entry[:2] for entry in margins] == [pytest.approx(pair, abs=0.01) for pair in hand]
+    assert len(passes) == len(margins) + below
+    figures = run("cmloop", "cmloop", **values)
+    assert figures["crossings"] == [1]
+    check_gain_margin(figures, margins)
+
+
+# The loop of p1 and the output pole only tends to -180 deg, and the
+# regenerative loop starts at -180 deg and only tends to -540 deg.
+@pytest.mark.parametrize("changes", [{"p2": 1e15, "p3": 1e15}, {"sign": -1}],
+                         ids=["two_poles", "regenerative"])
+def test_cmloop_without_a_gain_margin(changes):
+    values = CMLOOP | changes
+    assert phase_passes(lambda frequency: cm_loop_gain(frequency, **values))[1] == []
+    figures = run("cmloop", "cmloop", **values)
+    assert figures["crossings"] == [1]
+    assert figures["gm_falls"] == [0]
+    assert "gm_db" not in figures and "gm_mhz" not in figures
+    assert not holds("cmloop_gain_margin", "cmloop", figures)
 
 
 # step

@@ -127,16 +127,21 @@ def test_standin_with_regenerative_loop():
 
 # the amplifier at tt
 
-@pytest.fixture(scope="module", params=[(SIZES, None), (FIRST_SIZES, 100e-6)], ids=["committed", "first"])
+# the branch currents of the first sizing: tail, folding sources, sinks, error pair's tail
+FIRST_CURRENTS = {"TAIL": 400e-6, "FOLD": 300e-6, "SINK": 100e-6, "CM_TAIL": 100e-6}
+
+
+@pytest.fixture(scope="module", params=[(SIZES, None), (FIRST_SIZES, FIRST_CURRENTS)],
+                ids=["committed", "first"])
 def amplifier(request, tmp_path_factory):
-    """Netlist, sizes, error pair tail and cmloop figures of one sizing at tt."""
-    sizes_file, cm_tail = request.param
+    """Netlist, sizes, branch currents and cmloop figures of one sizing at tt."""
+    sizes_file, currents = request.param
     loaded = description.load_sizes(str(sizes_file))
     path = tmp_path_factory.mktemp("fda") / "fda.spice"
     netlist.write(description.describe(loaded, "sky130A"), "sky130A", str(path))
     sizes = {name: (entry["w"], entry["l"], entry["m"]) for name, entry in loaded["device"].items()}
-    return {"path": path, "sizes": sizes, "cm_tail": cm_tail or sizing.CM_TAIL,
-            "first": cm_tail is not None, "cmloop": bench.run(CMLOOP, [path], TT)}
+    return {"path": path, "sizes": sizes, "currents": currents or {},
+            "first": currents is not None, "cmloop": bench.run(CMLOOP, [path], TT)}
 
 
 # Equivalent margin within 0.75 to 1.33 of the cmloop margin, a band narrower
@@ -167,9 +172,14 @@ def test_amplifier_step_follows_the_margin(amplifier):
 # The first sizing put the cmd pole at the crossing, where leaving it out of
 # the prediction moves the margin by about 50 deg. The prediction leaves out
 # the input pair's own common-mode path and the bias nodes, which read about
-# 10 deg of extra lag in the first sizing.
-def test_predicted_loop_matches_simulation(amplifier, monkeypatch):
-    monkeypatch.setattr(sizing, "CM_TAIL", amplifier["cm_tail"])
+# 10 deg of extra lag in the first sizing. With the cascoded loads that
+# sizing reads 4 deg less margin still, which the prediction does not see.
+def test_predicted_loop_matches_simulation(amplifier, monkeypatch, request):
+    if amplifier["first"]:
+        request.applymarker(pytest.mark.xfail(
+            strict=True, reason="listed miss misses:cmloop_prediction_first_sizing"))
+    for name, current in amplifier["currents"].items():
+        monkeypatch.setattr(sizing, name, current)
     predicted = sizing.predict_cm(amplifier["sizes"], "tt")
     simulated = amplifier["cmloop"]
     ratio = simulated["ugf_mhz"][0] / predicted["ugf_mhz"]

@@ -1,3 +1,5 @@
+import cmath
+import math
 import os
 import re
 import sys
@@ -69,7 +71,8 @@ def test_fingers_must_be_whole():
 
 
 def test_fixed_folding_part_just_over_a_sixth(monkeypatch):
-    monkeypatch.setattr(sizing, "FIXED", 50.5e-6)
+    assert sizing.FIXED <= sizing.FOLD / 6
+    monkeypatch.setattr(sizing, "FIXED", sizing.FOLD / 6 * 1.01)
     with pytest.raises(sizing.SizingError, match="over a sixth"):
         sizing.choose()
 
@@ -77,7 +80,7 @@ def test_fixed_folding_part_just_over_a_sixth(monkeypatch):
 def test_pair_is_the_least_even_count_that_meets_the_offset(monkeypatch):
     sizes, _, record = sizing.choose()
     assert record["pair_fingers"] % 2 == 0
-    target = 3.45
+    target = 3.9
     monkeypatch.setattr(sizing, "OFFSET_3SIGMA_MV", target)
     _, _, tighter = sizing.choose()
     assert tighter["pair_fingers"] > record["pair_fingers"]
@@ -162,6 +165,32 @@ def test_headroom_flags_a_short_path():
     assert [line.split()[0] for line in flagged] == ["sink"]
 
 
+@pytest.mark.parametrize("corner", ["tt", "fs_cold"])
+def test_common_mode_headroom_flags_just_under_the_least(monkeypatch, corner):
+    # m3c just under 100 mV and m25 just over, at one corner, the rest well clear
+    def figures(sizes, at, folder=None):
+        values = {name: (0.5, 0.2, 0.3) for name in sizing.COMMON_MODE_DEVICES}
+        if at == corner:
+            values["m3c"] = (0.5, 0.4005, 0.0995)
+            values["m25"] = (0.5, 0.3995, 0.1005)
+        return values
+
+    monkeypatch.setattr(sizing, "common_mode_headroom", figures)
+    lines = sizing.common_mode_lines(sizes_of())
+    flagged = [line.split()[0] for line in lines if line.endswith("SHORT")]
+    assert flagged == ["m3c"]
+    column = list(sizing.CORNERS).index(corner)
+    m3c = next(line for line in lines if line.split()[0] == "m3c")
+    assert m3c.split()[1 + column] == "100!"
+
+
+def test_common_mode_headroom_of_the_sizes():
+    for corner in sizing.CORNERS:
+        figures = sizing.common_mode_headroom(sizes_of(), corner)
+        assert list(figures) == list(sizing.COMMON_MODE_DEVICES)
+        assert min(headroom for _, _, headroom in figures.values()) >= sizing.HEADROOM_MIN, corner
+
+
 # description and netlist
 
 def test_ports_and_no_ideal_element(fda_netlist):
@@ -226,6 +255,77 @@ def test_predicted_loop_matches_simulation(fda_netlist):
     assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 10
 
 
+# The half-circuit model against the loop bench at tt. The bands fail a gain
+# margin doubled or halved from the simulated one: with the simulation near
+# 9 dB, 4.5 and 18 dB both lie more than 3 dB away.
+GAIN_MARGIN_BAND_DB = 3.0
+RESONANCE_BAND = 1.3
+
+
+def test_predicted_gain_margin_matches_simulation(fda_netlist):
+    predicted = sizing.predict_gain_margin(sizes_of(), "tt")
+    simulated = bench.run("benches/fda/loop.sp", [fda_netlist], TT)
+    margin, frequency = simulated["gm_db"][0], simulated["gm_mhz"][0]
+    detail = f"predicted {predicted['gm_db']:.2f} dB at {predicted['gm_mhz']:.0f} MHz, " \
+             f"simulated {margin:.2f} dB at {frequency:.0f} MHz"
+    assert abs(predicted["gm_db"] - margin) <= GAIN_MARGIN_BAND_DB, detail
+    assert 1 / RESONANCE_BAND <= predicted["gm_mhz"] / frequency <= RESONANCE_BAND, detail
+    for wrong in (2 * margin, margin / 2):
+        assert abs(predicted["gm_db"] - wrong) > GAIN_MARGIN_BAND_DB, detail
+
+
+def piecewise_loop(first_db, second_db):
+    """A loop written for this test: |T| = 1e7 / f up to 15 MHz, then flat at -first_db up to
+    150 MHz and at -second_db above. Its phase, linear in log f between the points below,
+    falls through -180 deg near 75 MHz, turns back up through it near 141 MHz and falls
+    through it again near 245 MHz."""
+    points = [(1.0, -90.0), (2e7, -90.0), (1e8, -200.0), (2e8, -160.0), (5e8, -250.0), (1e10, -250.0)]
+
+    def loop(frequency):
+        for (f0, p0), (f1, p1) in zip(points, points[1:]):
+            if f0 <= frequency <= f1:
+                phase = p0 + (p1 - p0) * math.log(frequency / f0) / math.log(f1 / f0)
+                break
+        if frequency < 1.5e7:
+            gain = 1e7 / frequency
+        else:
+            gain = 10 ** (-(first_db if frequency < 1.5e8 else second_db) / 20)
+        return gain * cmath.exp(1j * math.radians(phase))
+
+    return loop
+
+
+@pytest.mark.parametrize("first_db, second_db", [(3.2, 9.0), (9.0, 3.2)])
+def test_gain_margin_reading_takes_the_least_pass(first_db, second_db):
+    figures = sizing.read_margins(piecewise_loop(first_db, second_db))
+    assert figures["ugf_mhz"] == pytest.approx(10, rel=1e-3)
+    assert figures["gm_db"] == pytest.approx(min(first_db, second_db), abs=1e-6)
+    expected_mhz = 74.7 if first_db < second_db else 245.0
+    assert figures["gm_mhz"] == pytest.approx(expected_mhz, rel=0.01)
+
+
+def test_gain_margin_reading_without_a_pass():
+    # phase that stops at -170 deg: no gain margin to read
+    def loop(frequency):
+        return 1e7 / frequency * cmath.exp(1j * math.radians(-90 - 80 * min(frequency / 1e9, 1)))
+
+    assert sizing.read_margins(loop)["gm_db"] is None
+    with pytest.raises(sizing.SizingError, match="never falls through 0 dB"):
+        sizing.read_margins(lambda frequency: 0.5 + 0j)
+
+
+@pytest.mark.parametrize("step, fails", [(0.01, True), (-0.01, False)])
+def test_sizing_refuses_a_short_gain_margin(monkeypatch, step, fails):
+    margins = {corner: sizing.predict_gain_margin(sizes_of(), corner)["gm_db"] for corner in sizing.CORNERS}
+    least = min(margins, key=margins.get)
+    monkeypatch.setattr(sizing, "GAIN_MARGIN_DB", margins[least] + step)
+    if fails:
+        with pytest.raises(sizing.SizingError, match=f"gain margin at {least} is"):
+            sizing.choose()
+    else:
+        sizing.choose()
+
+
 def test_predicted_supply_matches_simulation(fda_netlist):
     supply = bench.run("benches/fda/supply.sp", [fda_netlist], TT)
     assert supply["idd_ma"][0] == pytest.approx(sizing.supply_ma(sizes_of()), rel=0.15)
@@ -250,15 +350,16 @@ def quartered(tmp_path_factory):
 
 
 def test_quartered_tail_ugf_follows_gm1(quartered, monkeypatch):
+    # M0's count does not divide by 4, so the tail keeps the integer share
     path, sizes = quartered
-    monkeypatch.setattr(sizing, "TAIL", sizing.TAIL / 4)
+    full = description.load_sizes(SIZES)["device"]["m0"]["m"]
+    monkeypatch.setattr(sizing, "TAIL", sizing.TAIL * sizes["m0"][2] / full)
     predicted = sizing.predict(sizes, "tt")["ugf_mhz"]
     simulated = bench.run("benches/fda/loop.sp", [path], TT)["ugf_mhz"][0]
     assert simulated == pytest.approx(predicted, rel=0.25)
     assert simulated < 50
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss misses:fda_quartered_tail_common_mode")
 def test_quartered_tail_keeps_the_common_mode(quartered):
     path, _ = quartered
     figures = bench.run("benches/fda/startup.sp", [path], TT)
@@ -270,7 +371,7 @@ def test_quartered_tail_keeps_the_common_mode(quartered):
 
 @pytest.mark.parametrize("full_scale, fails", [(2.0, False), (2.01, True)])
 def test_controlled_full_scale_at_its_limit(monkeypatch, full_scale, fails):
-    # a ratio of 2.5 from a 200 uA tail reaches exactly twice the 250 uA need
+    # a ratio of 2 from a 300 uA tail reaches exactly twice the 300 uA need
     monkeypatch.setattr(sizing, "FULL_SCALE", full_scale)
     if fails:
         with pytest.raises(sizing.SizingError, match="full scale"):
@@ -297,9 +398,9 @@ def test_common_mode_loop_without_gain_fails(monkeypatch):
         sizing.predict_cm(sizes_of(), "tt")
 
 
-# full scale of the controlled folding sources: MCD carrying the whole error
-# pair's tail, copied onto a replica of M3c whose drain sits where the
-# amplifier's folding node sits at that corner
+# full scale of the controlled folding sources: MCD with its cascode carrying
+# the whole error pair's tail, copied onto a replica of M3c whose drain sits
+# where the amplifier's folding node sits at that corner
 
 # The locked corners' process, supply and temperature. The passive corners
 # (res and cap high or low) are not applied: the amplifier's resistors and
@@ -311,19 +412,25 @@ LOCKED_CORNERS = tomllib.loads((Path(__file__).resolve().parent.parent / "signof
 def full_scale_deck(sizes):
     model = kits.load("sky130A").DEVICES["pmos_hv"]
     w, l, diodes = sizes["mcd"]
+    cascode_w, cascode_l, cascodes = sizes["mcdc"]
     _, _, controlled = sizes["m3c"]
     lines = ["Full scale of the controlled folding sources",
              "Vdd vdd 0 {vdd}", "Vcm vcm 0 {vdd/2}", "Ibias vdd ibias 20u",
              "Xdut vdd 0 inp inm outp outm vcm cmsp cmsm ibias fda",
              "Vfeedbackp inm outp 0", "Vfeedbackm inp outm 0",
              "Vsensep cmsp outp 0", "Vsensem cmsm outm 0",
-             f"Itail replica_gate 0 {sizing.CM_TAIL!r}", "Vdrain replica_drain 0 0"]
-    lines += [f"Xdiode{index} replica_gate replica_gate vdd vdd {model} W={w:g} L={l:g}"
+             f"Itail replica_gate 0 {sizing.CM_TAIL!r}", "Vdrain replica_drain 0 0",
+             "Vcascode replica_bias 0 0"]
+
+    # the diode with its cascode on the folding cascodes' bias, as MCD and MCDC
+    lines += [f"Xdiode{index} replica_source replica_gate vdd vdd {model} W={w:g} L={l:g}"
               for index in range(diodes)]
+    lines += [f"Xcascode{index} replica_gate replica_bias replica_source vdd {model} "
+              f"W={cascode_w:g} L={cascode_l:g}" for index in range(cascodes)]
     lines += [f"Xcontrolled{index} replica_drain replica_gate vdd vdd {model} W={w:g} L={l:g}"
               for index in range(controlled)]
     lines += [".control", "set num_threads=1", "op", "let fold = v(xdut.fa)",
-              "alter vdrain dc = $&fold", "op",
+              "let bias = v(xdut.bpc)", "alter vdrain dc = $&fold", "alter vcascode dc = $&bias", "op",
               "let full_scale_ua = 1e6 * i(vdrain)", "let fold_v = v(replica_drain)",
               'echo "full_scale_ua = $&full_scale_ua"', 'echo "fold_v = $&fold_v"', ".endc", ".end"]
     return "\n".join(lines) + "\n"

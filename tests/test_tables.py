@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import tomllib
 
 import pytest
 
@@ -54,12 +55,12 @@ def committed_sweep(device, corner, kit=KIT):
 
 @pytest.mark.parametrize("call", [
     lambda: tables.load("nokit", "nmos_hv", "tt"),
-    lambda: tables.load("ihp-sg13g2", "nmos_hv", "fs"),
+    lambda: tables.load("ihp-sg13g2", "nmos_hv", "nocorner"),
     lambda: tables.passives("ihp-sg13g2", "nominal"),
     lambda: tables.mismatch("ihp-sg13g2", "res_poly"),
     lambda: tables.load(KIT, "res_poly", "tt"),
     lambda: tables.load(KIT, "nmos_lv", "tt"),
-    lambda: tables.load(KIT, "nmos_hv", "fs"),
+    lambda: tables.load(KIT, "nmos_hv", "nocorner"),
     lambda: tables.passives(KIT, "nominal"),
     lambda: tables.mismatch(KIT, "cap_mim"),
     lambda: tables.sweep_deck(KIT, "nmos_hv", "ss"),
@@ -67,6 +68,13 @@ def committed_sweep(device, corner, kit=KIT):
 def test_unknown_names(call):
     with pytest.raises(TableError):
         call()
+
+
+def test_unknown_corner():
+    message = ("unknown corner 'nocorner' for sky130A "
+               "(known: tt, ss_hot, ff_cold, ss_cold, ff_hot, sf_hot, fs_cold)")
+    with pytest.raises(TableError, match=re.escape(message)):
+        tables.load(KIT, "nmos_hv", "nocorner")
 
 
 def test_missing_kit_library(monkeypatch, tmp_path):
@@ -388,7 +396,7 @@ def test_passive_setting_rows(tmp_path):
 
 def test_command_line_refuses(tmp_path):
     out = tmp_path / "table.csv"
-    assert tables.main(["sweep", "--kit", KIT, "--device", "nmos_hv", "--corner", "fs",
+    assert tables.main(["sweep", "--kit", KIT, "--device", "nmos_hv", "--corner", "nocorner",
                         "--out", str(out)]) == 2
     assert tables.main(["mismatch", "--kit", KIT, "--device", "res_poly", "--out", str(out)]) == 2
     assert tables.main(["mismatch", "--kit", "ihp-sg13g2", "--device", "res_poly",
@@ -659,6 +667,42 @@ def test_committed_corners_in_order(kit):
                 > id_w(device, "tt", 2.6) > id_w(device, "ss_hot", 2.6))
         assert id_w(device, "ss_hot", near) > id_w(device, "ss_cold", near)
         assert id_w(device, "ff_cold", near) > id_w(device, "ss_cold", near)
+
+
+# Corners of one temperature on sky130A, most current first at L = 1 um. The
+# kit's sf section makes the NMOS fast and the PMOS slow, which is the reverse
+# of the comment at the head of its library, and fs the other way round. Both
+# skews lie beyond ff and ss, not between them.
+SKEWED_ORDER = {
+    "nmos_hv": (("sf_hot", "ff_hot", "ss_hot"), ("ff_cold", "ss_cold", "fs_cold")),
+    "pmos_hv": (("ff_hot", "ss_hot", "sf_hot"), ("fs_cold", "ff_cold", "ss_cold")),
+}
+
+
+@pytest.mark.parametrize("device", list(tables.POLARITY))
+def test_committed_skewed_corners_in_order(device):
+    def id_w(corner, vgs):
+        return committed_sweep(device, corner).at_vgs(1.0, vgs)["id_w"]
+
+    near = NEAR_THRESHOLD[KIT]
+    for vgs in (near, tables.VGS_STOP):
+        for order in SKEWED_ORDER[device]:
+            currents = [id_w(corner, vgs) for corner in order]
+            assert all(first > second for first, second in zip(currents, currents[1:])), \
+                (vgs, order, currents)
+
+    # ff moves with temperature as ss does
+    assert id_w("ff_cold", tables.VGS_STOP) > id_w("ff_hot", tables.VGS_STOP)
+    assert id_w("ff_hot", near) > id_w("ff_cold", near)
+
+
+def test_sky130_corners_are_the_locked_ones():
+    path = os.path.join(os.path.dirname(tables.FOLDER), "signoff", "fda_sky130.limits.toml")
+    with open(path, "rb") as handle:
+        locked = tomllib.load(handle)["corner"]
+    assert len(locked) == len(tables.CORNERS[KIT])
+    assert {corner["name"]: (corner["process"], corner["temp"]) for corner in locked} \
+        == tables.CORNERS[KIT]
 
 
 @pytest.mark.parametrize("kit", KITS)

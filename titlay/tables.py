@@ -27,6 +27,9 @@ CORNERS = {
         "ss_hot": ("ss", 125),
         "ff_cold": ("ff", -55),
         "ss_cold": ("ss", -55),
+        "ff_hot": ("ff", 125),
+        "sf_hot": ("sf", 125),
+        "fs_cold": ("fs", -55),
     },
     "ihp-sg13g2": {
         "tt": ("mos_tt", 27),

@@ -18,11 +18,12 @@ Iprobem 0 inp dc 0 ac 0 180
 
 .control
 set num_threads=1
+op
 
 * voltage injection
 alter @vprobep[acmag]=0.5
 alter @vprobem[acmag]=0.5
-ac dec 50 1 10g
+ac dec 200 1 10g
 let vleft = v(outp) - v(outm)
 let vright = v(inm) - v(inp)
 
@@ -31,7 +32,7 @@ alter @vprobep[acmag]=0
 alter @vprobem[acmag]=0
 alter @iprobep[acmag]=0.5
 alter @iprobem[acmag]=0.5
-ac dec 50 1 10g
+ac dec 200 1 10g
 let ileft = (i(vprobep) - i(vprobem)) / 2
 let iright = 0.5 - ileft
 
@@ -43,6 +44,10 @@ let loop = -(vl*ileft + vr*iright) / (vr*ileft - vl*iright + 2*vr*iright)
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
 
+* Output common mode at the operating point that the ac runs linearise
+* around, read before the sweeps
+let vocm_mv = 1000 * ((op1.v(outp) + op1.v(outm)) / 2 - op1.v(vcm))
+
 * figures
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac loop_deg_at_ugf find loop_deg when loop_db=0 fall=1
@@ -52,5 +57,50 @@ let pm_deg = 180 + loop_deg_at_ugf
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+echo "vocm_mv = $&vocm_mv"
+
+* Gain margin: the least distance of the loop gain under 0 dB wherever the
+* phase passes -180 deg, or a further multiple of 360 deg, above the unity
+* crossing. The phase is read continuously, so a fall through -180 deg, a
+* turn back up through it and a second fall each count. Each pass is placed
+* by the phase between the two points around it, and its gain and
+* frequency follow from the same share.
+let freq = real(frequency)
+let points = length(loop_db)
+let gm_falls = 0
+let gm_db = 1e3
+let gm_hz = 0
+let k = 1
+while k < points
+  let zone_before = floor((loop_deg[k - 1] + 180) / 360)
+  let zone_after = floor((loop_deg[k] + 180) / 360)
+  if zone_before <> zone_after
+    let line = 360 * zone_before - 180
+    if zone_after > zone_before
+      let line = 360 * zone_after - 180
+    end
+    let share = (line - loop_deg[k - 1]) / (loop_deg[k] - loop_deg[k - 1])
+    let pass_hz = freq[k - 1] * (freq[k] / freq[k - 1]) ^ share
+    if pass_hz >= ugf_hz
+      let margin = -(loop_db[k - 1] + share * (loop_db[k] - loop_db[k - 1]))
+      let gm_falls = gm_falls + 1
+      if margin < gm_db
+        let gm_db = margin
+        let gm_hz = pass_hz
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* A phase that never reaches -180 deg above the crossing leaves the margin
+* unread within the sweep, and then only the count is printed, so that a
+* row on gm_db finds no figure and fails.
+echo "gm_falls = $&gm_falls"
+if gm_falls > 0
+  let gm_mhz = gm_hz / 1e6
+  echo "gm_db = $&gm_db"
+  echo "gm_mhz = $&gm_mhz"
+end
 .endc
 .end

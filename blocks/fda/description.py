@@ -9,7 +9,7 @@ from titlay.description import Block, DescriptionError
 PORTS = "vdd vss inp inm outp outm vcm cmsp cmsm ibias"
 
 NETS = ("bnx bnc bp bpx bpc tail fa fb xa xb ya yb sa sb abp abn rp rn "
-        "sense ctail cmd cmr")
+        "sense ctail cmd cmr cmdx cmrx")
 
 # name: kind, terminals (d g s and an optional body, or top and bottom for a
 # capacitor); a body not given goes to the rail of the kind
@@ -74,14 +74,18 @@ TOPOLOGY = {
     "ccna": ("cap_mim", "sa outp"),
     "ccnb": ("cap_mim", "sb outm"),
 
-    # common-mode feedback: averaging, error pair, load diodes
+    # common-mode feedback: averaging, error pair, and its loads, each a
+    # diode with a cascode on the folding cascodes' bias, so that MCD sits at
+    # the drain voltage of the controlled folding sources that copy it
     "csp": ("cap_mim", "cmsp sense"),
     "csm": ("cap_mim", "cmsm sense"),
     "m23": ("nmos_hv", "cmd sense ctail"),
     "m24": ("nmos_hv", "cmr vcm ctail"),
     "m25": ("nmos_hv", "ctail ibias vss"),
-    "mcd": ("pmos_hv", "cmd cmd vdd"),
-    "mcr": ("pmos_hv", "cmr cmr vdd"),
+    "mcd": ("pmos_hv", "cmdx cmd vdd"),
+    "mcdc": ("pmos_hv", "cmd bpc cmdx"),
+    "mcr": ("pmos_hv", "cmrx cmr vdd"),
+    "mcrc": ("pmos_hv", "cmr bpc cmrx"),
 }
 
 # sense resistors, each a string of equal units in series
@@ -99,6 +103,7 @@ MATCHES = [
     ("m22a", "m22b"),
     ("m23", "m24"),
     ("mcd", "mcr"),
+    ("mcdc", "mcrc"),
 ]
 
 RING = {"nmos_hv": "ptap", "pmos_hv": "ntap"}

@@ -9,6 +9,7 @@ put over corners and only the device figures from the gm/ID tables move.
 """
 
 import argparse
+import cmath
 import math
 import os
 import sys
@@ -27,9 +28,13 @@ IBIAS = 20e-6
 CLOAD = 2e-12
 VDD_LOW = 2.97
 
-# branch currents at every corner, from the budget
-TAIL = 400e-6
-FOLD = 300e-6
+# Branch currents at every corner. The pair runs at 150 uA a side and the
+# summing branch at 200 uA, because the gain margin is set by gm1 against the
+# cascodes' gm: above gm5 / Cc the cascode sources follow the output, and
+# the inner loop of the cascodes and the output stage peaks near the loop's
+# -180 deg point by about gm1 / (gm5 + gm7).
+TAIL = 300e-6
+FOLD = 350e-6
 FIXED = 50e-6
 SINK = FOLD - TAIL / 2
 OUTPUT = 500e-6
@@ -38,20 +43,22 @@ REPLICA = IBIAS
 # Error pair of the common-mode loop. Its diode MCD carries half of CM_TAIL
 # and the controlled folding sources mirror it, so their full scale is
 # CM_TAIL times the mirror ratio and must reach FULL_SCALE times their need.
-# 200 uA keeps the ratio at 2.5, so the diode's pole stays well above the
+# 300 uA keeps the ratio at 2, so the diode's pole stays well above the
 # loop's crossing with the folding sources' gates on it.
-CM_TAIL = 200e-6
+CM_TAIL = 300e-6
 FULL_SCALE = 1.5
 
 # Targets of the solve. The offset target sits under the 6 mV row, because
-# this estimate has read up to a fifth low against 30 tt_mm samples. It is
-# not set lower, because the pair that a lower target asks for leaves a slow
-# tail of a few mV on the step at ss_hot, and the settling row then moves
-# a lot with small changes (variant runs of 2026-12-23 in doc/status.md).
-UGF_SS_HOT = 80e6
+# this estimate has read up to a fifth low against 30 tt_mm samples. The UGF
+# target sits under the budget's 80 MHz, because the common-mode loop crosses
+# at gm of its error path over the same Cc, and a larger Cc keeps its margin.
+# The gain margin target is our 6 dB row, plus the 2 dB or so that the
+# half-circuit model has read high against the loop bench, plus 1 dB.
+UGF_SS_HOT = 65e6
 PAIR_SIGMA_MV = 1.3
 OFFSET_3SIGMA_MV = 4.0
 PM_TARGET = 65.0
+GAIN_MARGIN_DB = 9.0
 PAIR_L = 1.0
 PAIR_FINGERS_MAX = 64
 
@@ -67,28 +74,30 @@ RESISTOR_W = 0.69
 
 # Mirror references: (L, fingers) that carry IBIAS or a set current. The
 # PMOS mirrors run at L = 1 um, because at 2 um the gates of the folding
-# sources hold the common-mode loop's mirror pole near its crossing. The
-# larger mismatch of the folding sources is bought back with a larger pair.
+# sources hold the common-mode loop's mirror pole near its crossing.
 NMOS_MIRROR = (2.0, 2)
 PMOS_MIRROR = (1.0, 2)
 
+# Cascodes of the bias references: (L, fingers) that carry IBIAS. The
+# folding cascodes, the sink cascodes and the cascodes of the error pair's
+# loads run at their L and current density, so that every mirror's output
+# sits at the drain voltage of its reference. L = 0.5 um gives the cascodes
+# the most gm for their gate.
+CASCODE = (0.5, 2)
+
 # devices whose size is a plain choice: names -> (L, fingers); the bias
-# cascodes run long so that their diodes set the wide-swing margin
+# cascode diodes run long so that they set the wide-swing margin
 FIXED_SIZES = {
-    ("mb1c",): (1.0, 2),
     ("mbc",): (4.0, 1),
-    ("mp1c",): (1.0, 2),
     ("mpc",): (3.0, 1),
-    ("m5", "m6"): (1.0, 10),
-    ("m7", "m8"): (1.0, 10),
-    ("m17a", "m17b"): (1.0, 10),
-    ("m18a", "m18b"): (1.0, 5),
+    ("m17a", "m17b"): (1.0, 20),
+    ("m18a", "m18b"): (1.0, 10),
     ("m21a", "m21b"): (0.5, 25),
     ("m22a", "m22b"): (0.5, 25),
     ("mr21",): (0.5, 1),
     ("mr22",): (0.5, 1),
-    ("m23", "m24"): (1.0, 4),
-    ("mcd", "mcr"): (1.0, 4),
+    ("m23", "m24"): (1.0, 18),
+    ("mcd", "mcr"): (1.0, 6),
 }
 
 
@@ -102,7 +111,9 @@ def fixed(name):
 
 # corner: (device tables, passive setting, supply)
 CORNERS = {"tt": ("tt", "typical", 3.3), "ss_hot": ("ss_hot", "high", 2.97),
-           "ff_cold": ("ff_cold", "low", 3.63), "ss_cold": ("ss_cold", "low", 2.97)}
+           "ff_cold": ("ff_cold", "low", 3.63), "ss_cold": ("ss_cold", "low", 2.97),
+           "ff_hot": ("ff_hot", "high", 2.97), "sf_hot": ("sf_hot", "typical", 3.63),
+           "fs_cold": ("fs_cold", "typical", 2.97)}
 
 
 class SizingError(ValueError):
@@ -150,6 +161,12 @@ def choose(folder=None):
     for name in ("m3c", "m4c"):
         sizes[name] = (FINGER_W, mcd_l, controlled)
 
+    # cascodes at the density of the bias references' cascodes
+    cascode_l, cascode_ref = CASCODE
+    for name, current in (("mb1c", IBIAS), ("mp1c", IBIAS), ("m5", SINK), ("m6", SINK), ("m7", SINK),
+                          ("m8", SINK), ("mcdc", CM_TAIL / 2), ("mcrc", CM_TAIL / 2)):
+        sizes[name] = (FINGER_W, cascode_l, fingers_for(current, IBIAS, cascode_ref))
+
     for names, (length, count) in FIXED_SIZES.items():
         for name in names:
             sizes[name] = (FINGER_W, length, count)
@@ -170,6 +187,14 @@ def choose(folder=None):
     sizes["m1"] = sizes["m2"] = (FINGER_W, PAIR_L, pair)
     for name in ("ccpa", "ccpb", "ccna", "ccnb"):
         sizes[name] = (CAP_SIDE, CAP_SIDE, compensation)
+
+    # A larger pair raises gm1 and only lowers the gain margin, so a short
+    # margin is not solved here but refused.
+    for corner in CORNERS:
+        margin = predict_gain_margin(sizes, corner, folder)["gm_db"]
+        if margin < GAIN_MARGIN_DB:
+            raise SizingError(f"the differential loop's gain margin at {corner} is {margin:.2f} dB, "
+                              f"under the {GAIN_MARGIN_DB:g} dB that the half-circuit model must show")
 
     # sense network
     typical = tables.passives(KIT, "typical", folder)
@@ -330,15 +355,19 @@ def _stages(sizes, corner, folder=None):
     mpc = _device(p, sizes, "mpc", IBIAS)
     mbc = _device(n, sizes, "mbc", IBIAS)
 
-    # drain voltages: the bias diodes set the cascode sources, the output
-    # devices' gates set XA and YA, and the outputs sit at mid supply
-    vds3 = mpc["vgs"] - m5["vgs"]
-    vds9 = mbc["vgs"] - m7["vgs"]
+    # Drain voltages: the bias diodes set the cascode sources, one VGS of the
+    # cascode with its body effect below them, the output devices' gates set
+    # XA and YA, and the outputs sit at mid supply. A drain voltage under
+    # the tables' lowest takes the gds there, which is still low for a
+    # device that deep in triode.
+    vds3 = _below(p, sizes, "m5", SINK, mpc["vgs"])
+    vds9 = _below(n, sizes, "m7", SINK, mbc["vgs"])
     vds5 = m21["vgs"] - vds3
     vds7 = m22["vgs"] - vds9
     vds1 = vdd - vds3 - (vdd / 2 - m1["vgs"])
-    gds1, gds3, gds5 = _gds(m1, vds1), _gds(m3, vds3), _gds(m5, vds5)
-    gds7, gds9 = _gds(m7, vds7), _gds(m9, vds9)
+    lowest = tables.LOW_VDS[0]
+    gds1, gds3, gds5 = (_gds(point, max(vds, lowest)) for point, vds in ((m1, vds1), (m3, vds3), (m5, vds5)))
+    gds7, gds9 = _gds(m7, max(vds7, lowest)), _gds(m9, max(vds9, lowest))
     gds21, gds22 = _gds(m21, vdd / 2), _gds(m22, vdd / 2)
 
     # first stage: cascoded up and down, M17 and M18 join XA and YA for signal
@@ -360,8 +389,200 @@ def _stages(sizes, corner, folder=None):
     c_sink = m9["cdd"] + m7["cgs"]
     return {"n": n, "p": p, "cap": cap, "m1": m1, "r1": r1, "gm2": gm2, "gds2": gds21 + gds22,
             "cc": cc, "output": output,
+            "vds": {"m1": vds1, "m3": vds3, "m5": vds5, "m7": vds7, "m9": vds9,
+                    "m17": vdd - m21["vgs"] - m22["vgs"], "ya": m22["vgs"]},
             "output_pole": gm2 / (2 * math.pi * c_out),
             "sink_pole": m7["gm"] / (2 * math.pi * c_sink)}
+
+
+# differential half circuit of side A; the tail, the bias lines, cmd and the
+# sense node are AC ground in differential mode
+HALF_NODES = ("fa", "xa", "ya", "sa", "out")
+
+
+def _solve(matrix, vector):
+    """x of matrix x = vector, by elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [vector[index]] for index, row in enumerate(matrix)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise SizingError("the half circuit's nodal matrix is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    solution = [0j] * size
+    for row in reversed(range(size)):
+        rest = sum(rows[row][index] * solution[index] for index in range(row + 1, size))
+        solution[row] = (rows[row][size] - rest) / rows[row][row]
+    return solution
+
+
+def _small_signal(table, sizes, name, current, vds, vsb=0.0):
+    """gm, gmb, gds and the five capacitances of one device from the tables.
+
+    The tables hold no source junction, so the source takes the drain's
+    junction capacitance, which the devices share by symmetry. Above the
+    tables' top VSB the body slope there stands.
+    """
+    _, length, count = sizes[name]
+    point = _long(table, length, current, count)
+    width = point["width"]
+    gmb = 0.0
+    if vsb > 0:
+        _, slope = table.body_vgs(min(length, 2.0), current * min(length, 2.0) / length / width,
+                                    min(vsb, tables.BODY_VSB[-1]))
+        gmb = slope * point["gm"]
+    cgd = point["row"]["cgd_w"] * width
+    return {"gm": point["gm"], "gmb": gmb, "gds": _gds(point, max(vds, tables.LOW_VDS[0])),
+            "cgs": point["cgs"], "cgd": cgd, "cgb": max(point["cgg"] - point["cgs"] - cgd, 0.0),
+            "cdb": max(point["cdd"] - cgd, 0.0), "csb": max(point["cdd"] - cgd, 0.0)}
+
+
+def differential_loop(sizes, corner, folder=None):
+    """Loop gain T(f) of the differential half circuit at unity feedback.
+
+    Every device of side A between the pair and the output is a gm, gmb
+    and gds with its gate, drain and source capacitances, and the two
+    compensation capacitors tie the folding node and the sink's source to
+    the output. Above about gm5 / Cc those nodes follow the output, so the
+    cascodes, the output stage and the node capacitances form an inner loop
+    that resonates above the unity crossing, and its peak sets the gain
+    margin.
+    """
+    stage = _stages(sizes, corner, folder)
+    n, p, vdd = stage["n"], stage["p"], CORNERS[corner][2]
+    volts = stage["vds"]
+    ground = None
+
+    # name: small signal, drain, gate, source, body ("in" is the pair's gate)
+    devices = [
+        (_small_signal(n, sizes, "m1", TAIL / 2, volts["m1"]), "fa", "in", ground, ground),
+        (_merged(p, sizes, ("m3c", "m3f"), FOLD, volts["m3"]), "fa", ground, ground, ground),
+        (_small_signal(p, sizes, "m5", SINK, volts["m5"], volts["m3"]), "xa", ground, "fa", ground),
+        (_small_signal(p, sizes, "m17a", SINK / 2, volts["m17"]), "ya", ground, "xa", "xa"),
+        (_small_signal(n, sizes, "m18a", SINK / 2, volts["m17"], volts["ya"]), "xa", ground, "ya", ground),
+        (_small_signal(n, sizes, "m7", SINK, volts["m7"], volts["m9"]), "ya", ground, "sa", ground),
+        (_small_signal(n, sizes, "m9", SINK, volts["m9"]), "sa", ground, ground, ground),
+        (_small_signal(p, sizes, "m21a", stage["output"], vdd / 2), "out", "xa", ground, ground),
+        (_small_signal(n, sizes, "m22a", stage["output"], vdd / 2), "out", "ya", ground, ground),
+    ]
+    cap = stage["cap"]
+    w, l, units = sizes["ccpa"]
+    upper = units * cap * w * l
+    w, l, units = sizes["ccna"]
+    lower = units * cap * w * l
+    pair = devices[0][0]
+    load = CLOAD + pair["cgs"] + pair["cgb"]
+    index = {node: k for k, node in enumerate(HALF_NODES)}
+
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+        matrix = [[0j] * len(HALF_NODES) for _ in HALF_NODES]
+        drive = [0j] * len(HALF_NODES)
+
+        def admittance(a, b, value):
+            for node, other in ((a, b), (b, a)):
+                if node in index:
+                    matrix[index[node]][index[node]] += value
+                    if other in index:
+                        matrix[index[node]][index[other]] -= value
+
+        def transconductance(drain, source, control, value):
+            # value (v_control - v_source) from drain to source
+            for node, sign in ((drain, 1), (source, -1)):
+                if node not in index:
+                    continue
+                if control == "in":
+                    drive[index[node]] -= sign * value
+                elif control in index:
+                    matrix[index[node]][index[control]] += sign * value
+                if source in index:
+                    matrix[index[node]][index[source]] -= sign * value
+
+        for device, drain, gate, source, body in devices:
+            transconductance(drain, source, gate, device["gm"])
+            if body != source:
+                transconductance(drain, source, body, device["gmb"])
+            admittance(drain, source, device["gds"])
+            if gate == "in":
+                matrix[index[drain]][index[drain]] += s * device["cgd"]
+                drive[index[drain]] += s * device["cgd"]
+            else:
+                admittance(gate, source, s * device["cgs"])
+                admittance(gate, drain, s * device["cgd"])
+                admittance(gate, body, s * device["cgb"])
+            admittance(drain, body, s * device["cdb"])
+            if source is not ground:
+                admittance(source, body, s * device["csb"])
+        admittance("fa", "out", s * upper)
+        admittance("sa", "out", s * lower)
+        admittance("out", ground, s * load + 1 / SENSE_R)
+        return _solve(matrix, drive)[index["out"]]
+
+    return loop
+
+
+def _merged(table, sizes, names, current, vds):
+    """One device standing for several of one L at one current density, such as M3c with M3f."""
+    _, length, _ = sizes[names[0]]
+    count = sum(sizes[name][2] for name in names)
+    merged = dict(sizes, merged=(FINGER_W, length, count))
+    return _small_signal(table, merged, "merged", current, vds)
+
+
+def read_margins(loop, start=1.0, stop=1e10, per_decade=200):
+    """DC gain, unity crossing, phase margin and gain margin, read as benches/fda/loop.sp reads them.
+
+    The phase is followed continuously, the crossing is the first fall of
+    |T| through 0 dB, and the gain margin is the least distance under 0 dB
+    where the phase passes -180 deg (or a further 360 deg) above it. A
+    phase that never gets there gives no gain margin (None).
+    """
+    count = round(math.log10(stop / start) * per_decade)
+    frequencies = [start * 10 ** (k / per_decade) for k in range(count + 1)]
+    values = [loop(frequency) for frequency in frequencies]
+    gains = [20 * math.log10(abs(value)) for value in values]
+    phases = [math.degrees(cmath.phase(values[0]))]
+    for before, after in zip(values, values[1:]):
+        phases.append(phases[-1] + math.degrees(cmath.phase(after / before)))
+
+    def between(k, share):
+        return frequencies[k - 1] * (frequencies[k] / frequencies[k - 1]) ** share
+
+    crossing = margin = None
+    for k in range(1, len(values)):
+        if gains[k - 1] >= 0 > gains[k]:
+            share = gains[k - 1] / (gains[k - 1] - gains[k])
+            crossing = between(k, share)
+            margin = 180 + phases[k - 1] + share * (phases[k] - phases[k - 1])
+            break
+    if crossing is None:
+        raise SizingError("the differential loop gain never falls through 0 dB")
+
+    gain_margin = gain_margin_hz = None
+    for k in range(1, len(values)):
+        zones = [math.floor((phase + 180) / 360) for phase in phases[k - 1:k + 1]]
+        if zones[0] == zones[1]:
+            continue
+        line = 360 * max(zones) - 180
+        share = (line - phases[k - 1]) / (phases[k] - phases[k - 1])
+        frequency = between(k, share)
+        distance = -(gains[k - 1] + share * (gains[k] - gains[k - 1]))
+        if frequency >= crossing and (gain_margin is None or distance < gain_margin):
+            gain_margin, gain_margin_hz = distance, frequency
+    return {"dc_gain_db": gains[0], "ugf_mhz": crossing / 1e6, "pm_deg": margin,
+            "gm_db": gain_margin, "gm_mhz": None if gain_margin_hz is None else gain_margin_hz / 1e6}
+
+
+def predict_gain_margin(sizes, corner, folder=None):
+    """Gain margin and the frequency where the inner loop's resonance takes the phase through -180 deg."""
+    figures = read_margins(differential_loop(sizes, corner, folder))
+    if figures["gm_db"] is None:
+        raise SizingError(f"the differential loop's phase at {corner} never reaches -180 deg below 10 GHz")
+    return figures
 
 
 def predict(sizes, corner, folder=None):
@@ -389,8 +610,9 @@ def predict_cm(sizes, corner, folder=None):
     The error pair's current into MCD is mirrored into both folding nodes,
     so the loop's transconductance is (gm3c / gmcd) gm23 / 2 into the same
     Miller-compensated stages as the differential signal. Its poles are the
-    first-stage outputs (dominant), the error pair's output cmd, the output
-    and the sink's source, and the sense node adds a pole-zero pair where
+    first-stage outputs (dominant), the error pair's output cmd, the source
+    of MCD's cascode, the output and the sink's source, and the sense node
+    adds a pole-zero pair where
     the shunt capacitors meet the gate of M23. The input pair's own
     common-mode path through the feedback wires is left out.
     """
@@ -398,11 +620,17 @@ def predict_cm(sizes, corner, folder=None):
     n, p, cap = stage["n"], stage["p"], stage["cap"]
     m23 = _device(n, sizes, "m23", CM_TAIL / 2)
     mcd = _device(p, sizes, "mcd", CM_TAIL / 2)
+    mcdc = _device(p, sizes, "mcdc", CM_TAIL / 2)
     m3c = _device(p, sizes, "m3c", FOLD - FIXED)
 
     transconductance = m3c["gm"] / mcd["gm"] * m23["gm"] / 2
-    c_cmd = mcd["cgg"] + 2 * m3c["cgg"] + mcd["cdd"] + m23["cdd"]
+    c_cmd = mcd["cgg"] + 2 * m3c["cgg"] + mcdc["cdd"] + m23["cdd"]
     cmd_pole = mcd["gm"] / (2 * math.pi * c_cmd)
+
+    # MCD's current reaches cmd through its cascode, whose source node
+    # holds MCD's drain and the cascode's own gate-source capacitance
+    c_cascode = mcd["cdd"] + mcdc["cgs"] + mcdc["cdd"]
+    cascode_pole = mcdc["gm"] / (2 * math.pi * c_cascode)
 
     # the outputs move together, so the sense resistors carry no current
     gain = transconductance * stage["r1"] * stage["gm2"] / stage["gds2"]
@@ -412,7 +640,7 @@ def predict_cm(sizes, corner, folder=None):
     shunt = cap * w * l
     sense_zero = 1 / (2 * math.pi * SENSE_R * shunt)
     sense_pole = 1 / (2 * math.pi * SENSE_R * (shunt + m23["cgg"] / 2))
-    poles = (first_pole, cmd_pole, stage["output_pole"], stage["sink_pole"])
+    poles = (first_pole, cmd_pole, cascode_pole, stage["output_pole"], stage["sink_pole"])
 
     def loop(frequency):
         value = gain * (1 + 1j * frequency / sense_zero) / (1 + 1j * frequency / sense_pole)
@@ -434,7 +662,8 @@ def predict_cm(sizes, corner, folder=None):
            - math.degrees(math.atan(crossing / sense_zero)))
     return {"gain_db": 20 * math.log10(gain), "ugf_mhz": crossing / 1e6, "pm_deg": 180 - lag,
             "gm_ms": transconductance * 1e3, "first_pole_khz": first_pole / 1e3,
-            "cmd_pole_mhz": cmd_pole / 1e6, "output_pole_mhz": stage["output_pole"] / 1e6,
+            "cmd_pole_mhz": cmd_pole / 1e6, "cascode_pole_mhz": cascode_pole / 1e6,
+            "output_pole_mhz": stage["output_pole"] / 1e6,
             "sink_pole_mhz": stage["sink_pole"] / 1e6, "sense_zero_mhz": sense_zero / 1e6,
             "sense_pole_mhz": sense_pole / 1e6}
 
@@ -513,6 +742,64 @@ def headroom(sizes, folder=None):
     ]
 
 
+def _below(table, sizes, name, current, gate):
+    """The source voltage of a device whose gate sits at gate above a rail, with its body on that rail.
+
+    Its VGS rises with the source's own height above the body, so the
+    height V solves V = gate - VGS(VSB = V), found by repeated substitution
+    (the body slope is near a quarter, so it converges fast). Above the
+    tables' top VSB the slope there stands.
+    """
+    _, length, count = sizes[name]
+    base = min(length, 2.0)
+    id_w = current * base / length / (count * FINGER_W)
+    height = gate - table.at_current(base, id_w)["vgs_v"]
+    for _ in range(40):
+        top = tables.BODY_VSB[-1]
+        vgs, slope = table.body_vgs(base, id_w, min(max(height, 0.0), top))
+        vgs += slope * max(height - top, 0.0)
+        height = gate - vgs
+    return height
+
+
+# devices that the common-mode feedback adds to the amplifier, and the least
+# VDS - VDSAT that each keeps at DC
+COMMON_MODE_DEVICES = ("m23", "m24", "m25", "mcd", "mcr", "mcdc", "mcrc", "m3c", "m4c")
+HEADROOM_MIN = 0.1
+
+
+def common_mode_headroom(sizes, corner, folder=None):
+    """VDS, VDSAT and their difference of each device of the common-mode feedback at DC.
+
+    The folding cascodes' bias puts the folding node and the error pair's
+    loads one VSG of their cascodes below the bias diode MPC, the error pair
+    sits one VGS under VCM, and both outputs at VCM. Magnitudes in V, by
+    name, in the order of COMMON_MODE_DEVICES.
+    """
+    corner_name, _, vdd = CORNERS[corner]
+    n = tables.load(KIT, "nmos_hv", corner_name, folder)
+    p = tables.load(KIT, "pmos_hv", corner_name, folder)
+    vcm = vdd / 2
+    mpc = _device(p, sizes, "mpc", IBIAS)
+    m5 = _device(p, sizes, "m5", SINK)
+    m3c = _device(p, sizes, "m3c", FOLD - FIXED)
+    m23 = _device(n, sizes, "m23", CM_TAIL / 2)
+    m25 = _device(n, sizes, "m25", CM_TAIL)
+    mcd = _device(p, sizes, "mcd", CM_TAIL / 2)
+    mcdc = _device(p, sizes, "mcdc", CM_TAIL / 2)
+
+    fold = _below(p, sizes, "m5", SINK, mpc["vgs"])
+    load = _below(p, sizes, "mcdc", CM_TAIL / 2, mpc["vgs"])
+    tail = _below(n, sizes, "m23", CM_TAIL / 2, vcm)
+    pair = vdd - mcd["vgs"] - tail
+    cascode = mcd["vgs"] - load
+    rows = {"m23": (pair, m23), "m24": (pair, m23), "m25": (tail, m25), "mcd": (load, mcd),
+            "mcr": (load, mcd), "mcdc": (cascode, mcdc), "mcrc": (cascode, mcdc),
+            "m3c": (fold, m3c), "m4c": (fold, m3c)}
+    return {name: (rows[name][0], rows[name][1]["vdsat"], rows[name][0] - rows[name][1]["vdsat"])
+            for name in COMMON_MODE_DEVICES}
+
+
 def write_sizes(sizes, resistor, path, command):
     lines = [f"# generated by {command}, do not edit",
              "# W and L in um, m is the count of repeated instances",
@@ -550,7 +837,12 @@ def report(sizes, folder=None):
                      f"{cm['first_pole_khz']:.1f} kHz, cmd {cm['cmd_pole_mhz']:.0f} MHz, "
                      f"output {cm['output_pole_mhz']:.0f} MHz, sink {cm['sink_pole_mhz']:.0f} MHz, "
                      f"sense {cm['sense_pole_mhz']:.2f} MHz with its zero at {cm['sense_zero_mhz']:.2f} MHz")
-    return "\n".join(lines + headroom_lines(sizes, folder))
+    lines.append("differential loop by the half-circuit model (gain margin where the phase passes -180 deg):")
+    for corner in CORNERS:
+        loop = predict_gain_margin(sizes, corner, folder)
+        lines.append(f"  {corner:8s} {loop['ugf_mhz']:6.1f} MHz {loop['pm_deg']:5.1f} deg, "
+                     f"gain margin {loop['gm_db']:5.2f} dB at {loop['gm_mhz']:.0f} MHz")
+    return "\n".join(lines + headroom_lines(sizes, folder) + common_mode_lines(sizes, folder))
 
 
 def headroom_lines(sizes, folder=None):
@@ -558,6 +850,21 @@ def headroom_lines(sizes, folder=None):
     for name, need, have in headroom(sizes, folder):
         flag = "" if have >= need else "  SHORT"
         lines.append(f"  {name:38s} {need:.3f} V {have:.3f} V{flag}")
+    return lines
+
+
+def common_mode_lines(sizes, folder=None):
+    """VDS minus VDSAT in mV of each common-mode device at every corner, marked under HEADROOM_MIN."""
+    figures = {corner: common_mode_headroom(sizes, corner, folder) for corner in CORNERS}
+    lines = [f"common-mode headroom, VDS - VDSAT at DC in mV, ! under {HEADROOM_MIN * 1e3:g} mV:",
+             "  " + " " * 6 + "".join(f"{corner:>9s}" for corner in CORNERS)]
+    for name in COMMON_MODE_DEVICES:
+        cells = []
+        for corner in CORNERS:
+            value = figures[corner][name][2]
+            cells.append(f"{value * 1e3:8.0f}" + ("!" if value < HEADROOM_MIN else " "))
+        flag = "  SHORT" if any(figures[corner][name][2] < HEADROOM_MIN for corner in CORNERS) else ""
+        lines.append(f"  {name:6s}" + "".join(cells) + flag)
     return lines
 
 
