@@ -6,6 +6,10 @@ operation, behaviour at limits, errors and mode changes, and the budgets. It gav
 13 findings. A second reading of the plan added findings 14 to 16, probes
 of the first cells added finding 17, and a reading of the common-mode loop
 paragraphs added findings 18 to 22. The architecture carries a fix for each.
+Review benches on the sized schematic then found the two faults of the
+gain-margin repair (the rows headed "Review benches"), and one reviewer who
+had no part in that repair read it against the requirements and the plan,
+with runs of its own, and gave the five rows headed "Review of the repair".
 This table keeps every finding with the test or run that covers it. The
 amplifier exists as a sized schematic netlist with its loop, step, offset,
 supply, startup and cmloop benches, and has no layout yet. Each row that needs a part
@@ -375,87 +379,6 @@ another run.
        second one worse, and a notch at 20 MHz in the stand-in makes the
        first one worse (a hand calculation gives 22.2 deg there and 58.6 deg
        at the second fall; the bench prints 22.5 deg).
-
-The schematic against the binding rows
---------------------------------------
-
-Every binding row and our own rows at every corner, on
-build/sky130A/spice/fda.spice (signoff run of 2026-12-23). All are met on
-the schematic. Each stays open in signoff/pending until the layout and its
-extraction exist, and thd and swing are not measured yet because the thd
-bench is not written.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - dc_gain (dB, at least 70)
-     - ugf (MHz, at least 50)
-     - phase_margin (deg, at least 55)
-     - settling (ns, at most 60, rise and fall)
-     - supply_current (mA, at most 3)
-     - startup (mV, at most 100)
-     - cmloop_margin (deg, at least 45)
-   * - tt
-     - 87.2
-     - 124.9
-     - 70.2
-     - 29.2 and 29.2
-     - 2.31
-     - outside the row
-     - 72.5
-   * - ss_hot
-     - 81.5
-     - 83.8
-     - 74.2
-     - 33.4 and 33.4
-     - 2.15
-     - outside the row
-     - 73.4
-   * - ff_cold
-     - 90.7
-     - 191.8
-     - 65.3
-     - 22.7 and 22.7
-     - 2.52
-     - outside the row
-     - 69.9
-   * - ss_cold
-     - 92.2
-     - 188.3
-     - 64.0
-     - 26.3 and 26.3
-     - 2.09
-     - 58.4
-     - 67.2
-   * - ff_hot
-     - 77.4
-     - 85.2
-     - 74.2
-     - 28.5 and 28.5
-     - 2.27
-     - outside the row
-     - 74.4
-   * - sf_hot
-     - 81.7
-     - 100.1
-     - 72.5
-     - 30.8 and 30.8
-     - 2.43
-     - outside the row
-     - 74.1
-   * - fs_cold
-     - 91.2
-     - 162.1
-     - 67.9
-     - 27.2 and 26.5
-     - 2.14
-     - 57.6
-     - 68.4
-
-The offset row runs 30 tt_mm samples at tt only, and gives a 3 sigma from
--3.83 to 3.61 mV against the limits of -6 and 6 mV. The startup row is
-ours and runs at ss_cold and fs_cold only.
    * - Review benches: the differential loop has almost no gain margin
      - Above the unity crossing the loop gain came back to -1.1 to -1.7 dB
        where its phase passed -180 deg (408 to 654 MHz), and the closed loop
@@ -488,3 +411,168 @@ ours and runs at ss_cold and fs_cold only.
        device of the common-mode feedback at 100 mV or more at every corner
        (least 116 mV, M25 at fs_cold) and the sizing's estimate of M3c and
        M25 within 25 % at tt.
+   * - Review of the repair: the 100 mV rule held too few devices
+     - The repair first held only the nine devices that the common-mode
+       feedback adds, while the loop runs on through the folding cascodes,
+       the sinks, the class-AB control and the output devices. M5 kept
+       80 mV at ff_hot and M7 38 mV at sf_hot at DC, and under a 4 Vpp sine
+       M5 came to 34 mV at ff_hot and M7 to 15 mV at sf_hot (the reviewer's
+       runs on the sizes of commit 9fb6356).
+     - high
+     - COMMON_MODE_DEVICES in blocks/fda/sizing.py lists every device of the
+       loop. MPC at L = 2.8 um, the NMOS mirrors at 5 uA a finger and MBC at
+       L = 3 um give M5 115 mV, M7 124 mV and M9 120 mV at their worst
+       corners.
+     - tests/test_headroom.py holds every device of the loop and the tail at
+       100 mV or more at every locked corner, and at ss_cold and fs_cold
+       with VCM 50 mV under and 300 mV over VDD/2. Under the 4 Vpp sine M5
+       still dips to 68.9 mV at ff_hot (doc/status.md), which no row or test
+       holds.
+   * - Review of the repair: the cascode bias line costs common-mode margin
+     - bpc is driven by MPC alone (about 19 kOhm at ss_cold) and carries
+       70 fingers of gate, which the folding nodes drive in the common mode.
+       With the common-mode crossing at 62 MHz that pole sat under it and
+       took 6 to 7 deg, and it was the prediction error that the first
+       sizing's miss could not explain.
+     - medium
+     - A MIM capacitor of 10 units from bpc to VDD (CBP) and one from bnc to
+       VSS (CBN).
+     - cmloop reads 66.2 deg at worst (61.2 deg in variant V8 without the
+       capacitors). tests/test_cmloop.py holds the prediction within 4 deg
+       on the committed sizes, and the first sizing's case passes again, so
+       its listed miss is closed.
+   * - Review of the repair: the loop bench read the phase margin at the first crossing only
+     - The loop gain has a shelf near -2.3 dB above the crossing at ss_cold,
+       and a bump of 2 dB from extraction would cross 0 dB again with the
+       phase above -180 deg, which neither reading would see.
+     - low
+     - loop.sp reads the phase margin as the least over every fall of the
+       loop gain through 0 dB, and prints crossings and pm_mhz.
+     - tests/test_benches.py: two falls with the worse one first and then
+       second, a case each side of 55 deg at the second fall, and loops that
+       never fall through 0 dB, which must fail.
+   * - Review of the repair: stale figures and a broken table
+     - Two rows stood outside this table, the corner table below still held
+       the sizes of 964adba, and the sizing's ss_cold headroom table had no
+       body effect (0.621 V against 0.495 V simulated for the folding
+       source).
+     - low
+     - The rows and figures are brought up to date, and the sizing's path
+       headroom takes the body effect of the cascodes and of both pairs.
+     - This file reads clean with docutils, and tests/test_headroom.py
+       compares the sizing's estimate with the simulation.
+   * - Review of the repair: the error pair's tail holds only near VDD/2
+     - At fs_cold M25 kept 116 mV at VCM = VDD/2, 80 mV at 50 mV under it,
+       and went into triode at 200 mV under (the reviewer's runs on the
+       sizes of 9fb6356).
+     - low
+     - The NMOS mirrors at 5 uA a finger give M25 160 mV at fs_cold, and
+       doc/status.md states the range, VDD/2 - 50 mV to VDD/2 + 300 mV.
+     - tests/test_headroom.py runs both ends of the range at ss_cold and
+       fs_cold. A run of the deck at five corners found M25 at 87 mV with
+       VCM 100 mV under VDD/2, outside the stated range.
+
+The schematic against the binding rows
+--------------------------------------
+
+Every binding row and our own rows at every corner, on
+build/sky130A/spice/fda.spice with the sizes of the gain-margin repair
+(signoff run of 2026-12-23). All are met on the schematic. Each stays open
+in signoff/pending until the layout and its extraction exist, and thd and
+swing are not measured yet because the thd bench is not written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dc_gain (dB, at least 70)
+     - ugf (MHz, at least 50)
+     - phase_margin (deg, at least 55)
+     - settling (ns, at most 60, rise and fall)
+     - supply_current (mA, at most 3)
+     - startup (mV, at most 100)
+     - cmloop_margin (deg, at least 45)
+     - gain_margin (dB, at least 6)
+     - cmloop_gain_margin (dB, at least 6)
+     - output_cm (mV, within 20)
+   * - tt
+     - 84.0
+     - 100.8
+     - 72.4
+     - 27.8 and 27.8
+     - 2.44
+     - outside the row
+     - 70.1
+     - 8.45
+     - 20.5
+     - -1.46
+   * - ss_hot
+     - 80.4
+     - 67.2
+     - 75.7
+     - 34.1 and 34.1
+     - 2.31
+     - outside the row
+     - 72.8
+     - 8.86
+     - 21.9
+     - 0.07
+   * - ff_cold
+     - 86.4
+     - 156.7
+     - 68.4
+     - 22.8 and 22.8
+     - 2.61
+     - outside the row
+     - 67.1
+     - 7.99
+     - 19.1
+     - -1.78
+   * - ss_cold
+     - 87.7
+     - 152.6
+     - 67.6
+     - 22.8 and 22.8
+     - 2.23
+     - 0.96
+     - 66.2
+     - 7.35
+     - 18.6
+     - -0.96
+   * - ff_hot
+     - 77.1
+     - 67.9
+     - 75.5
+     - 34.1 and 34.1
+     - 2.41
+     - outside the row
+     - 72.9
+     - 9.25
+     - 21.8
+     - 0.07
+   * - sf_hot
+     - 80.5
+     - 78.8
+     - 74.3
+     - 29.8 and 29.8
+     - 2.57
+     - outside the row
+     - 71.4
+     - 8.75
+     - 20.9
+     - -1.47
+   * - fs_cold
+     - 86.3
+     - 133.4
+     - 70.8
+     - 25.9 and 26.0
+     - 2.27
+     - 1.02
+     - 68.6
+     - 7.66
+     - 19.7
+     - -1.02
+
+The offset row runs 30 tt_mm samples at tt only, and gives a 3 sigma from
+-3.70 to 3.99 mV against the limits of -6 and 6 mV. The startup row is
+ours and runs at ss_cold and fs_cold only.

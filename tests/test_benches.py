@@ -136,22 +136,26 @@ def follow(gain):
         yield frequency, value, phase
 
 
-def cm_loop_falls(**values):
-    """(UGF in MHz, margin in degrees) of every fall of the stand-in's |T| through 0 dB.
+def unity_falls(gain):
+    """(MHz, margin in degrees) of every fall of |T| through 0 dB.
 
-    Each fall is placed by |T| in dB and log f between the two steps around it.
+    Each fall is found by bisection between the two steps around it, and its
+    margin is 180 degrees plus the phase followed continuously up to it.
     """
     falls = []
-    points = follow(lambda frequency: cm_loop_gain(frequency, **values))
-    last_frequency, previous, last_phase = next(points)
-    for frequency, now, phase in points:
-        if abs(previous) >= 1 > abs(now):
-            before, after = 20 * math.log10(abs(previous)), 20 * math.log10(abs(now))
-            share = before / (before - after)
-            falls.append((last_frequency * (frequency / last_frequency) ** share / 1e6,
-                          180 + last_phase + share * (phase - last_phase)))
-        last_frequency, previous, last_phase = frequency, now, phase
+    points = follow(gain)
+    low, low_value, low_phase = next(points)
+    for high, high_value, high_phase in points:
+        if abs(low_value) >= 1 > abs(high_value):
+            fall_hz = bisect(low, high, lambda frequency: abs(gain(frequency)) >= 1)
+            phase = low_phase + math.degrees(cmath.phase(gain(fall_hz) / low_value))
+            falls.append((fall_hz / 1e6, 180 + phase))
+        low, low_value, low_phase = high, high_value, high_phase
     return falls
+
+
+def cm_loop_falls(**values):
+    return unity_falls(lambda frequency: cm_loop_gain(frequency, **values))
 
 
 def bisect(low, high, below):
@@ -286,9 +290,11 @@ PLAIN = {"p3": 1e15, "fn": 1e15, "rn": 1, "f0": 1e15, "q": 1, "shift": 0}
 
 
 def check_loop(figures, expected):
+    assert figures["crossings"] == [1]
     assert figures["dc_gain_db"] == [pytest.approx(expected["dc_gain_db"], abs=0.05)]
     assert figures["ugf_mhz"] == [pytest.approx(expected["ugf_mhz"], rel=0.005)]
     assert figures["pm_deg"] == [pytest.approx(expected["pm_deg"], abs=0.25)]
+    assert figures["pm_mhz"] == figures["ugf_mhz"]
 
 
 def test_loop_of_two_pole_standin():
@@ -327,6 +333,78 @@ def test_loop_at_its_limits(changes, figure, target, fails):
     check_loop(figures, expected)
     failing = {name for name in expected if not passes(f"loop.{name}", figures[name])}
     assert failing == ({figure} if fails else set())
+
+
+# margin over every fall of the loop
+
+def loop_falls(values):
+    return unity_falls(lambda frequency: loop_gain(frequency, **values))
+
+
+def check_falls(figures, falls):
+    # The bench interpolates within its steps of 1.2 % in frequency, which
+    # puts it within 0.1 deg and 0.06 % of the hand figures on these cases.
+    # The tolerance also keeps the cases 0.5 deg either side of a row on
+    # their own side.
+    least_mhz, least_deg = min(falls, key=lambda fall: fall[1])
+    assert figures["crossings"] == [len(falls)]
+    assert figures["ugf_mhz"] == [pytest.approx(falls[0][0], rel=0.005)]
+    assert figures["pm_deg"] == [pytest.approx(least_deg, abs=0.25)]
+    assert figures["pm_mhz"] == [pytest.approx(least_mhz, rel=0.005)]
+
+
+# Worse second: the resonance of test_loop_gain_margin lifts |T| above 0 dB
+# again past the first fall, and |T| falls a second time with the phase
+# past -180 deg. Worse first: the notch's lag below its centre takes |T|
+# under 0 dB, and |T| rises past the notch to fall again with its lead.
+@pytest.mark.parametrize("changes, hand, least", [
+    ({"f0": 250e6, "q": 8}, [(94.79, 61.36), (267.97, -101.43)], 1),
+    ({"fn": 20e6, "rn": 50}, [(18.02, 19.56), (80.43, 82.79)], 0),
+], ids=["worse_second", "worse_first"])
+def test_loop_takes_the_least_margin_of_two_falls(changes, hand, least):
+    values = LOOP | PLAIN | changes
+    falls = loop_falls(values)
+    assert falls == [pytest.approx(fall, abs=0.01) for fall in hand]
+    assert falls[least][1] < falls[1 - least][1]
+    figures = run("loop", "twopole", **values)
+    check_falls(figures, falls)
+
+
+# The notch just under the first fall dips |T| 0.8 dB below 0 dB near its
+# centre, where its phase is still small, and |T| rises 12 dB above 0 dB past
+# it before it falls again near 436 MHz with the second pole's lag. A third
+# pole far above the second fall moves that fall's margin, and the first
+# one's by under 0.7 deg.
+NOTCHED = {"fn": 55e6, "rn": 100, "c1": 0.4e-12, "gm": 1.5e-3, "ro": 150}
+
+
+@pytest.mark.parametrize("p3, target, fails", [(5.62e9, 55.5, False), (4.54e9, 54.5, True)])
+def test_loop_margin_at_its_limit_on_the_second_fall(p3, target, fails):
+    values = LOOP | PLAIN | NOTCHED | {"p3": p3}
+    falls = loop_falls(values)
+    assert len(falls) == 2
+    (first_mhz, first_deg), (second_mhz, second_deg) = falls
+    assert first_mhz == pytest.approx(53.93, abs=0.01) and first_deg > target + 9
+    assert second_mhz == pytest.approx(435.4, abs=0.5)
+    assert second_deg == pytest.approx(target, abs=0.01)
+
+    figures = run("loop", "twopole", **values)
+    check_falls(figures, falls)
+    assert spec("phase_margin")["figure"] == "loop.pm_deg"
+    assert holds("phase_margin", "loop", figures) is not fails
+    failing = {name for name in ("dc_gain_db", "ugf_mhz", "pm_deg")
+               if not passes(f"loop.{name}", figures[name])}
+    assert failing == ({"pm_deg"} if fails else set())
+
+
+# under 0 dB from 1 Hz, and still above 0 dB at the sweep's 10 GHz
+@pytest.mark.parametrize("gm, above", [(5e-8, False), (1e3, True)], ids=["below", "above"])
+def test_loop_without_a_fall(gm, above):
+    values = LOOP | PLAIN | {"gm": gm}
+    assert all((abs(value) >= 1) is above for _, value, _ in follow(
+        lambda frequency: loop_gain(frequency, **values)))
+    with pytest.raises(BenchError, match="never falls through 0 dB"):
+        run("loop", "twopole", **values)
 
 
 # gain margin and output common mode of the loop

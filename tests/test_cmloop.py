@@ -172,12 +172,8 @@ def test_amplifier_step_follows_the_margin(amplifier):
 # The first sizing put the cmd pole at the crossing, where leaving it out of
 # the prediction moves the margin by about 50 deg. The prediction leaves out
 # the input pair's own common-mode path and the bias nodes, which read about
-# 10 deg of extra lag in the first sizing. With the cascoded loads that
-# sizing reads 4 deg less margin still, which the prediction does not see.
-def test_predicted_loop_matches_simulation(amplifier, monkeypatch, request):
-    if amplifier["first"]:
-        request.applymarker(pytest.mark.xfail(
-            strict=True, reason="listed miss misses:cmloop_prediction_first_sizing"))
+# 10 deg of extra lag in the first sizing.
+def test_predicted_loop_matches_simulation(amplifier, monkeypatch):
     for name, current in amplifier["currents"].items():
         monkeypatch.setattr(sizing, name, current)
     predicted = sizing.predict_cm(amplifier["sizes"], "tt")
@@ -185,6 +181,11 @@ def test_predicted_loop_matches_simulation(amplifier, monkeypatch, request):
     ratio = simulated["ugf_mhz"][0] / predicted["ugf_mhz"]
     assert 1 / 1.6 <= ratio <= 1.6, (simulated, predicted)
     assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 12, (simulated, predicted)
+
+    # With the cascode bias lines bypassed the committed sizes leave the
+    # prediction little to miss (0.9 deg at tt on 2026-12-23).
+    if not amplifier["first"]:
+        assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 4, (simulated, predicted)
 
     # the same prediction without the cmd pole must miss the first sizing
     if amplifier["first"]:

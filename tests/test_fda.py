@@ -257,7 +257,7 @@ def test_predicted_loop_matches_simulation(fda_netlist):
 
 # The half-circuit model against the loop bench at tt. The bands fail a gain
 # margin doubled or halved from the simulated one: with the simulation near
-# 9 dB, 4.5 and 18 dB both lie more than 3 dB away.
+# 8.5 dB, 4.2 and 17 dB both lie more than 3 dB away from the prediction.
 GAIN_MARGIN_BAND_DB = 3.0
 RESONANCE_BAND = 1.3
 

@@ -21,7 +21,8 @@ import description  # noqa: E402
 import sizing  # noqa: E402
 
 HEADROOM_MV = 1000 * sizing.HEADROOM_MIN
-SIGNAL_DEVICES = ("m3f", "m5", "m7", "m9", "m17a", "m18a", "m21a", "m22a", "m0")
+# every device that the deck reads: the common-mode loop and the tail
+HELD_DEVICES = sizing.COMMON_MODE_DEVICES + ("m0",)
 
 
 # corner headers
@@ -186,21 +187,42 @@ def test_locked_corners_are_the_sizing_corners():
     assert [corner["name"] for corner in CORNERS] == list(sizing.CORNERS)
 
 
-def test_common_mode_devices_keep_their_headroom(runs):
-    least, device, corner = least_headroom(runs, sizing.COMMON_MODE_DEVICES, list(sizing.CORNERS))
+def test_every_device_keeps_its_headroom(runs):
+    least, device, corner = least_headroom(runs, HELD_DEVICES, list(sizing.CORNERS))
     assert least >= HEADROOM_MV, f"{device} keeps {least:.1f} mV at {corner}"
 
 
-# The signal path is only read. A missing figure fails, and the least is
-# kept in the properties of the test's report.
-@pytest.mark.parametrize("corner", list(sizing.CORNERS))
-def test_signal_path_headroom_is_read(runs, corner, record_property):
-    least, device, _ = least_headroom(runs, SIGNAL_DEVICES, [corner])
-    record_property("least_headroom_mv", least)
-    record_property("device", device)
+def test_deck_reads_every_held_device():
+    text = DECK.read_text()
+    listed = set()
+    for line in text.splitlines():
+        if line.startswith("foreach device "):
+            listed |= set(line.split()[2:])
+    assert listed == set(HELD_DEVICES)
 
 
-@pytest.mark.parametrize("device", ["m3c", "m25"])
+# VCM from 50 mV under to 300 mV over VDD/2, at the corners where the error
+# pair's tail and the folding sources keep the least
+VCM_RANGE = (-0.05, 0.3)
+
+
+@pytest.mark.parametrize("shift", VCM_RANGE)
+@pytest.mark.parametrize("name", ["ss_cold", "fs_cold"])
+def test_headroom_over_the_vcm_range(tmp_path, name, shift):
+    netlist = tmp_path / "fda.spice"
+    assert description.main(["sky130A", str(SIZES), str(netlist)]) == 0
+    deck = tmp_path / "headroom.sp"
+    text = DECK.read_text()
+    assert "Vcm vcm 0 {vdd/2}" in text
+    deck.write_text(text.replace("Vcm vcm 0 {vdd/2}", f"Vcm vcm 0 {{vdd/2 + {shift!r}}}"))
+    corner = next(entry for entry in CORNERS if entry["name"] == name)
+    figures = bench.run(deck, [netlist], corner_header(corner), vdd=corner["vdd"], temp=corner["temp"])
+    least, device, _ = least_headroom({name: figures}, HELD_DEVICES, [name])
+    assert least >= HEADROOM_MV, f"{device} keeps {least:.1f} mV with VCM moved by {shift} V"
+    assert abs(figures["vocm_mv"][0]) <= 20
+
+
+@pytest.mark.parametrize("device", ["m3c", "m25", "m5", "m7", "m9"])
 def test_estimated_headroom_matches_simulation_at_tt(runs, device):
     loaded = description.load_sizes(SIZES)
     sizes = {name: (entry["w"], entry["l"], entry["m"]) for name, entry in loaded["device"].items()}

@@ -48,16 +48,37 @@ let loop_deg = cph(loop) * 180 / pi
 * around, read before the sweeps
 let vocm_mv = 1000 * ((op1.v(outp) + op1.v(outm)) / 2 - op1.v(vcm))
 
-* figures
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac loop_deg_at_ugf find loop_deg when loop_db=0 fall=1
-let dc_gain_db = loop_db[0]
-let ugf_mhz = ugf_hz / 1e6
-let pm_deg = 180 + loop_deg_at_ugf
-echo "dc_gain_db = $&dc_gain_db"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
-echo "vocm_mv = $&vocm_mv"
+* Least margin over every fall of the loop gain through 0 dB, each fall
+* placed by |T| in dB and log f between the two points around it. The
+* first fall is the unity-gain frequency, and the gain margin is read above
+* it.
+let freq = real(frequency)
+let points = length(loop_db)
+let crossings = 0
+let pm_deg = 1e3
+let pm_hz = 0
+let ugf_hz = 0
+let k = 1
+while k < points
+  let before = loop_db[k - 1]
+  let after = loop_db[k]
+  if before >= 0
+    if after < 0
+      let share = before / (before - after)
+      let fall_hz = freq[k - 1] * (freq[k] / freq[k - 1]) ^ share
+      let margin = 180 + loop_deg[k - 1] + share * (loop_deg[k] - loop_deg[k - 1])
+      let crossings = crossings + 1
+      if crossings = 1
+        let ugf_hz = fall_hz
+      end
+      if margin < pm_deg
+        let pm_deg = margin
+        let pm_hz = fall_hz
+      end
+    end
+  end
+  let k = k + 1
+end
 
 * Gain margin: the least distance of the loop gain under 0 dB wherever the
 * phase passes -180 deg, or a further multiple of 360 deg, above the unity
@@ -65,8 +86,6 @@ echo "vocm_mv = $&vocm_mv"
 * turn back up through it and a second fall each count. Each pass is placed
 * by the phase between the two points around it, and its gain and
 * frequency follow from the same share.
-let freq = real(frequency)
-let points = length(loop_db)
 let gm_falls = 0
 let gm_db = 1e3
 let gm_hz = 0
@@ -93,14 +112,29 @@ while k < points
   let k = k + 1
 end
 
-* A phase that never reaches -180 deg above the crossing leaves the margin
-* unread within the sweep, and then only the count is printed, so that a
-* row on gm_db finds no figure and fails.
-echo "gm_falls = $&gm_falls"
-if gm_falls > 0
-  let gm_mhz = gm_hz / 1e6
-  echo "gm_db = $&gm_db"
-  echo "gm_mhz = $&gm_mhz"
+* Figures. A loop gain that never falls through 0 dB has no margin to read,
+* so the run prints an error line in its place. A phase that never reaches
+* -180 deg above the crossing leaves the gain margin unread within the
+* sweep, and then only its count is printed, so that a row on gm_db finds
+* no figure and fails.
+let dc_gain_db = loop_db[0]
+echo "dc_gain_db = $&dc_gain_db"
+echo "crossings = $&crossings"
+echo "vocm_mv = $&vocm_mv"
+if crossings > 0
+  let ugf_mhz = ugf_hz / 1e6
+  let pm_mhz = pm_hz / 1e6
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+  echo "pm_mhz = $&pm_mhz"
+  echo "gm_falls = $&gm_falls"
+  if gm_falls > 0
+    let gm_mhz = gm_hz / 1e6
+    echo "gm_db = $&gm_db"
+    echo "gm_mhz = $&gm_mhz"
+  end
+else
+  echo "error: the differential loop gain never falls through 0 dB"
 end
 .endc
 .end

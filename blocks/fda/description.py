@@ -68,6 +68,12 @@ TOPOLOGY = {
     "m22a": ("nmos_hv", "outp ya vss"),
     "m22b": ("nmos_hv", "outm yb vss"),
 
+    # The cascode bias lines carry the gates of every cascode, and the folding
+    # nodes drive them through those gates in the common mode, so each is held
+    # to its rail by a capacitor to keep that pole under the crossing.
+    "cbp": ("cap_mim", "bpc vdd"),
+    "cbn": ("cap_mim", "bnc vss"),
+
     # compensation to the cascode sources
     "ccpa": ("cap_mim", "fa outp"),
     "ccpb": ("cap_mim", "fb outm"),

@@ -52,8 +52,8 @@ FULL_SCALE = 1.5
 # this estimate has read up to a fifth low against 30 tt_mm samples. The UGF
 # target sits under the budget's 80 MHz, because the common-mode loop crosses
 # at gm of its error path over the same Cc, and a larger Cc keeps its margin.
-# The gain margin target is our 6 dB row, plus the 2 dB or so that the
-# half-circuit model has read high against the loop bench, plus 1 dB.
+# The gain margin target is our 6 dB row plus the 2 to 3 dB that the
+# half-circuit model has read high against the loop bench.
 UGF_SS_HOT = 65e6
 PAIR_SIGMA_MV = 1.3
 OFFSET_3SIGMA_MV = 4.0
@@ -66,6 +66,9 @@ PAIR_FINGERS_MAX = 64
 CAP_SIDE = 10.0
 CAP_UNITS_MAX = 16
 
+# bypass of each cascode bias line to its rail, in compensation units
+BYPASS_UNITS = 10
+
 # common-mode sense: 200 kOhm of res_high_po on each side, 0.25 pF across it
 SENSE_R = 200e3
 SENSE_UNITS = 8
@@ -74,8 +77,11 @@ RESISTOR_W = 0.69
 
 # Mirror references: (L, fingers) that carry IBIAS or a set current. The
 # PMOS mirrors run at L = 1 um, because at 2 um the gates of the folding
-# sources hold the common-mode loop's mirror pole near its crossing.
-NMOS_MIRROR = (2.0, 2)
+# sources hold the common-mode loop's mirror pole near its crossing. The
+# NMOS mirrors run at 5 uA a finger, so the sinks, the tail and the error
+# pair's tail need less VDS and leave the sink cascode its headroom at the
+# hot corners, where the gate of M22 sits lowest.
+NMOS_MIRROR = (2.0, 4)
 PMOS_MIRROR = (1.0, 2)
 
 # Cascodes of the bias references: (L, fingers) that carry IBIAS. The
@@ -85,11 +91,14 @@ PMOS_MIRROR = (1.0, 2)
 # the most gm for their gate.
 CASCODE = (0.5, 2)
 
-# devices whose size is a plain choice: names -> (L, fingers); the bias
-# cascode diodes run long so that they set the wide-swing margin
+# Devices whose size is a plain choice: names -> (L, fingers). The bias
+# cascode diodes run long so that they set the wide-swing margin, MPC to
+# share VSG21 between the folding sources and their cascodes at ss_cold and
+# ff_hot, and MBC to share VGS22 between the sinks and their cascodes at
+# fs_cold and sf_hot.
 FIXED_SIZES = {
-    ("mbc",): (4.0, 1),
-    ("mpc",): (3.0, 1),
+    ("mbc",): (3.0, 1),
+    ("mpc",): (2.8, 1),
     ("m17a", "m17b"): (1.0, 20),
     ("m18a", "m18b"): (1.0, 10),
     ("m21a", "m21b"): (0.5, 25),
@@ -187,6 +196,8 @@ def choose(folder=None):
     sizes["m1"] = sizes["m2"] = (FINGER_W, PAIR_L, pair)
     for name in ("ccpa", "ccpb", "ccna", "ccnb"):
         sizes[name] = (CAP_SIDE, CAP_SIDE, compensation)
+    for name in ("cbp", "cbn"):
+        sizes[name] = (CAP_SIDE, CAP_SIDE, BYPASS_UNITS)
 
     # A larger pair raises gm1 and only lowers the gain margin, so a short
     # margin is not solved here but refused.
@@ -703,7 +714,7 @@ def supply_ma(sizes, folder=None):
 
 
 def headroom(sizes, folder=None):
-    """Each path at ss_cold: (name, need in V, have in V)."""
+    """Each path at ss_cold: (name, need in V, have in V), with the body effect of every source above its rail."""
     n = tables.load(KIT, "nmos_hv", "ss_cold", folder)
     p = tables.load(KIT, "pmos_hv", "ss_cold", folder)
 
@@ -711,9 +722,7 @@ def headroom(sizes, folder=None):
     m0 = _device(n, sizes, "m0", TAIL)
     m1 = _device(n, sizes, "m1", TAIL / 2)
     m3 = _point(p, sizes["m3c"][1], FOLD, sizes["m3c"][2] + sizes["m3f"][2])
-    m5 = _device(p, sizes, "m5", SINK)
     mpc = _device(p, sizes, "mpc", IBIAS)
-    m7 = _device(n, sizes, "m7", SINK)
     m9 = _device(n, sizes, "m9", SINK)
     mbc = _device(n, sizes, "mbc", IBIAS)
     mr21 = _device(p, sizes, "mr21", REPLICA)
@@ -727,16 +736,19 @@ def headroom(sizes, folder=None):
     m23 = _device(n, sizes, "m23", CM_TAIL / 2)
     m25 = _device(n, sizes, "m25", CM_TAIL)
     mcd = _device(p, sizes, "mcd", CM_TAIL / 2)
+    tail = _below(n, sizes, "m1", TAIL / 2, vcm)
+    fold = _below(p, sizes, "m5", SINK, mpc["vgs"])
+    error_tail = _below(n, sizes, "m23", CM_TAIL / 2, vcm)
 
     return [
-        ("tail under the pair at VCM", m0["vdsat"], vcm - m1["vgs"]),
-        ("folding source under its cascode", m3["vdsat"], mpc["vgs"] - m5["vgs"]),
-        ("pair drain over the tail", m1["vdsat"], VDD_LOW - (mpc["vgs"] - m5["vgs"]) - (vcm - m1["vgs"])),
-        ("sink under its cascode", m9["vdsat"], mbc["vgs"] - m7["vgs"]),
+        ("tail under the pair at VCM", m0["vdsat"], tail),
+        ("folding source under its cascode", m3["vdsat"], fold),
+        ("pair drain over the tail", m1["vdsat"], VDD_LOW - fold - tail),
+        ("sink under its cascode", m9["vdsat"], _below(n, sizes, "m7", SINK, mbc["vgs"])),
         ("PMOS replica loop over its sink", mrs["vdsat"], VDD_LOW - mr21["vgs"] - mr17["vgs"]),
         ("NMOS replica loop under its source", mrp["vdsat"], VDD_LOW - mr22["vgs"] - mr18["vgs"]),
-        ("error pair tail at VCM", m25["vdsat"], vcm - m23["vgs"]),
-        ("error pair drain over its tail", m23["vdsat"], VDD_LOW - mcd["vgs"] - (vcm - m23["vgs"])),
+        ("error pair tail at VCM", m25["vdsat"], error_tail),
+        ("error pair drain over its tail", m23["vdsat"], VDD_LOW - mcd["vgs"] - error_tail),
         ("output high, 1 V above VCM", m21["vdsat"], VDD_LOW - (vcm + 1.0)),
         ("output low, 1 V below VCM", m22["vdsat"], vcm - 1.0),
     ]
@@ -762,42 +774,53 @@ def _below(table, sizes, name, current, gate):
     return height
 
 
-# devices that the common-mode feedback adds to the amplifier, and the least
-# VDS - VDSAT that each keeps at DC
-COMMON_MODE_DEVICES = ("m23", "m24", "m25", "mcd", "mcr", "mcdc", "mcrc", "m3c", "m4c")
+# Devices of the common-mode loop, from the error pair through the
+# controlled folding sources and the stages that the differential signal
+# shares to the outputs (side A stands for side B), and the least VDS -
+# VDSAT that each keeps at DC.
+COMMON_MODE_DEVICES = ("m23", "m24", "m25", "mcd", "mcr", "mcdc", "mcrc", "m3c", "m4c",
+                       "m3f", "m5", "m17a", "m18a", "m7", "m9", "m21a", "m22a")
 HEADROOM_MIN = 0.1
 
 
 def common_mode_headroom(sizes, corner, folder=None):
-    """VDS, VDSAT and their difference of each device of the common-mode feedback at DC.
+    """VDS, VDSAT and their difference of each device of the common-mode loop at DC.
 
     The folding cascodes' bias puts the folding node and the error pair's
-    loads one VSG of their cascodes below the bias diode MPC, the error pair
-    sits one VGS under VCM, and both outputs at VCM. Magnitudes in V, by
-    name, in the order of COMMON_MODE_DEVICES.
+    loads one VSG of their cascodes below the bias diode MPC, the sink
+    cascodes' bias puts the sinks' drains one VGS below MBC, the gates of
+    M21 and M22 set XA and YA, the error pair sits one VGS under VCM, and
+    both outputs sit at VCM. Magnitudes in V, by name, in the order of
+    COMMON_MODE_DEVICES.
     """
     corner_name, _, vdd = CORNERS[corner]
     n = tables.load(KIT, "nmos_hv", corner_name, folder)
     p = tables.load(KIT, "pmos_hv", corner_name, folder)
     vcm = vdd / 2
+    output, share = class_ab(sizes, n, p, vdd)
     mpc = _device(p, sizes, "mpc", IBIAS)
-    m5 = _device(p, sizes, "m5", SINK)
-    m3c = _device(p, sizes, "m3c", FOLD - FIXED)
-    m23 = _device(n, sizes, "m23", CM_TAIL / 2)
-    m25 = _device(n, sizes, "m25", CM_TAIL)
+    mbc = _device(n, sizes, "mbc", IBIAS)
     mcd = _device(p, sizes, "mcd", CM_TAIL / 2)
-    mcdc = _device(p, sizes, "mcdc", CM_TAIL / 2)
+    m21 = _device(p, sizes, "m21a", output)
+    m22 = _device(n, sizes, "m22a", output)
 
     fold = _below(p, sizes, "m5", SINK, mpc["vgs"])
+    sink = _below(n, sizes, "m7", SINK, mbc["vgs"])
     load = _below(p, sizes, "mcdc", CM_TAIL / 2, mpc["vgs"])
     tail = _below(n, sizes, "m23", CM_TAIL / 2, vcm)
-    pair = vdd - mcd["vgs"] - tail
-    cascode = mcd["vgs"] - load
-    rows = {"m23": (pair, m23), "m24": (pair, m23), "m25": (tail, m25), "mcd": (load, mcd),
-            "mcr": (load, mcd), "mcdc": (cascode, mcdc), "mcrc": (cascode, mcdc),
-            "m3c": (fold, m3c), "m4c": (fold, m3c)}
-    return {name: (rows[name][0], rows[name][1]["vdsat"], rows[name][0] - rows[name][1]["vdsat"])
-            for name in COMMON_MODE_DEVICES}
+    voltages = {"m23": (n, CM_TAIL / 2, vdd - mcd["vgs"] - tail), "m24": (n, CM_TAIL / 2, vdd - mcd["vgs"] - tail),
+                "m25": (n, CM_TAIL, tail), "mcd": (p, CM_TAIL / 2, load), "mcr": (p, CM_TAIL / 2, load),
+                "mcdc": (p, CM_TAIL / 2, mcd["vgs"] - load), "mcrc": (p, CM_TAIL / 2, mcd["vgs"] - load),
+                "m3c": (p, FOLD - FIXED, fold), "m4c": (p, FOLD - FIXED, fold), "m3f": (p, FIXED, fold),
+                "m5": (p, SINK, m21["vgs"] - fold), "m17a": (p, share, vdd - m21["vgs"] - m22["vgs"]),
+                "m18a": (n, SINK - share, vdd - m21["vgs"] - m22["vgs"]), "m7": (n, SINK, m22["vgs"] - sink),
+                "m9": (n, SINK, sink), "m21a": (p, output, vdd - vcm), "m22a": (n, output, vcm)}
+    figures = {}
+    for name in COMMON_MODE_DEVICES:
+        table, current, vds = voltages[name]
+        vdsat = _device(table, sizes, name, current)["vdsat"]
+        figures[name] = (vds, vdsat, vds - vdsat)
+    return figures
 
 
 def write_sizes(sizes, resistor, path, command):
@@ -854,9 +877,9 @@ def headroom_lines(sizes, folder=None):
 
 
 def common_mode_lines(sizes, folder=None):
-    """VDS minus VDSAT in mV of each common-mode device at every corner, marked under HEADROOM_MIN."""
+    """VDS minus VDSAT in mV of each device of the common-mode loop at every corner, marked under HEADROOM_MIN."""
     figures = {corner: common_mode_headroom(sizes, corner, folder) for corner in CORNERS}
-    lines = [f"common-mode headroom, VDS - VDSAT at DC in mV, ! under {HEADROOM_MIN * 1e3:g} mV:",
+    lines = [f"headroom of the common-mode loop, VDS - VDSAT at DC in mV, ! under {HEADROOM_MIN * 1e3:g} mV:",
              "  " + " " * 6 + "".join(f"{corner:>9s}" for corner in CORNERS)]
     for name in COMMON_MODE_DEVICES:
         cells = []

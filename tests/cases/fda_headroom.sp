@@ -1,4 +1,4 @@
-FDA headroom of the common-mode feedback and signal path devices at DC, unity differential feedback
+FDA headroom at DC of the devices of the common-mode loop and the tail, unity differential feedback
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Ibias vdd ibias 20u
@@ -35,5 +35,9 @@ foreach device mcd mcr mcdc mcrc m3c m4c m3f m5 m17a m21a
   echo "vdsat_{$device}_mv = $&vdsat_mv"
   echo "headroom_{$device}_mv = $&headroom_mv"
 end
+
+* output common mode against VCM
+let vocm_mv = 1000 * ((v(outp) + v(outm)) / 2 - v(vcm))
+echo "vocm_mv = $&vocm_mv"
 .endc
 .end

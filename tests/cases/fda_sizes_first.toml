@@ -1,12 +1,23 @@
 # The first sizing, as python3 blocks/fda/sizing.py wrote it before the common-mode loop was mended.
-# mcdc and mcrc were added later, written for this case: the cascodes of the error pair's loads
-# that the description now holds, at the density of that sizing's folding cascodes (L = 1 um, 10 uA a finger).
+# mcdc, mcrc, cbp and cbn were added later, written for this case: the cascodes of the error pair's loads
+# that the description now holds, at the density of that sizing's folding cascodes (L = 1 um, 10 uA a finger),
+# and the bypass capacitors of the cascode bias lines at the current sizing's 10 units.
 # W and L in um, m is the count of repeated instances
 
 [resistor]
 w = 0.69
 l = 52
 units = 8
+
+[device.cbn]
+w = 10.0
+l = 10.0
+m = 10
+
+[device.cbp]
+w = 10.0
+l = 10.0
+m = 10
 
 [device.ccna]
 w = 10.0

@@ -58,18 +58,18 @@ LVS and R-C extraction can't see a missing ring or dummy, so `python3 -m titlay.
 
 ## The amplifier
 
-blocks/fda holds the fully differential amplifier of the video-chain thesis: an NMOS input pair, a folded cascode with wide-swing sinks, a class-AB output stage with floating class-AB control, Miller compensation to the cascode sources, and common-mode feedback through two 200 kOhm resistor strings that end on the ports CMSP and CMSM. `make sizes` runs blocks/fda/sizing.py, which sizes it by the thesis's analytic open-loop method from the gm/ID, passive and tt_mm mismatch tables, and prints the predicted gain, UGF, phase margin, slew rate, offset, supply current, the common-mode loop's crossing, margin and poles, the gain margin of the differential loop from a half-circuit model at every corner, the headroom of every path at ss_cold and the headroom of every device of the common-mode feedback at every corner. The pair runs at 150 uA a side and the cascodes at 200 uA, so that the inner loop of the cascode compensation peaks well under 0 dB where the loop's phase passes -180 deg. The error pair's loads are diodes with cascodes on the folding cascodes' bias, so the controlled folding sources copy them at their own drain voltage, at a mirror ratio of 2 from a 300 uA tail (doc/status.md). blocks/fda/description.py turns the sizes into a description with repeated kit instances, and `make` writes build/sky130A/spice/fda.spice from it until the xschem schematic exists.
+blocks/fda holds the fully differential amplifier of the video-chain thesis: an NMOS input pair, a folded cascode with wide-swing sinks, a class-AB output stage with floating class-AB control, Miller compensation to the cascode sources, and common-mode feedback through two 200 kOhm resistor strings that end on the ports CMSP and CMSM. `make sizes` runs blocks/fda/sizing.py, which sizes it by the thesis's analytic open-loop method from the gm/ID, passive and tt_mm mismatch tables, and prints the predicted gain, UGF, phase margin, slew rate, offset, supply current, the common-mode loop's crossing, margin and poles, the gain margin of the differential loop from a half-circuit model at every corner, the headroom of every path at ss_cold and the headroom of every device of the common-mode feedback at every corner. The pair runs at 150 uA a side and the cascodes at 200 uA, so that the inner loop of the cascode compensation peaks well under 0 dB where the loop's phase passes -180 deg. The error pair's loads are diodes with cascodes on the folding cascodes' bias, so the controlled folding sources copy them at their own drain voltage, at a mirror ratio of 2 from a 300 uA tail, and each cascode bias line has a MIM capacitor to its rail (doc/status.md). blocks/fda/description.py turns the sizes into a description with repeated kit instances, and `make` writes build/sky130A/spice/fda.spice from it until the xschem schematic exists.
 
 | port | function |
 |---|---|
 | vdd, vss | supply, 2.97 V to 3.63 V |
 | inp, inm | differential input |
 | outp, outm | differential output, 2 pF on each in every bench |
-| vcm | output common-mode reference |
+| vcm | output common-mode reference, VDD/2 - 50 mV to VDD/2 + 300 mV |
 | cmsp, cmsm | outer ends of the averaging resistors, wired to outp and outm outside the block |
 | ibias | 20 uA into the block, drawn from vdd |
 
-The benches under benches/fda are plain ngspice decks (loop by Tian's method, step, offset, supply, startup, and cmloop, which opens the common-mode loop in the wires from OUTP to CMSP and from OUTM to CMSM). Our own rows hold the common-mode loop's phase margin at 45 degrees or more, the gain margin of both loops at 6 dB or more (loop.gm_db and cmloop.gm_db, the least distance under 0 dB wherever the phase passes -180 degrees above the crossing) and the output common mode within 20 mV of VCM (loop.vocm_mv), each at every corner, because no binding bench drives the common mode or reads above the first crossing. `signoff run signoff/fda_sky130.toml` runs them at every locked corner. The layout is not drawn yet, so each row is held on the schematic and stands open in signoff/pending with its figure. `python3 -m titlay.bench DECK CELL.spice --lib LIBRARY SECTION` runs one deck with plain ngspice, which the tests use on behavioural stand-ins and on the netlist.
+The benches under benches/fda are plain ngspice decks (loop by Tian's method, step, offset, supply, startup, and cmloop, which opens the common-mode loop in the wires from OUTP to CMSP and from OUTM to CMSM). The loop bench reads the phase margin as the least over every fall of the loop gain through 0 dB. Our own rows hold the common-mode loop's phase margin at 45 degrees or more, the gain margin of both loops at 6 dB or more (loop.gm_db and cmloop.gm_db, the least distance under 0 dB wherever the phase passes -180 degrees above the crossing) and the output common mode within 20 mV of VCM (loop.vocm_mv), each at every corner, because no binding bench drives the common mode or reads above the first crossing. `signoff run signoff/fda_sky130.toml` runs them at every locked corner. The layout is not drawn yet, so each row is held on the schematic and stands open in signoff/pending with its figure. `python3 -m titlay.bench DECK CELL.spice --lib LIBRARY SECTION` runs one deck with plain ngspice, which the tests use on behavioural stand-ins and on the netlist.
 
 ## Status
 

@@ -4,11 +4,11 @@ CI must end within 60 minutes on a machine with two cores. We time each `signoff
 
 | configuration | 8 cores | 2 cores (taskset -c 0,1) | date | machine |
 |---|---|---|---|---|
-| signoff/fda_sky130.toml | 92 s | 267 s | 2026-12-23 | 8 cores (nproc), signoff 1.6c |
+| signoff/fda_sky130.toml | 111 s | 330 s | 2026-12-23 | 8 cores (nproc), signoff 1.6c |
 | signoff/primitives_sky130.toml | 10 s | 12 s | 2026-12-22 | 8 cores (nproc), signoff 1.6c |
 | signoff/primitives_sg13g2.toml | 11 s | 23 s | 2026-12-23 | 8 cores (nproc), signoff 1.6c |
 
-The amplifier run holds 60 ngspice runs on the schematic netlist: loop, step, supply and cmloop at the seven locked corners, startup at ss_cold and fs_cold, and 30 mismatch samples of the offset bench at tt. It grew from 41 and 102 s when the loop and cmloop benches went from 50 to 200 points a decade (for the gain margin, whose resonance has a Q near 19) and the netlist from 438 to 614 kit instances. The step bench is still the longest single run. Both timings ended SIGNOFF OPEN with the same figures. A review helper was at work on the same machine during both timings and may have taken up to two threads, so the figures may read a little high.
+The amplifier run holds 60 ngspice runs on the schematic netlist: loop, step, supply and cmloop at the seven locked corners, startup at ss_cold and fs_cold, and 30 mismatch samples of the offset bench at tt. It grew from 41 and 102 s when the loop and cmloop benches went from 50 to 200 points a decade (for the gain margin, whose resonance has a Q near 19) and the netlist from 438 to 650 kit instances. The step bench is still the longest single run. Both timings ended SIGNOFF OPEN with the same figures, with nothing else running on the machine.
 
 The primitives run holds drc, lvs, pex and lef of 13 cells, three pair benches and four mirror benches at three corners each, and the ring fault. Its verdict was SIGNOFF OPEN both times, for the two lone rings that lvs can't match. The ihp-sg13g2 run holds the same on its own 13 cells. Its KLayout DRC takes about 9 s of it, and its verdict was SIGNOFF OPEN both times, for the same two rings.
 

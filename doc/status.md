@@ -163,136 +163,152 @@ The rows are joined at the left side only, so the two gate nets have slightly di
 
 ## The amplifier on the schematic
 
-The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 614 repeated kit instances and no ideal element. It has no layout yet. `signoff run signoff/fda_sky130.toml` of 2026-12-23 on the sizes of this page held the schematic to every binding row that has a bench and to our own rows (startup, cmloop_margin, gain_margin, cmloop_gain_margin and output_cm) at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd and rejection benches are not written yet.
+The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 650 repeated kit instances and no ideal element. It has no layout yet. `signoff run signoff/fda_sky130.toml` of 2026-12-23 on the sizes of this page held the schematic to every binding row that has a bench and to our own rows (startup, cmloop_margin, gain_margin, cmloop_gain_margin and output_cm) at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd and rejection benches are not written yet.
 
 The "before" column is `signoff run` on the sizes of commit 964adba, with the loop and cmloop benches of this page (which read the gain margins and the output common mode), on 2026-12-23. The "after" column is the sizes of this page.
 
 | row | before | after | where (after) | limit |
 |---|---|---|---|---|
-| dc_gain | 77.4 dB at ff_hot | 76.6 dB | ff_hot | at least 70 dB |
-| ugf | 83.8 MHz at ss_hot | 66.8 MHz | ss_hot | at least 50 MHz |
-| phase_margin | 64.0 deg at ss_cold | 66.8 deg | ss_cold | at least 55 deg |
-| settling | 33.4 ns at ss_hot | 34.3 ns | ss_hot | at most 60 ns |
-| offset, 3 sigma of 30 samples | -3.83 to 3.61 mV | -4.33 to 4.75 mV | tt | within 6 mV |
-| supply_current | 2.52 mA at ff_cold | 2.60 mA | ff_cold | at most 3 mA |
-| startup (ours) | 58.4 mV at ss_cold | 0.28 mV | fs_cold | at most 100 mV |
-| cmloop_margin (ours) | 67.2 deg at ss_cold | 60.8 deg | ss_cold | at least 45 deg |
-| cmfb_phase_margin (stretch) | 67.2 deg at ss_cold | 60.8 deg | ss_cold | at least 60 deg |
-| gain_margin (ours) | 1.10 dB at ss_hot | 8.00 dB | ss_cold | at least 6 dB |
-| cmloop_gain_margin (ours) | 20.5 dB at ss_cold | 17.0 dB | ss_cold | at least 6 dB |
-| output_cm (ours) | 75.5 mV at ss_hot | 1.73 mV | ss_hot | within 20 mV |
+| dc_gain | 77.4 dB at ff_hot | 77.1 dB | ff_hot | at least 70 dB |
+| ugf | 83.8 MHz at ss_hot | 67.2 MHz | ss_hot | at least 50 MHz |
+| phase_margin | 64.0 deg at ss_cold | 67.6 deg | ss_cold | at least 55 deg |
+| settling | 33.4 ns at ss_hot | 34.1 ns | ss_hot | at most 60 ns |
+| offset, 3 sigma of 30 samples | -3.83 to 3.61 mV | -3.70 to 3.99 mV | tt | within 6 mV |
+| supply_current | 2.52 mA at ff_cold | 2.61 mA | ff_cold | at most 3 mA |
+| startup (ours) | 58.4 mV at ss_cold | 1.02 mV | fs_cold | at most 100 mV |
+| cmloop_margin (ours) | 67.2 deg at ss_cold | 66.2 deg | ss_cold | at least 45 deg |
+| cmfb_phase_margin (stretch) | 67.2 deg at ss_cold | 66.2 deg | ss_cold | at least 60 deg |
+| gain_margin (ours) | 1.10 dB at ss_hot | 7.35 dB | ss_cold | at least 6 dB |
+| cmloop_gain_margin (ours) | 20.5 dB at ss_cold | 18.6 dB | ss_cold | at least 6 dB |
+| output_cm (ours) | 75.5 mV at ss_hot | 1.78 mV | ff_cold | within 20 mV |
 
-Every corner of the after run:
+Every corner of the after run (the loop bench found one fall through 0 dB at every corner):
 
 | corner | gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB at MHz) | settling (ns) | output CM (mV) | cm margin (deg) | cm gain margin (dB) | supply (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 84.5 | 100.4 | 72.0 | 8.83 at 575 | 28.1 | -0.96 | 65.9 | 18.4 | 2.42 |
-| ss_hot | 80.6 | 66.8 | 75.3 | 9.16 at 465 | 34.3 | 1.73 | 68.9 | 18.9 | 2.29 |
-| ff_cold | 87.0 | 155.8 | 67.8 | 8.48 at 722 | 23.2 | -1.51 | 62.6 | 17.7 | 2.60 |
-| ss_cold | 88.3 | 151.0 | 66.8 | 8.00 at 646 | 23.1 | 0.01 | 60.8 | 17.0 | 2.20 |
-| ff_hot | 76.6 | 67.6 | 75.0 | 9.54 at 471 | 34.3 | 1.07 | 69.3 | 18.5 | 2.40 |
-| sf_hot | 80.1 | 79.0 | 73.9 | 8.97 at 466 | 30.1 | -1.17 | 68.1 | 17.8 | 2.55 |
-| fs_cold | 86.9 | 131.8 | 70.1 | 8.41 at 683 | 26.4 | 0.28 | 63.3 | 17.8 | 2.25 |
+| tt | 84.0 | 100.8 | 72.4 | 8.46 at 571 | 27.8 | -1.46 | 70.1 | 20.5 | 2.44 |
+| ss_hot | 80.4 | 67.2 | 75.7 | 8.86 at 465 | 34.1 | 0.07 | 72.8 | 21.9 | 2.31 |
+| ff_cold | 86.4 | 156.7 | 68.4 | 7.99 at 718 | 22.8 | -1.78 | 67.1 | 19.1 | 2.61 |
+| ss_cold | 87.7 | 152.6 | 67.6 | 7.35 at 642 | 22.8 | -0.96 | 66.2 | 18.6 | 2.23 |
+| ff_hot | 77.1 | 67.9 | 75.5 | 9.25 at 477 | 34.1 | 0.07 | 72.9 | 21.8 | 2.41 |
+| sf_hot | 80.5 | 78.8 | 74.3 | 8.75 at 480 | 29.8 | -1.47 | 71.5 | 20.9 | 2.57 |
+| fs_cold | 86.3 | 133.4 | 70.8 | 7.66 at 673 | 26.0 | -1.02 | 68.6 | 19.7 | 2.27 |
 
 ### The gain margin
 
-The loop bench reads the gain margin as the least distance of |T| under 0 dB wherever the continuously read phase passes -180 deg (or a further 360 deg) above the unity crossing. On the sizes of 964adba it read 1.1 to 1.7 dB at 408 to 654 MHz, while the phase margin at the first crossing read 64 to 74 deg.
+The loop bench reads the gain margin as the least distance of |T| under 0 dB wherever the continuously read phase passes -180 deg (or a further 360 deg) above the unity crossing, and the phase margin as the least over every fall of |T| through 0 dB. On the sizes of 964adba it read a gain margin of 1.1 to 1.7 dB at 408 to 654 MHz, while the phase margin at the crossing read 64 to 74 deg.
 
 The cause is the inner loop of the cascode compensation. Above about gm5 / Cc the compensation capacitors no longer see an AC ground at the cascode sources (the folding node fa and the sink's source sa), so those nodes follow the output. The cascodes M5 and M7, the gates of M21 and M22 and the output node then form a loop of two integrators, which resonates where its gain falls through 0 dB. At that resonance the loop gain of the whole amplifier has about -180 deg of phase and a magnitude near gm1 / (gm5 + gm7), raised a little by the ratio of node to compensation capacitance. On the old sizes gm1 was 2.38 mS against 0.63 and 0.96 mS of the cascodes at tt, so the loop came back to about -1.3 dB there. Capacitance on ya or sa (which extraction adds) makes it worse, and so does a larger pair.
 
 So the repair takes gm1 down against the cascodes' gm, and gives the cascodes more gm for their gate:
 
-- The pair runs at 150 uA a side instead of 200 (M0 of 30 fingers), and the summing branch at 200 uA instead of 100, with the folding sources at 350 uA (50 uA fixed, 300 uA controlled). Without the larger error pair (below) the supply current would be unchanged to within 20 uA.
+- The pair runs at 150 uA a side instead of 200 (M0 of 60 fingers), and the summing branch at 200 uA instead of 100, with the folding sources at 350 uA (50 uA fixed, 300 uA controlled).
 - The folding and sink cascodes run at L = 0.5 um with 20 fingers, at the density of the bias references' cascodes (MP1C and MB1C, now also at L = 0.5 um), so every mirror's output sits at its reference's drain voltage. At L = 0.5 um the cascode's VSG is about 0.2 V lower, which moves that much of the stack to the folding sources and the sinks.
 - The class-AB control M17/M18 doubles (20 and 10 fingers) to carry the larger branch at the same density, so its replicas stay as they were.
-- The sizing's UGF target is 65 MHz at ss_hot, under the budget's 80 MHz, because the common-mode loop crosses at its own gm over the same compensation capacitors, and a larger Cc keeps its margin. The pair is sized against an offset estimate of 4.0 mV.
+- The sizing's UGF target is 65 MHz at ss_hot, under the budget's 80 MHz, because the common-mode loop crosses at its own gm over the same compensation capacitors, and a larger Cc keeps its margin. The pair is sized against an offset estimate of 4.0 mV, which gives 58 fingers.
 
-blocks/fda/sizing.py predicts the gain margin from a half-circuit model: every device of side A between the pair and the output as gm, gmb, gds and its capacitances from the tables, the two compensation capacitors, the load and the sense resistors, solved at 200 points a decade and read as the bench reads it. It refuses sizes whose predicted margin is under 9 dB at any corner. The model reads about 2 dB high and puts the resonance about 18 % high (it has no drain-voltage dependence of the capacitances, and M9 sits near the edge of saturation, where its gate-drain capacitance grows). tests/test_fda.py compares it with the loop bench at tt within 3 dB and a factor of 1.3 in frequency, which a margin doubled or halved from the simulated one misses.
+blocks/fda/sizing.py predicts the gain margin from a half-circuit model: every device of side A between the pair and the output as gm, gmb, gds and its capacitances from the tables, the two compensation capacitors, the load and the sense resistors, solved at 200 points a decade and read as the bench reads it. It refuses sizes whose predicted margin is under 9 dB at any corner. The model reads 2.1 to 3.0 dB high and puts the resonance about 18 % high. It has no drain-voltage dependence of the capacitances, and M9 sits near the edge of saturation, where its gate-drain capacitance grows. tests/test_fda.py compares it with the loop bench at tt within 3 dB and a factor of 1.3 in frequency, which a margin doubled or halved from the simulated one misses.
 
 | corner | predicted (dB at MHz) | loop bench (dB at MHz) |
 |---|---|---|
-| tt | 10.67 at 682 | 8.83 at 575 |
-| ss_hot | 10.87 at 561 | 9.16 at 465 |
-| ff_cold | 10.51 at 848 | 8.48 at 722 |
-| ss_cold | 10.34 at 811 | 8.00 at 646 |
-| ff_hot | 10.95 at 569 | 9.54 at 471 |
-| sf_hot | 10.99 at 561 | 8.97 at 466 |
-| fs_cold | 10.56 at 838 | 8.41 at 683 |
+| tt | 10.52 at 678 | 8.46 at 571 |
+| ss_hot | 10.71 at 558 | 8.86 at 465 |
+| ff_cold | 10.32 at 846 | 7.99 at 718 |
+| ss_cold | 10.36 at 808 | 7.35 at 642 |
+| ff_hot | 10.83 at 568 | 9.25 at 477 |
+| sf_hot | 10.80 at 563 | 8.75 at 480 |
+| fs_cold | 10.58 at 838 | 7.66 at 673 |
 
-The budget asks 10 dB and the schematic reaches 8.0 to 9.5 dB. A smaller gm1 would give more, but the offset of the folding sources and sinks reaches the input divided by gm1, and it already takes most of the offset (3.2 mV of the 4.0 mV estimate). Variant V3 below reached 9.1 to 11.4 dB at a 200 uA tail with an offset estimate of 5.7 mV, which the 6 mV row can't carry.
+The budget asks 10 dB and the schematic reaches 7.35 to 9.25 dB. A smaller gm1 would give more, but the offset of the folding sources and sinks reaches the input divided by gm1, and it takes most of the offset (3.2 and 1.4 mV of the 4.0 mV estimate). Variant V3 below reached 9.1 to 11.4 dB at a 200 uA tail with an offset estimate of 5.7 mV, which the 6 mV row can't carry. The steps from V7 to V9 below, which give the cascodes their headroom, cost 0.65 dB of it.
 
-### The output common mode and the headroom of the common-mode feedback
+### The output common mode and the headroom of the common-mode loop
 
 The controlled folding sources copy the error pair's diode MCD only as well as their drain voltage matches MCD's. With the plain diode MCD sat at its VSG near 1.2 V while M3c sat at 0.46 V, 12 to 27 mV from the edge of saturation, so M3c copied 0.82 to 0.88 of MCD's current and the error pair ran 1.3 to 1.6 to 1 to make up the difference, which put the output common mode 49 to 76 mV above VCM.
 
-The loads of the error pair are now diodes with a cascode on the folding cascodes' bias (MCD with MCDC, MCR with MCRC), as the input of the improved wide-swing mirror is (video-chain thesis, chapter 5, section 1.3.3). MCDC runs at the density of M5, so MCD's drain sits at the folding node's voltage and M3c copies it to within its mismatch. The lower VSG of the shorter folding cascodes gives M3c 150 to 200 mV of headroom, and M23/M24 at 18 fingers bring the error pair's tail M25 to at least 116 mV. The error pair's tail is 300 uA (150 uA in MCD of 6 fingers), so the mirror ratio to M3c is 2 and the error pair's output pole sits near 260 MHz at ss_cold by the sizing, which keeps the common-mode margin at 60.8 deg or more for 0.1 mA of supply. The output common mode now sits within 1.7 mV of VCM at every corner.
+The loads of the error pair are now diodes with a cascode on the folding cascodes' bias (MCD with MCDC, MCR with MCRC), as the input of the improved wide-swing mirror is (video-chain thesis, chapter 5, section 1.3.3). MCDC runs at the density of M5, so MCD's drain sits at the folding node's voltage and M3c copies it to within its mismatch. The error pair's tail is 300 uA (150 uA in MCD of 6 fingers), so the mirror ratio to M3c is 2, and M23/M24 have 18 fingers. The output common mode now sits within 1.8 mV of VCM at every corner.
 
-tests/test_headroom.py runs tests/cases/fda_headroom.sp at every locked corner with the kit's corner files and holds every device of the common-mode feedback at 100 mV or more. The figures below are |VDS| minus |VDSAT| in mV of the first finger of each device (the same run, 2026-12-23).
+Every device of the common-mode loop keeps 100 mV: the error pair, its tail and loads, the folding sources, and the stages that the loop shares with the differential signal (the folding and sink cascodes, the sinks, the class-AB control and the output devices). Three changes set the stack to do that at every corner:
+
+- The cascode bias diode MPC runs at L = 2.8 um instead of 3, which moves about 35 mV from the folding sources to their cascodes, so M5 keeps 115 mV at ff_hot and M3c 131 mV at ss_cold.
+- The NMOS mirrors run at 5 uA a finger instead of 10 (the sinks M9/M10 have 40 fingers, M0 and M25 60), which takes about 45 mV off the sinks' VDSAT.
+- MBC runs at L = 3 um instead of 4, which gives that room to the sink cascode. Its source follows MBC (in strong inversion) while its drain follows the gate of M22 (L = 0.5 um), and the two move apart with temperature, so without the wider sinks no setting of MBC gave both M9 (least at fs_cold) and M7 (least at sf_hot) 100 mV.
+
+tests/test_headroom.py runs tests/cases/fda_headroom.sp at every locked corner with the kit's corner files and holds every device of the loop, and the tail M0, at 100 mV or more. The figures below are |VDS| minus |VDSAT| in mV of the first finger of each device (titlay.bench with the kit's corner files, 2026-12-23, the sizes of this page).
 
 | device | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| M23, M24 | 1126 | 890 | 1364 | 917 | 946 | 1158 | 1097 |
-| M25 | 302 | 147 | 462 | 146 | 211 | 497 | 116 |
-| MCD, MCR | 188 | 192 | 183 | 159 | 218 | 190 | 188 |
-| MCDC, MCRC | 695 | 495 | 860 | 971 | 390 | 546 | 812 |
-| M3c, M4c | 182 | 180 | 181 | 153 | 202 | 183 | 180 |
-| M3f, M4f | 327 | 358 | 293 | 270 | 374 | 361 | 291 |
-| M5 | 415 | 189 | 608 | 710 | 80 | 261 | 540 |
-| M7 | 406 | 277 | 506 | 655 | 128 | 38 | 743 |
-| M9 | 204 | 203 | 205 | 148 | 250 | 278 | 125 |
-| M0 | 371 | 236 | 514 | 199 | 299 | 586 | 169 |
-| M17a, M18a | 981 | 700 | 1287 | 422 | 933 | 1455 | 517 |
-| M21a, M22a | 1395 | 1171 | 1610 | 1292 | 1179 | 1485 | 1296 |
+| M23 | 1127 | 887 | 1369 | 916 | 944 | 1160 | 1096 |
+| M25 | 361 | 222 | 506 | 191 | 285 | 572 | 160 |
+| MCD | 163 | 156 | 167 | 137 | 183 | 158 | 166 |
+| MCDC | 725 | 538 | 882 | 995 | 430 | 584 | 836 |
+| M3c | 154 | 145 | 160 | 131 | 168 | 148 | 158 |
+| M3f | 300 | 325 | 272 | 249 | 341 | 327 | 271 |
+| M5 | 443 | 225 | 630 | 733 | 115 | 297 | 562 |
+| M7 | 474 | 358 | 563 | 709 | 210 | 124 | 795 |
+| M9 | 198 | 202 | 194 | 142 | 247 | 274 | 120 |
+| M17a | 979 | 698 | 1290 | 418 | 932 | 1475 | 515 |
+| M18a | 979 | 702 | 1285 | 431 | 930 | 1452 | 537 |
+| M21a | 1394 | 1172 | 1610 | 1292 | 1179 | 1484 | 1297 |
+| M22a | 1530 | 1326 | 1729 | 1401 | 1331 | 1654 | 1402 |
+| M0 | 430 | 311 | 558 | 244 | 372 | 660 | 213 |
 
-Two devices of the stages that both loops share stay under 100 mV: M7 at sf_hot (38 mV) and M5 at ff_hot (80 mV). The sink cascode's source follows the bias diode MBC (L = 4 um, in strong inversion) while its drain follows the gate of M22 (L = 0.5 um), and the two move apart with temperature, so no setting of MBC gives both M9 and M7 100 mV at every corner. Both devices stay in saturation, and the gain and margins at those corners hold (above). The table's columns for M5 to M22 are not held by a test.
+The sizing script prints its own estimate of the same headroom at every corner (common_mode_headroom, with the body effect of the cascodes and of the error pair), and tests/test_headroom.py holds it within 25 % of the simulation at tt for M3c, M25, M5, M7 and M9.
 
-The sizing script prints its own estimate of the same headroom at every corner (common_mode_headroom, with the body effect of the cascodes and of the error pair). At tt it gives 197 mV for M3c and 305 mV for M25, against 182 and 302 mV simulated, and tests/test_headroom.py holds both within 25 %.
+These figures hold for VCM at VDD/2. tests/test_headroom.py also runs the deck at ss_cold and fs_cold with VCM 50 mV under and 300 mV over VDD/2, where every device keeps 100 mV and the output common mode stays within 20 mV. Further down the error pair's tail runs out: in a run of the same deck at five corners (2026-12-23, not in the tests), M25 kept 87 mV at fs_cold with VCM 100 mV under VDD/2, 19 mV at 200 mV under, and went into triode at 300 mV under, where the output common mode missed VCM by 33 mV. The amplifier's VCM range is therefore VDD/2 - 50 mV to VDD/2 + 300 mV.
 
-A 4 Vpp differential output at 1 MHz (tests/cases/fda_swing_headroom.sp, the follower of the step bench with a sine in the feedback paths, run once with titlay.bench and the kit's corner files) leaves M3c and M4c at least 171.5 mV at ss_hot and 193.3 mV at ff_hot over the last two of five periods. The least falls about 40 ns after the falling zero crossing of the output, where the compensation current into the folding node is largest, not at the peaks (182.0 and 177.7 mV at ss_hot).
+A 4 Vpp differential output at 1 MHz (tests/cases/fda_swing_headroom.sp, the follower of the step bench with a sine in the feedback paths, run once with titlay.bench and the kit's corner files) leaves M3c and M4c at least 136.7 mV at ss_hot and 159.8 mV at ff_hot over the last two of five periods, and 140.7 and 153.5 mV at sf_hot and fs_cold. The least falls 35 to 57 ns after the falling zero crossing of the output, where the compensation current into the folding node is largest, not at the peaks (146.9 and 142.9 mV at ss_hot). The same runs read the cascodes too: M5 dips to 68.9 mV at ff_hot and M7 to 100.5 mV at sf_hot over the sine. No row holds the headroom under a signal.
+
+### The cascode bias lines
+
+The gate lines of the cascodes (bpc for M5, M6, MCDC and MCRC, bnc for M7 and M8) are driven by the diodes MPC and MBC at 20 uA, about 19 kOhm for bpc at ss_cold, and carry 70 and 40 fingers of gate. In the common mode the folding nodes drive bpc through the gate-source capacitance of the cascodes, and with the loop's crossing at 31 to 64 MHz that pole came under it and took 6 to 7 deg of common-mode margin (a review run with an ideal capacitor on bpc read 67.4 deg against 60.8 at ss_cold). Each line now has a MIM capacitor of 10 units (about 2 pF) to its rail (CBP to VDD, CBN to VSS). Variant V8 below read 61.2 deg at ss_cold without them and V9 66.2 deg with them (V9 also moves MBC), and the same review run found the differential loop unchanged by 2 pF on bpc (8.00 dB and 66.8 deg at ss_cold on the sizes of V7). With the lines bypassed the sizing's prediction of the common-mode margin, which takes them as AC ground, reads 71.0 deg at tt against 70.1 deg simulated, and tests/test_cmloop.py now holds it within 4 deg on the committed sizes.
 
 ### Attempts
 
-Each line is a run of the seven locked corners on 2026-12-23 of the loop, cmloop, step, supply and startup benches and the headroom deck, with titlay.bench and the headers that signoff writes for each corner. V1 to V5b and V7 are sizes edited for the run (not kept), and V6 and the line after it are the sizing script's output. The sizing script now writes exactly the sizes of V7, whose netlist was compared with the built one and is the same. Each figure is the worst over the seven corners.
+Each line is a run of the seven locked corners on 2026-12-23 of the loop, cmloop, step, supply and startup benches and the headroom deck, with titlay.bench and the headers that signoff writes for each corner. V1 to V5b, V7 and V8 are sizes edited for the run (not kept), and V6, V6b and V9 are the sizing script's output. Each figure is the worst over the seven corners. The headroom columns are the least of M3c, M25 and the cascodes M5 and M7.
 
-| variant | gain margin (dB) | output CM (mV) | M3c (mV) | M25 (mV) | cm margin (deg) | why it was left |
-|---|---|---|---|---|---|---|
-| sizes of 964adba | 1.10 | 75.5 | 13.8 | 46.1 | 67.2 | the issue's starting point |
-| V1: cascodes at L = 0.5 um, 20 fingers | 5.37 | 45.9 | 202 | 35.0 | 66.8 | gain margin short, common mode off |
-| V2: V1 with a 200 uA tail, 200 uA sinks, Cc of 4 units | 7.77 | 52.8 | 155 | 37.5 | 60.4 | common mode off, M25 short, offset estimate 5.7 mV |
-| V3: V2 with cascoded error-pair loads, MP1C and MB1C at L = 0.5 um, M23 of 8 fingers, Cc of 5 units | 9.07 | 3.97 | 153 | 93.0 | 50.7 | offset estimate 5.7 mV, M25 short |
-| V4: V3 with a 300 uA tail, 350 uA folding sources, a pair of 48 fingers, Cc of 7 units | 7.53 | 4.24 | 153 | 93.1 | 49.9 | M25 short |
-| V5a: V4 with M23 of 10 fingers | 7.53 | 2.54 | 153 | 106 | 47.9 | common-mode margin thin |
-| V5b: V4 with M23 of 12 fingers, Cc of 8 units | 8.13 | 1.61 | 153 | 116 | 49.8 | taken into the sizing script |
-| V6: sizing script, offset target 4.5 mV (pair of 40, Cc of 8 units) | 8.76 | 1.54 | 153 | 116 | 49.6 | offset -5.49 to 5.29 mV in signoff run |
-| sizing script, offset target 4.0 mV (pair of 58, Cc of 9 units) | 8.00 | 1.73 | 153 | 116 | 52.7 | common-mode margin under the stretch row's 60 deg at four corners |
-| V7: as above with a 300 uA error pair tail, mirror ratio 2 (MCD of 6, M23 of 18 fingers) | 8.00 | 1.73 | 153 | 116 | 60.8 | committed (2.60 mA at ff_cold) |
+| variant | gain margin (dB) | output CM (mV) | M3c (mV) | M25 (mV) | M5, M7 (mV) | cm margin (deg) | why it was left |
+|---|---|---|---|---|---|---|---|
+| sizes of 964adba | 1.10 | 75.5 | 13.8 | 46.1 | 145, 93 | 67.2 | the starting point |
+| V1: cascodes at L = 0.5 um, 20 fingers | 5.37 | 45.9 | 202 | 35.0 | 77, 13 | 66.8 | gain margin short, common mode off |
+| V2: V1 with a 200 uA tail, 200 uA sinks, Cc of 4 units | 7.77 | 52.8 | 155 | 37.5 | 83, 29 | 60.4 | common mode off, M25 short, offset estimate 5.7 mV |
+| V3: V2 with cascoded error-pair loads, MP1C and MB1C at L = 0.5 um, M23 of 8 fingers, Cc of 5 units | 9.07 | 3.97 | 153 | 93.0 | 80, 39 | 50.7 | offset estimate 5.7 mV, M25 short |
+| V4: V3 with a 300 uA tail, 350 uA folding sources, a pair of 48 fingers, Cc of 7 units | 7.53 | 4.24 | 153 | 93.1 | 80, 38 | 49.9 | M25 short |
+| V5a: V4 with M23 of 10 fingers | 7.53 | 2.54 | 153 | 106 | 80, 38 | 47.9 | common-mode margin thin |
+| V5b: V4 with M23 of 12 fingers, Cc of 8 units | 8.13 | 1.61 | 153 | 116 | 80, 38 | 49.8 | taken into the sizing script |
+| V6: sizing script, offset target 4.5 mV (pair of 40, Cc of 8 units) | 8.76 | 1.54 | 153 | 116 | 80, 38 | 49.6 | offset -5.49 to 5.29 mV in a signoff run |
+| V6b: sizing script, offset target 4.0 mV (pair of 58, Cc of 9 units) | 8.00 | 1.73 | 153 | 116 | 80, 38 | 52.7 | common-mode margin under the stretch row at four corners |
+| V7: V6b with a 300 uA error pair tail, ratio 2 (MCD of 6, M23 of 18 fingers) | 8.00 | 1.73 | 153 | 116 | 80, 38 | 60.8 | M5 and M7 short (a review finding) |
+| V8: V7 with NMOS mirrors at 5 uA a finger, MPC at L = 2.8 um, MBC at L = 3.5 um | 7.56 | 1.44 | 129 | 161 | 116, 79 | 61.2 | M7 short |
+| V9: V8 with MBC at L = 3 um and the bias lines bypassed | 7.35 | 1.78 | 131 | 160 | 115, 124 | 66.2 | committed |
 
 ### Corner crossing
 
-At fs, -55 C and 2.97 V with the MIM and resistors low, which no locked corner has, the same benches read a gain of 86.9 dB, 151.6 MHz, 67.5 deg and a gain margin of 7.94 dB at 668 MHz, settling of 23.0 ns, 2.25 mA, an output common mode 0.28 mV from VCM, a common-mode margin of 61.2 deg and a common-mode gain margin of 17.1 dB, and the same headroom as fs_cold (titlay.bench with the kit's combined files, 2026-12-23). The gain margin there is 0.06 dB under the least of the locked corners, and it is the least of all the runs of this page.
+At fs, -55 C and 2.97 V with the MIM and resistors low, which no locked corner has, the same benches read a gain of 86.3 dB, 153.7 MHz, 68.3 deg and a gain margin of 7.16 dB at 661 MHz, settling of 22.6 ns, 2.27 mA, an output common mode 1.02 mV from VCM, a common-mode margin of 66.5 deg and a common-mode gain margin of 18.9 dB, and the same headroom as fs_cold (titlay.bench with the kit's combined files, 2026-12-23). The gain margin there is 0.19 dB under the least of the locked corners, and it is the least of all the runs of this page. The other crossings (study:crossings) are not run yet. A review run at fs, 2.97 V and 125 C on the sizes of V7 found M5 at 22 mV, so that crossing needs a run on these sizes.
 
 ### Quartered tail
 
-With M0 at 7 of its 30 fingers (70 uA) the schematic keeps its operating point. At tt the UGF falls to 28.7 MHz and the 0.1 % settling rises to 122.7 ns, so the ugf and settling rows catch the fault, and tests/test_fda.py holds the UGF within 25 % of gm1 / (2 pi Cc) of the smaller tail. The output common mode after the all-zero start sits 74.3 mV from VCM at tt and 57.2 and 56.3 mV at ss_cold and fs_cold, under the 100 mV that the fault's second simulation asks for (titlay.bench with the kit's corner files, 2026-12-23). The error pair must unbalance to take the controlled folding sources from 300 uA down to about 185 uA, and that is the whole of this error now that the loads copy exactly. misses:fda_quartered_tail_common_mode is closed, and tests/test_fda.py runs the case as a plain test.
+With M0 at 15 of its 60 fingers the schematic keeps its operating point. At tt the UGF falls to 30.8 MHz and the 0.1 % settling rises to 114.2 ns, so the ugf and settling rows catch the fault, and tests/test_fda.py holds the UGF within 25 % of gm1 / (2 pi Cc) of the smaller tail. The output common mode after the all-zero start sits 73.2 mV from VCM at tt and 57.2 and 56.8 mV at ss_cold and fs_cold, under the 100 mV that the fault's second simulation asks for (titlay.bench with the kit's corner files, 2026-12-23). The error pair must unbalance to take the controlled folding sources from 300 uA down to about 185 uA, and that is the whole of this error now that the loads copy exactly. misses:fda_quartered_tail_common_mode is closed, and tests/test_fda.py runs the case as a plain test.
 
 ### What the repair costs
 
-- The common-mode margin fell from 67.2 to 60.8 deg, because the compensation capacitance per milliampere of tail fell and the error pair's gm rose with its fingers. The larger error pair tail (300 uA) bought back 8 deg of it and costs 0.1 mA, so the supply current at ff_cold rose from 2.52 to 2.60 mA.
-- The UGF at ss_hot fell from 83.8 to 66.8 MHz, under the budget's 80 MHz and over the 50 MHz row, and settling at ss_hot rose from 33.4 to 34.3 ns.
-- The offset rose from -3.83..3.61 to -4.33..4.75 mV, because gm1 fell against the loads. The estimate read 3.98 mV, 19 % under the simulated 4.75 mV.
-- The DC gain at ff_hot fell from 77.4 to 76.6 dB.
-- The budget's stage table in the architecture (tail 400 uA, folding sources 300 uA, sinks 100 uA, a plain diode load for the error pair) no longer describes the design.
+- The gain margin is 7.35 dB at worst, against the budget's 10 dB.
+- The UGF at ss_hot fell from 83.8 to 67.2 MHz, under the budget's 80 MHz and over the 50 MHz row, and settling at ss_hot rose from 33.4 to 34.1 ns.
+- The supply current at ff_cold rose from 2.52 to 2.61 mA, most of it the larger error pair.
+- The common-mode margin fell from 67.2 to 66.2 deg at ss_cold, with the bias lines bypassed. Without the bypass it would be 60.8 deg.
+- The DC gain at ff_hot fell from 77.4 to 77.1 dB.
+- Two MIM capacitors of about 2 pF each (10 units of 100 um2 of plate, 2,000 um2 in all) join the floorplan.
+- The budget's stage table in the architecture (tail 400 uA, folding sources 300 uA, sinks 100 uA, a plain diode load for the error pair, no bypass of the bias lines) no longer describes the design.
 
 ### The common-mode loop before this repair
 
 The common-mode loop runs from the sense node through the error pair M23/M24 and its loads into the controlled folding sources M3c/M4c, and from the folding nodes through the same Miller-compensated stages as the differential signal. benches/fda/cmloop.sp opens it with Tian's injection in the wires from OUTP to CMSP and from OUTM to CMSM, with the differential loop closed, and prints the least margin over every fall of the loop gain through 0 dB.
 
-In the first sizing (kept as tests/cases/fda_sizes_first.toml, with the cascodes of the error pair's loads added at that sizing's density so that the current description can draw it) the diode MCD (5 fingers at L = 2 um, 50 uA) drove the gates of 50 folding fingers at L = 2 um. Its pole sat near 26 MHz at tt, right at the loop's crossing, and the margin was 10.5 to 27.6 deg over the corners. The error pair's tail then went from 100 uA to 200 uA and the PMOS mirrors from L = 2 um to L = 1 um, which lifted that pole near 200 MHz and gave 67.2 to 74.4 deg, at the cost of M3c running at the edge of saturation, which this page's repair removes.
+In the first sizing (kept as tests/cases/fda_sizes_first.toml, with the cascodes of the error pair's loads and the bypass capacitors of the bias lines added so that the current description can draw it) the diode MCD (5 fingers at L = 2 um, 50 uA) drove the gates of 50 folding fingers at L = 2 um. Its pole sat near 26 MHz at tt, right at the loop's crossing, and the margin was 10.5 to 27.6 deg over the corners. The error pair's tail then went from 100 uA to 200 uA and the PMOS mirrors from L = 2 um to L = 1 um, which lifted that pole near 200 MHz and gave 67.2 to 74.4 deg, at the cost of M3c running at the edge of saturation, which this page's repair removes.
 
 Note that the loop gain reads about 30 to 46 dB at DC with a phase of -180 deg. Once the sense wires are opened, the input pair's own common-mode path through the unity-feedback wires is regenerative, and the opened loop has a right-half-plane pole near 0.5 MHz. The closed loop is stable, because the sense path's transconductance is far larger than that of the tail's output conductance, and the loop gain gains phase from that pole before it crosses. The bench reads the margin and the gain margin from -180 deg.
 
 **Second simulation.** tests/cases/fda_cmstep.sp steps VCM by 20 mV at unity differential feedback, and tests/test_cmloop.py turns the overshoot of the sense node into a two-pole margin, within 0.75 to 1.33 of cmloop's margin, on the committed sizes and on the first sizes.
 
-**Prediction.** blocks/fda/sizing.py predicts the loop's crossing and margin from the tables, with the first-stage outputs as the dominant pole, the cmd pole, the output and sink poles, and the sense node's pole-zero pair. tests/test_cmloop.py holds the crossing within a factor of 1.6 and the margin within 12 deg at tt on both sizings, and shows that a prediction without the cmd pole misses the first sizing. At ss_cold the prediction reads 70.0 deg against 60.8 deg simulated, because it leaves out the input pair's regenerative path, the bias nodes and the inner resonance of the compensation.
+**Prediction.** blocks/fda/sizing.py predicts the loop's crossing and margin from the tables, with the first-stage outputs as the dominant pole, the cmd pole, the pole at the source of MCD's cascode, the output and sink poles, and the sense node's pole-zero pair. tests/test_cmloop.py holds the crossing within a factor of 1.6 and the margin within 12 deg at tt on both sizings (4 deg on the committed sizes), and shows that a prediction without the cmd pole misses the first sizing. The first sizing reads 23.6 deg against 31.1 deg predicted, which is the regenerative path and the bias nodes that the prediction leaves out. At ss_cold on the committed sizes the prediction reads 68.4 deg against 66.2 deg simulated.
 
 **Full scale.** tests/test_fda.py copies MCD with its cascode at the whole 300 uA tail onto a replica of M3c whose drain sits at the amplifier's folding node at each locked corner (process, supply and temperature, not the passive corners), and holds it at 1.5 times the 300 uA need or more.
