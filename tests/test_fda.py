@@ -149,6 +149,18 @@ def test_class_ab_with_equal_sides_balances():
     assert output == pytest.approx(4e-6 * 25 * 5.0)
 
 
+def test_device_longer_than_the_tables_takes_the_row_at_equal_current_per_square():
+    # a 4 um device at 20 uA stands as the 2 um row at 40 uA, in both lookups
+    n = sizing.tables.load("sky130A", "nmos_hv", "tt")
+    long = {"x": (5.0, 4.0, 1)}
+    short = {"x": (5.0, 2.0, 1)}
+    assert sizing._table_row(4.0, 20e-6, 1) == (2.0, pytest.approx(40e-6 / 5.0))
+    assert sizing._below(n, long, "x", 20e-6, 1.5) == pytest.approx(sizing._below(n, short, "x", 40e-6, 1.5))
+    assert sizing._small_signal(n, long, "x", 20e-6, 1.0, 0.3)["gmb"] == pytest.approx(
+        sizing._small_signal(n, short, "x", 40e-6, 1.0, 0.3)["gmb"])
+    assert sizing._below(n, long, "x", 20e-6, 1.5) != pytest.approx(sizing._below(n, short, "x", 10e-6, 1.5))
+
+
 def test_headroom_flags_a_short_path():
     sizes = sizes_of()
     rows = sizing.headroom(sizes)

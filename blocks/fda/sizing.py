@@ -286,11 +286,21 @@ def _gds(point, vds):
     return tables.gds_at(point["row"], vds) * point["width"]
 
 
-def _long(table, length, current, fingers):
-    """A device longer than the tables: the L = 2 um row of equal current per square."""
+def _table_row(length, current, fingers):
+    """(L of the tables' row, current per um) that stands for a device.
+
+    A device longer than the tables takes the L = 2 um row at equal
+    current per square.
+    """
     if length <= 2.0:
-        return _point(table, length, current, fingers)
-    return _point(table, 2.0, current * length / 2.0, fingers)
+        return length, current / (fingers * FINGER_W)
+    return 2.0, current * length / 2.0 / (fingers * FINGER_W)
+
+
+def _long(table, length, current, fingers):
+    """A device, or one longer than the tables by _table_row."""
+    row_l, id_w = _table_row(length, current, fingers)
+    return _point(table, row_l, id_w * fingers * FINGER_W, fingers)
 
 
 def _device(table, sizes, name, current):
@@ -443,8 +453,7 @@ def _small_signal(table, sizes, name, current, vds, vsb=0.0):
     width = point["width"]
     gmb = 0.0
     if vsb > 0:
-        _, slope = table.body_vgs(min(length, 2.0), current * min(length, 2.0) / length / width,
-                                    min(vsb, tables.BODY_VSB[-1]))
+        _, slope = table.body_vgs(*_table_row(length, current, count), min(vsb, tables.BODY_VSB[-1]))
         gmb = slope * point["gm"]
     cgd = point["row"]["cgd_w"] * width
     return {"gm": point["gm"], "gmb": gmb, "gds": _gds(point, max(vds, tables.LOW_VDS[0])),
@@ -638,8 +647,9 @@ def predict_cm(sizes, corner, folder=None):
     c_cmd = mcd["cgg"] + 2 * m3c["cgg"] + mcdc["cdd"] + m23["cdd"]
     cmd_pole = mcd["gm"] / (2 * math.pi * c_cmd)
 
-    # MCD's current reaches cmd through its cascode, whose source node
-    # holds MCD's drain and the cascode's own gate-source capacitance
+    # MCD's current reaches cmd through its cascode, whose source node holds
+    # MCD's drain, the cascode's gate-source capacitance and its source
+    # junction (taken as its drain's, as in _small_signal)
     c_cascode = mcd["cdd"] + mcdc["cgs"] + mcdc["cdd"]
     cascode_pole = mcdc["gm"] / (2 * math.pi * c_cascode)
 
@@ -763,8 +773,7 @@ def _below(table, sizes, name, current, gate):
     tables' top VSB the slope there stands.
     """
     _, length, count = sizes[name]
-    base = min(length, 2.0)
-    id_w = current * base / length / (count * FINGER_W)
+    base, id_w = _table_row(length, current, count)
     height = gate - table.at_current(base, id_w)["vgs_v"]
     for _ in range(40):
         top = tables.BODY_VSB[-1]
