@@ -97,11 +97,35 @@ def test_pair_is_the_least_even_count_that_meets_the_offset(monkeypatch):
 def test_compensation_is_the_most_that_meets_the_ugf():
     sizes, _, record = sizing.choose()
     units = record["compensation_units"]
+    assert units % 2 == 0
     assert record["ugf_ss_hot"] >= sizing.UGF_SS_HOT
+
+    # the next even count misses the target
     more = dict(sizes)
     for name in ("ccpa", "ccpb", "ccna", "ccnb"):
-        more[name] = (10.0, 10.0, units + 1)
+        more[name] = (sizing.CAP_SIDE, sizing.CAP_SIDE, units + 2)
     assert sizing.predict(more, "ss_hot")["ugf_mhz"] * 1e6 < sizing.UGF_SS_HOT
+
+
+def test_committed_match_groups_are_even():
+    sizes = sizes_of()
+    sizing.check_even(sizes)
+    assert {name for group in sizing.EVEN_GROUPS for name in group} >= {"m3f", "mcdc", "ccpa", "csp"}
+
+
+@pytest.mark.parametrize("name", ["m4f", "mcrc", "ccnb", "csm"])
+def test_odd_device_of_a_match_group_is_refused(name):
+    sizes = sizes_of()
+    w, l, m = sizes[name]
+    sizes[name] = (w, l, m + 1)
+    with pytest.raises(sizing.SizingError, match=rf"^{name} \(m = {m + 1}\) must have an even m"):
+        sizing.check_even(sizes)
+
+
+def test_lone_output_devices_may_be_odd():
+    sizes = sizes_of()
+    assert sizes["m21a"][2] % 2 == 1
+    sizing.check_even(sizes)
 
 
 @pytest.mark.parametrize("change, larger", [("m21a", "top"), ("m22a", "bottom")])
@@ -383,7 +407,7 @@ def test_quartered_tail_keeps_the_common_mode(quartered):
 
 @pytest.mark.parametrize("full_scale, fails", [(2.0, False), (2.01, True)])
 def test_controlled_full_scale_at_its_limit(monkeypatch, full_scale, fails):
-    # a ratio of 2 from a 300 uA tail reaches exactly twice the 300 uA need
+    # a ratio of 2 from a 310 uA tail reaches exactly twice the 310 uA need
     monkeypatch.setattr(sizing, "FULL_SCALE", full_scale)
     if fails:
         with pytest.raises(sizing.SizingError, match="full scale"):

@@ -35,17 +35,22 @@ VDD_LOW = 2.97
 # -180 deg point by about gm1 / (gm5 + gm7).
 TAIL = 300e-6
 FOLD = 350e-6
-FIXED = 50e-6
 SINK = FOLD - TAIL / 2
 OUTPUT = 500e-6
 REPLICA = IBIAS
 
+# The fixed part of each folding source stays at most 50 uA and a sixth of
+# the fold, and the layout's array needs an even count of its fingers, so it
+# takes 4 fingers of 10 uA. The controlled part carries the other 310 uA.
+FIXED = 40e-6
+
 # Error pair of the common-mode loop. Its diode MCD carries half of CM_TAIL
 # and the controlled folding sources mirror it, so their full scale is
 # CM_TAIL times the mirror ratio and must reach FULL_SCALE times their need.
-# 300 uA keeps the ratio at 2, so the diode's pole stays well above the
-# loop's crossing with the folding sources' gates on it.
-CM_TAIL = 300e-6
+# A tail equal to the controlled part keeps the ratio at 2, so the diode's
+# pole stays well above the loop's crossing with the folding sources' gates
+# on it.
+CM_TAIL = FOLD - FIXED
 FULL_SCALE = 1.5
 
 # Targets of the solve. The offset target sits under the 6 mV row, because
@@ -62,17 +67,22 @@ GAIN_MARGIN_DB = 9.0
 PAIR_L = 1.0
 PAIR_FINGERS_MAX = 64
 
-# compensation: 10 um square MIM units, the same count on each side
-CAP_SIDE = 10.0
+# Compensation in square MIM units, the same even count on each side. The
+# unit is 10.6 um, so that an even count lands near the Cc that the UGF
+# target asks for (8 units, 899 um2).
+CAP_SIDE = 10.6
 CAP_UNITS_MAX = 16
 
-# bypass of each cascode bias line to its rail, in compensation units
+# bypass of each cascode bias line to its rail, in 10 um units
+BYPASS_SIDE = 10.0
 BYPASS_UNITS = 10
 
 # common-mode sense: 200 kOhm of res_high_po on each side, 0.25 pF across it
+# in 2 MIM units
 SENSE_R = 200e3
 SENSE_UNITS = 8
 SENSE_C = 0.25e-12
+SENSE_C_UNITS = 2
 RESISTOR_W = 0.69
 
 # Mirror references: (L, fingers) that carry IBIAS or a set current. The
@@ -110,6 +120,25 @@ FIXED_SIZES = {
 }
 
 
+# Match groups of the layout. Each is a common-centroid array, so every
+# device in it needs an even m. M21 and M22 are lone devices, each in its
+# own ring.
+EVEN_GROUPS = (
+    ("m1", "m2"),
+    ("m3f", "m4f", "m3c", "m4c"),
+    ("m5", "m6"),
+    ("m7", "m8"),
+    ("m9", "m10"),
+    ("m18a", "m18b"),
+    ("m23", "m24"),
+    ("mcd", "mcr"),
+    ("mcdc", "mcrc"),
+    ("ccpa", "ccna"),
+    ("ccpb", "ccnb"),
+    ("csp", "csm"),
+)
+
+
 def fixed(name):
     """(L, fingers) of a device of plain choice."""
     for names, size in FIXED_SIZES.items():
@@ -136,6 +165,20 @@ def fingers_for(current, reference_current, reference_fingers):
         raise SizingError(f"{current * 1e6:g} uA is no whole number of fingers of a mirror "
                           f"that carries {reference_current * 1e6:g} uA in {reference_fingers}")
     return whole
+
+
+def even_fingers_near(current, reference_current, reference_fingers):
+    """The even count of fingers whose current density lies nearest the reference's."""
+    return max(2, 2 * round(current / reference_current * reference_fingers / 2))
+
+
+def check_even(sizes):
+    """Refuse sizes that give a device of a match group an odd m."""
+    odd = [name for group in EVEN_GROUPS for name in group if sizes[name][2] % 2]
+    if odd:
+        listed = ", ".join(f"{name} (m = {sizes[name][2]})" for name in odd)
+        raise SizingError(f"{listed} must have an even m, because the layout centres "
+                          f"every match group in a common-centroid array")
 
 
 def choose(folder=None):
@@ -173,8 +216,13 @@ def choose(folder=None):
     # cascodes at the density of the bias references' cascodes
     cascode_l, cascode_ref = CASCODE
     for name, current in (("mb1c", IBIAS), ("mp1c", IBIAS), ("m5", SINK), ("m6", SINK), ("m7", SINK),
-                          ("m8", SINK), ("mcdc", CM_TAIL / 2), ("mcrc", CM_TAIL / 2)):
+                          ("m8", SINK)):
         sizes[name] = (FINGER_W, cascode_l, fingers_for(current, IBIAS, cascode_ref))
+
+    # The error pair's load cascodes would need 15.5 fingers at that density,
+    # so they take the nearest even count.
+    for name in ("mcdc", "mcrc"):
+        sizes[name] = (FINGER_W, cascode_l, even_fingers_near(CM_TAIL / 2, IBIAS, cascode_ref))
 
     for names, (length, count) in FIXED_SIZES.items():
         for name in names:
@@ -197,7 +245,7 @@ def choose(folder=None):
     for name in ("ccpa", "ccpb", "ccna", "ccnb"):
         sizes[name] = (CAP_SIDE, CAP_SIDE, compensation)
     for name in ("cbp", "cbn"):
-        sizes[name] = (CAP_SIDE, CAP_SIDE, BYPASS_UNITS)
+        sizes[name] = (BYPASS_SIDE, BYPASS_SIDE, BYPASS_UNITS)
 
     # A larger pair raises gm1 and only lowers the gain margin, so a short
     # margin is not solved here but refused.
@@ -211,10 +259,12 @@ def choose(folder=None):
     typical = tables.passives(KIT, "typical", folder)
     unit_r = SENSE_R / SENSE_UNITS
     unit_l = (unit_r - typical["r_end"]) / typical["r_per_um"]
-    side = math.sqrt(SENSE_C / typical["c_per_um2"])
+    side = round(math.sqrt(SENSE_C / SENSE_C_UNITS / typical["c_per_um2"]), 1)
     for name in ("csp", "csm"):
-        sizes[name] = (round(side, 0), round(side, 0), 1)
+        sizes[name] = (side, side, SENSE_C_UNITS)
     resistor = {"w": RESISTOR_W, "l": round(unit_l), "units": SENSE_UNITS}
+
+    check_even(sizes)
     return sizes, resistor, record
 
 
@@ -223,9 +273,10 @@ def solve_pair(sizes, folder, record):
 
     The pair's own mismatch sets its least area. The loads' mismatch comes to
     the input divided by gm1, so a larger pair also shrinks their part of the
-    offset. The compensation then takes the largest Cc whose UGF = gm1 /
-    (2 pi Cc) still reaches the target at ss_hot with cap high, which gives
-    the most phase margin. Where the margin falls short, the pair grows.
+    offset. The compensation then takes the largest even count of units
+    whose UGF = gm1 / (2 pi Cc) still reaches the target at ss_hot with cap
+    high, which gives the most phase margin. Where the margin falls short,
+    the pair grows.
     """
     mismatch = tables.mismatch(KIT, "nmos_hv", folder)
     least_area = (mismatch.pelgrom_a(PAIR_L) / PAIR_SIGMA_MV) ** 2
@@ -241,7 +292,7 @@ def solve_pair(sizes, folder, record):
         if offset_3sigma_mv(trial, folder)["offset_3sigma_mv"] > OFFSET_3SIGMA_MV:
             continue
         gm1 = hot.at_current(PAIR_L, TAIL / 2 / (count * FINGER_W))["gm_w"] * count * FINGER_W
-        units = min(math.floor(gm1 / (2 * math.pi * UGF_SS_HOT * 2 * unit)), CAP_UNITS_MAX)
+        units = min(2 * math.floor(gm1 / (2 * math.pi * UGF_SS_HOT * 2 * unit) / 2), CAP_UNITS_MAX)
         if units < least_units:
             continue
         for name in ("ccpa", "ccpb", "ccna", "ccnb"):
@@ -657,8 +708,8 @@ def predict_cm(sizes, corner, folder=None):
     gain = transconductance * stage["r1"] * stage["gm2"] / stage["gds2"]
     first_pole = 1 / (2 * math.pi * stage["r1"] * stage["gm2"] / stage["gds2"] * stage["cc"])
 
-    w, l, _ = sizes["csp"]
-    shunt = cap * w * l
+    w, l, units = sizes["csp"]
+    shunt = cap * w * l * units
     sense_zero = 1 / (2 * math.pi * SENSE_R * shunt)
     sense_pole = 1 / (2 * math.pi * SENSE_R * (shunt + m23["cgg"] / 2))
     poles = (first_pole, cmd_pole, cascode_pole, stage["output_pole"], stage["sink_pole"])
