@@ -1,14 +1,26 @@
 PYTHON ?= python3
 KITS := sky130A ihp-sg13g2
-CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml signoff/fda_sky130.toml
+CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml signoff/fda_sky130.toml \
+	signoff/fda_groups_sky130.toml signoff/fda_groups_sg13g2.toml
 SOURCES := $(shell find titlay -name '*.py')
+FDA := --block blocks/fda/description.py --sizes blocks/fda/sizes_sky130A.toml
 
-.PHONY: all check test geometry signoff pending lock clean tables sizes
+.PHONY: all check test geometry capacitance signoff pending lock clean tables sizes
 
-all: $(foreach kit,$(KITS),build/$(kit)/.built) build/sky130A/spice/fda.spice
+all: $(foreach kit,$(KITS),build/$(kit)/.built build/$(kit)/.patterns) build/sky130A/.fda_groups \
+	build/sky130A/spice/fda.spice
 
 build/%/.built: $(SOURCES)
 	$(PYTHON) -m titlay.build --kit $* --out build/$*
+	touch $@
+
+# one small group of each pattern, and every group of the amplifier, as cells
+build/%/.patterns: $(SOURCES)
+	$(PYTHON) -m titlay.build --kit $* --out build/$* --patterns
+	touch $@
+
+build/sky130A/.fda_groups: blocks/fda/description.py blocks/fda/sizes_sky130A.toml $(SOURCES)
+	$(PYTHON) -m titlay.build --kit sky130A --out build/sky130A $(FDA)
 	touch $@
 
 # the amplifier's netlist comes from its description until the schematic exists
@@ -24,7 +36,20 @@ test: all
 
 # rings, dummies and centroids of every built cell against its description
 geometry: all
-	$(foreach kit,$(KITS),$(PYTHON) -m titlay.geometry --kit $(kit) build/$(kit)/gds/*.gds &&) true
+	$(foreach kit,$(KITS),$(PYTHON) -m titlay.geometry --kit $(kit) \
+	  $$(ls build/$(kit)/gds/*.gds | grep -v -e /pattern_ -e /fda_) && \
+	  $(PYTHON) -m titlay.geometry --kit $(kit) --patterns \
+	  $$(ls build/$(kit)/gds/pattern_*.gds | grep -v _placed) &&) \
+	$(PYTHON) -m titlay.geometry --kit sky130A $(FDA) $$(ls build/sky130A/gds/fda_*.gds | grep -v _placed)
+
+# extracted capacitance of the mirrored nets of every matched group cell
+MATCHED_FDA := fda_pair fda_fold fda_fold_cascode fda_sum_cascode fda_sink fda_ab_nmos \
+	fda_error_pair fda_error_load fda_error_cascode
+MATCHED_PATTERNS := pattern_pair pattern_rail_pair pattern_stack pattern_four
+capacitance: all
+	$(PYTHON) -m titlay.capacitance --kit sky130A --config signoff/fda_groups_sky130.toml $(FDA) $(MATCHED_FDA)
+	$(PYTHON) -m titlay.capacitance --kit ihp-sg13g2 --config signoff/fda_groups_sg13g2.toml --patterns \
+	  $(MATCHED_PATTERNS)
 
 # every configuration runs even when one fails, and the target fails after
 signoff: all
@@ -40,7 +65,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-check: pending test geometry signoff
+check: pending test geometry capacitance signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -10,10 +10,12 @@ Review benches on the sized schematic then found the two faults of the
 gain-margin repair (the rows headed "Review benches"), and one reviewer who
 had no part in that repair read it against the requirements and the plan,
 with runs of its own, and gave the five rows headed "Review of the repair".
-This table keeps every finding with the test or run that covers it. The
-amplifier exists as a sized schematic netlist with its loop, step, offset,
-supply, startup and cmloop benches, and has no layout yet. Each row that needs a part
-not built yet stands in signoff/pending under ``fda_sky130:*`` or a row of its
+Findings 23 to 32 came from a probe of the amplifier's groups and a reading
+of the floorplan. This table keeps every finding with the test or run that
+covers it. The amplifier exists as a sized schematic netlist with its loop,
+step, offset, supply, startup and cmloop benches, and every MOS group of it
+is a signed-off cell, placed but not routed. Each row that needs a part not
+built yet stands in signoff/pending under ``fda_sky130:*`` or a row of its
 own. The geometric checks work on MOS cells, and what they still lack for the
 resistor and MIM arrays stands there under ``views:geometry``. The figures of
 the amplifier come from ``signoff run signoff/fda_sky130.toml`` of 2026-12-23
@@ -41,12 +43,13 @@ another run.
      - benches/fda/startup.sp runs an operating point from an all-zero start
        (``.nodeset all=0``) and a ramp of VDD, VCM and IBIAS from 0 V, and our
        own row ``startup`` holds the output common mode within 100 mV of VCM at
-       ss_cold and fs_cold. The schematic gives 0.01 mV at ss_cold and 0.28 mV
-       at fs_cold after both starts (58.4 and 57.6 mV before the gain-margin
-       repair, 14.3 and 11.2 mV before the common-mode loop was mended). The
-       row stays open in signoff/pending until the layout exists. The fixed
-       part of each folding source is 50 uA, under a sixth of 350 uA, against
-       sinks of 200 uA.
+       ss_cold and fs_cold. The schematic gives 0.62 mV at ss_cold and 0.65 mV
+       at fs_cold (signoff run of 2026-12-23 on the even sizes of 08b01bf;
+       0.01 and 0.28 mV on the sizes before them, 58.4 and 57.6 mV before the
+       gain-margin repair, 14.3 and 11.2 mV before the common-mode loop was
+       mended). The row stays open in signoff/pending until the layout
+       exists. The fixed part of each folding source is 40 uA, under a sixth
+       of 350 uA, against sinks of 200 uA.
    * - 2\. The quartered tail leaves no operating point
      - With the tail cut to 100 uA, each folding node carries 50 uA more than
        it can sink at any setting of the old common-mode loop. The fault run
@@ -138,14 +141,17 @@ another run.
      - The pair is sized for a sigma of at most 1.3 mV, near 120 um2 a device
        at L of 1 um or more. The size comes from a measured tt_mm table.
      - The offset row, 30 tt_mm samples of benches/fda/offset.sp on the
-       schematic, gives a 3 sigma from -4.33 to 4.75 mV (signoff run of
-       2026-12-23 on the sizes of the gain-margin repair). The sizing script
-       sizes the pair from tables/sky130A/mismatch_nmos_hv.csv at 58 fingers
-       of W = 5 um, L = 1 um a side (290 um2 a device) and predicts 1.92 mV
-       for the pair and 3.98 mV with the folding sources and the sinks, whose
-       part reaches the input divided by gm1 and now takes most of it. The
-       estimate read 19 % under the simulation, so its target of 4.0 mV sits
-       that far under the row. The row stays open until the layout exists.
+       schematic, gives a 3 sigma from -3.89 to 4.89 mV (signoff run of
+       2026-12-23 on the even sizes of 08b01bf). The sizing script sizes the
+       pair from tables/sky130A/mismatch_nmos_hv.csv at 56 fingers of
+       W = 5 um, L = 1 um a side (280 um2 a device) and predicts 1.95 mV for
+       the pair and 3.99 mV with the folding sources and the sinks, whose
+       part reaches the input divided by gm1 and takes most of it. The
+       estimate read 18 % under the simulation, so its target of 4.0 mV sits
+       that far under the row. 120 samples of each netlist, run once outside
+       signoff, gave a sigma of 1.31 mV on the sizes before and 1.41 mV on
+       these, a difference within the sampling error of 120 samples. The row
+       stays open until the layout exists.
    * - 6\. gm/ID near 11 is not reached at W/L of 40
      - At 200 uA the measured gm was 1.28 mS at tt and 0.97 mS at ss and
        125 C. With 3.5 pF this gives a UGF of only 44 MHz at ss_hot, below
@@ -341,12 +347,12 @@ another run.
      - The controlled part is not made smaller, the fixed part stays at most
        50 uA, the controlled full scale stays at least 1.5 times its need at
        every corner, and every repair reruns startup and the quartered tail.
-     - The controlled part carries 300 uA and the fixed part 50 uA, under
+     - The controlled part carries 310 uA and the fixed part 40 uA, under
        the 200 uA sinks. blocks/fda/sizing.py refuses a mirror ratio whose
        full scale is under 1.5 times the need, and tests/test_fda.py drives a
-       replica of MCD with its cascode at the whole 300 uA tail into a
+       replica of MCD with its cascode at the whole 310 uA tail into a
        replica of M3c whose drain sits at the amplifier's folding node, at
-       all seven corners. Startup reads 0.28 mV at most (row of 100 mV), and
+       all seven corners. Startup reads 0.65 mV at most (row of 100 mV), and
        the quartered tail 74.3 mV of common-mode error at tt (finding 2).
        Stronger-inverted error pairs, tried on the way, failed startup.
    * - 21\. The corner crossings can't see the common-mode loop
@@ -471,15 +477,143 @@ another run.
      - tests/test_headroom.py runs both ends of the range at ss_cold and
        fs_cold. A run of the deck at five corners found M25 at 87 mV with
        VCM 100 mV under VDD/2, outside the stated range.
+   * - 23\. Wells on signal nets were never joined to their source
+     - M17a, M17b and MR17 have their body on xa, xb and rp, and the join
+       rule named only rails, so the probe's cells failed LVS ("the port xa
+       is open") and the geometric check stopped on "label xa sits on 2
+       separate nets".
+     - high
+     - A source on the ring's net is joined to the ring at each of its
+       buses inside the cell, whatever the net, and each of the three is a
+       lone device in an n-tap ring and n-well of its own on that net.
+     - fda_m17a, fda_m17b and fda_mr17 pass drc, lvs, pex and lef in
+       ``signoff run signoff/fda_groups_sky130.toml`` (SIGNOFF PASS,
+       2026-12-23), and pattern_own_well does on ihp-sg13g2. tests/test_groups.py
+       checks the ports and ring of fda_m17a, and
+       tests/test_geometry.py::test_rail_pair_unjoined_from_its_ring_fails
+       removes the joins of a rail pair, which must fail.
+   * - 24\. The amplifier's GDS can't fit under 50 KB as the cells are named
+     - Every primitive named its own leaf cells, so the probe's 24 cells came
+       to 170 KB.
+     - high
+     - Row cells and cut cells are named by their content and shared by
+       every cell of one layout, the build places every group cell into an
+       unrouted build/sky130A/gds/fda_placed.gds and prints its size, and
+       views:fda stands in signoff/pending while it is over.
+     - fda_placed.gds is 171,984 bytes on the sizes of 08b01bf, against
+       215 KB for the 22 cells written apart. Sharing does not bring it under
+       50 KB, because the groups rarely draw the same row, so views:fda is
+       open with what takes the bytes (doc/status.md). Every group cell's
+       view is under 50 KB (tests/test_groups.py, and the build refuses a
+       larger one).
+   * - 25\. Matched output devices contradict the floorplan
+     - M21a/M21b and M22a/M22b were one interleaved array each, while the
+       floorplan puts each side at its own outer edge, so the clean block
+       would fail its ring and centroid checks.
+     - medium
+     - The output devices are lone devices (ALONE in
+       blocks/fda/description.py), each with a ring of its own, at the outer
+       edges of FLOORPLAN.
+     - fda_m21a, fda_m21b, fda_m22a and fda_m22b pass the geometric checks
+       (``make geometry``) and sign-off. Their mismatch is in every
+       mismatch sample of the offset row already, because the netlist
+       gives each finger its own draw. A process gradient between the two
+       edges is modelled nowhere.
+   * - 26\. One bias ring for NMOS and PMOS, and rows across nets, break the checks
+     - A ring holds one kind and one net, and a row that joined devices of
+       different source nets would need breaks with ends that lack their
+       dummy.
+     - medium
+     - ``Block.group`` refuses devices of two kinds or bodies, each device
+       of such a group is drawn in rows of its own with dummies at both
+       ends, and the centroid check leaves these groups out.
+     - tests/test_groups.py::test_a_group_mixes_no_kinds_or_bodies, the
+       dummy check on fda_bias_n, fda_bias_p, fda_replica_n, fda_replica_p,
+       fda_tail and fda_error_tail, and
+       tests/test_geometry.py::test_shared_ring_without_a_dummy_fails, on
+       both kits.
+   * - 27\. Swapped rows don't bring all four folding sources together
+     - Swapping fixed and controlled parts between two rows leaves the fixed
+       and controlled centroids about 35 um apart.
+     - medium
+     - Each row of the folding sources is mirror-symmetric in fixed against
+       controlled units, with as many fixed units of side A as of side B.
+     - tests/test_groups.py::test_four_rows_meet_at_the_centre (4 : 4 : 26
+       : 26 among others), a centroid spread of 0.0 nm on fda_fold,
+       tests/test_geometry.py::test_four_with_a_fixed_finger_across_the_middle_fails
+       (a fixed finger moved across the middle misses by 3,990 nm on
+       sky130A), and our rows fold_fixed_balance and
+       fold_controlled_balance on the extracted cell.
+   * - 28\. The floorplan splits the bias groups
+     - One pattern-none group for each ring kind and body net put devices
+       of three places of the floorplan in one ring, which no ring can hold.
+     - high
+     - One group for each place: tail, error_tail, bias_n, bias_p,
+       replica_n and replica_p (SHARED in blocks/fda/description.py), each a
+       cell with one ring in one band of FLOORPLAN.
+     - The ring check passes on each of those cells, the build refuses a
+       drawn group that stands in no band, twice, or a band that names no
+       group (tests/test_groups.py::test_floorplan_errors), and
+       tests/test_geometry.py::test_shared_ring_deleted_fails and
+       test_shared_ring_tap_deleted_fails delete a shared ring.
+   * - 29\. The amplifier's passives have no grouping that the checks can pass
+     - The compensation capacitors were four lone devices of 7 units, and
+       each sense resistor eight one-unit devices.
+     - high
+     - Each sense resistor is one device of 8 series units (``series`` of
+       ``Block.device``) and RSP with RSM is the group sense, CCPA with CCNA
+       and CCPB with CCNB are the groups comp_a and comp_b, CSP with CSM is
+       shunt, and the sizing gives every capacitor an even count of units
+       (8 of 10.6 um for the compensation, 2 of 7.8 um for the shunts).
+     - blocks/fda/sizing.py refuses an odd device in a match group
+       (tests/test_fda.py), and
+       tests/test_groups.py::test_every_matched_device_of_the_amplifier_has_an_even_m.
+       The passive groups are drawn with the arrays, so views:resistor_array
+       and views:mim_array stand open for them.
+   * - 30\. Mirrored routes can't reach the B side of a centred group
+     - Every net left at the left, so a mirrored route of side A would end on
+       side A's own bus.
+     - high
+     - A matched group brings its A nets out at its left edge and its B
+       nets at its right edge at equal heights, a net of both sides at both,
+       with connectors of one length, and B rows of an odd count of one
+       device drawn the other way round.
+     - The exits check of titlay.geometry on every group cell and pattern
+       cell, with tests/test_geometry.py::test_pair_sides_swapped_between_the_edges_fails
+       (only the exits check sees it) and test_exit_label_off_its_mirror.
+       ``make capacitance`` (titlay.capacitance with ``signoff extract``)
+       holds each mirrored pair of nets of every matched cell within 5 %,
+       and finds 1.3 % at worst.
+   * - 31\. Vertical metal2 can't cross a cell
+     - The cells' horizontal metal2 buses and the mirrors' metal3 ports left
+       no vertical metal2 route across a cell.
+     - high
+     - Each group cell keeps li, metal1 and metal2 inside its ring and uses
+       no metal3, so the channels carry the routes. The routing itself comes
+       with the block's layout.
+     - tests/test_groups.py::test_every_amplifier_cell_keeps_its_metal_inside_its_ring
+       and test_every_pattern_cell_keeps_its_metal_inside_its_ring. The
+       channel routes and the metal4 crossings are not built yet (the
+       fda_sky130:* row of signoff/pending).
+   * - 32\. The capacitance pair check has no netlist in CI and misreads resistance extraction
+     - pytest runs before ``signoff run``, and resistance extraction splits
+       a net into pieces.
+     - medium
+     - titlay.capacitance runs ``signoff extract`` itself, sums each net's
+       ``NET__*`` pieces into NET, and fails on a missing netlist, a line it can't
+       read, a netlist without capacitors and a missing net.
+     - tests/test_capacitance.py, on netlists written for the test. It runs
+       on the group cells now (``make capacitance``), and the block's own
+       run waits for the routed layout.
 
 The schematic against the binding rows
 --------------------------------------
 
 Every binding row and our own rows at every corner, on
-build/sky130A/spice/fda.spice with the sizes of the gain-margin repair
-(signoff run of 2026-12-23). All are met on the schematic. Each stays open
-in signoff/pending until the layout and its extraction exist, and thd and
-swing are not measured yet because the thd bench is not written.
+build/sky130A/spice/fda.spice with the even sizes of 08b01bf (signoff run of
+2026-12-23). All are met on the schematic. Each stays open in
+signoff/pending until the routed layout and its extraction exist, and thd
+and swing are not measured yet because the thd bench is not written.
 
 .. list-table::
    :header-rows: 1
@@ -496,83 +630,83 @@ swing are not measured yet because the thd bench is not written.
      - cmloop_gain_margin (dB, at least 6)
      - output_cm (mV, within 20)
    * - tt
-     - 84.0
-     - 100.8
-     - 72.4
-     - 27.8 and 27.8
-     - 2.44
+     - 83.7
+     - 100.1
+     - 72.7
+     - 27.8
+     - 2.45
      - outside the row
-     - 70.1
-     - 8.45
-     - 20.5
-     - -1.46
+     - 70.0
+     - 8.54
+     - 20.4
+     - -1.12
    * - ss_hot
-     - 80.4
-     - 67.2
+     - 80.0
+     - 66.8
+     - 75.9
+     - 34.1 and 34.1
+     - 2.32
+     - outside the row
+     - 72.6
+     - 8.94
+     - 21.7
+     - 0.58
+   * - ff_cold
+     - 86.1
+     - 155.5
+     - 68.7
+     - 22.9 and 22.9
+     - 2.62
+     - outside the row
+     - 67.0
+     - 8.09
+     - 19.0
+     - -1.54
+   * - ss_cold
+     - 87.4
+     - 151.3
+     - 68.0
+     - 22.8 and 22.8
+     - 2.24
+     - 0.62
+     - 66.0
+     - 7.44
+     - 18.4
+     - -0.62
+   * - ff_hot
+     - 76.8
+     - 67.5
      - 75.7
      - 34.1 and 34.1
-     - 2.31
+     - 2.42
      - outside the row
-     - 72.8
-     - 8.86
-     - 21.9
-     - 0.07
-   * - ff_cold
-     - 86.4
-     - 156.7
-     - 68.4
-     - 22.8 and 22.8
-     - 2.61
-     - outside the row
-     - 67.1
-     - 7.99
-     - 19.1
-     - -1.78
-   * - ss_cold
-     - 87.7
-     - 152.6
-     - 67.6
-     - 22.8 and 22.8
-     - 2.23
-     - 0.96
-     - 66.2
-     - 7.35
-     - 18.6
-     - -0.96
-   * - ff_hot
-     - 77.1
-     - 67.9
-     - 75.5
-     - 34.1 and 34.1
-     - 2.41
-     - outside the row
-     - 72.9
-     - 9.25
-     - 21.8
-     - 0.07
+     - 72.7
+     - 9.33
+     - 21.6
+     - 0.51
    * - sf_hot
-     - 80.5
-     - 78.8
-     - 74.3
-     - 29.8 and 29.8
-     - 2.57
+     - 80.2
+     - 78.3
+     - 74.6
+     - 29.9 and 29.9
+     - 2.58
      - outside the row
-     - 71.4
-     - 8.75
-     - 20.9
-     - -1.47
+     - 71.3
+     - 8.84
+     - 20.7
+     - -1.08
    * - fs_cold
-     - 86.3
-     - 133.4
-     - 70.8
-     - 25.9 and 26.0
-     - 2.27
-     - 1.02
-     - 68.6
-     - 7.66
-     - 19.7
-     - -1.02
+     - 86.1
+     - 132.5
+     - 71.1
+     - 25.9 and 25.9
+     - 2.28
+     - 0.65
+     - 68.4
+     - 7.75
+     - 19.6
+     - -0.65
 
 The offset row runs 30 tt_mm samples at tt only, and gives a 3 sigma from
--3.70 to 3.99 mV against the limits of -6 and 6 mV. The startup row is
+-3.89 to 4.89 mV against the limits of -6 and 6 mV. The startup row is
 ours and runs at ss_cold and fs_cold only.

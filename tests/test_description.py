@@ -180,3 +180,17 @@ def test_isolated_device_from_file(tmp_path):
     path.write_text(text)
     block = from_toml(str(path))
     assert [group.devices for group in block.groups()] == [["ma", "mb"], ["mc"]]
+
+
+def test_shared_ring_group_from_file(tmp_path):
+    text = open(f"{CASES}/pair_ok.toml").read()
+    for name, length in (("mc", 4), ("md", 0.5)):
+        text += (f'\n[[device]]\nname = "{name}"\nkind = "nmos_hv"\nd = "da"\ng = "da"\ns = "vss"\n'
+                 f'b = "vss"\nw = 5\nl = {length}\nm = 2\n')
+    text += '\n[[group]]\ndevices = ["mc", "md"]\nring = "ptap"\nname = "bias"\n'
+    path = tmp_path / "group.toml"
+    path.write_text(text)
+    block = from_toml(str(path))
+    assert [(group.name, group.pattern) for group in block.groups()] == [("ma_mb", "common_centroid"),
+                                                                          ("bias", "none")]
+    assert block.matches == block.groups()[:1]

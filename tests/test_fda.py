@@ -246,13 +246,18 @@ def test_sense_resistors_are_series_strings():
     loaded = description.load_sizes(SIZES)
     block = description.describe(loaded, "sky130A")
     units = loaded["resistor"]["units"]
+    text = netlist.subcircuit(block, "sky130A")
     for name, (start, end) in description.RESISTORS.items():
-        chain = [block.devices[f"{name}{index}"] for index in range(units)]
-        assert chain[0].nets["r0"] == start
-        assert chain[-1].nets["r1"] == end
+        device = block.devices[name]
+        assert (device.nets["r0"], device.nets["r1"], device.m, device.series) == (start, end, 1, units)
+
+        # the chain runs from one end to the other through its own inner nodes
+        chain = [line.split() for line in text.splitlines() if line.startswith(f"X{name}_")]
+        assert len(chain) == units
+        assert chain[0][1] == start and chain[-1][2] == end
         for first, second in zip(chain, chain[1:]):
-            assert first.nets["r1"] == second.nets["r0"]
-    assert f"rsp{units}" not in block.devices
+            assert first[2] == second[1]
+    assert block.matches[[group.name for group in block.matches].index("sense")].devices == ["rsp", "rsm"]
 
 
 def test_sizes_missing_a_device(tmp_path):

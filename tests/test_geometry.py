@@ -8,10 +8,10 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from titlay import build, geometry, kits, reference
+from titlay import build, geometry, groups, kits, reference
 from titlay.description import from_toml
 from titlay.layout import Canvas
-from titlay.primitives import diff_pair, guard_ring
+from titlay.primitives import device_array, diff_pair, guard_ring
 
 KIT = kits.load("sky130A")
 CASES = "tests/cases/geometry"
@@ -95,18 +95,21 @@ def test_ihp_reference_cell_passes(built_ihp, capsys, name):
         assert figure(out, check)
 
 
-@pytest.mark.parametrize("name, fault, options, check, found", [
-    (PAIR, "ring_deleted", {}, "rings", "rings: 0 of 1 groups in a ring of their own"),
-    ("mirror_pmos_w5_l2_r2", "ring_deleted", {}, "rings", "rings: 2 of 3 groups in a ring of their own"),
-    (PAIR, "dummy_removed", {}, "dummies", "dummies: worst row end 0 found of 1 stated"),
-    (PAIR, "centroid_shift", {"dx": 10}, "centroids", "centroids: worst spread 10.0 nm in x, 0.0 nm in y"),
-    (PAIR, "centroid_shift", {"dy": 10}, "centroids", "centroids: worst spread 0.0 nm in x, 10.0 nm in y"),
+@pytest.mark.parametrize("name, fault, options, check, missed, found", [
+    (PAIR, "ring_deleted", {}, "rings", "rings, exits", "rings: 0 of 1 groups in a ring of their own"),
+    ("mirror_pmos_w5_l2_r2", "ring_deleted", {"tap_only": True}, "rings", "rings",
+     "rings: 2 of 3 groups in a ring of their own"),
+    (PAIR, "dummy_removed", {}, "dummies", "dummies", "dummies: worst row end 0 found of 1 stated"),
+    (PAIR, "centroid_shift", {"dx": 10}, "centroids", "centroids",
+     "centroids: worst spread 10.0 nm in x, 0.0 nm in y"),
+    (PAIR, "centroid_shift", {"dy": 10}, "centroids", "centroids",
+     "centroids: worst spread 0.0 nm in x, 10.0 nm in y"),
 ])
-def test_ihp_faults_fail(built_ihp, tmp_path, capsys, name, fault, options, check, found):
+def test_ihp_faults_fail(built_ihp, tmp_path, capsys, name, fault, options, check, missed, found):
     path = edited(built_ihp / f"{name}.gds", tmp_path, fault, kit=IHP, **options)
     status, out, _ = run_on(IHP, capsys, path)
     assert status == 1, out
-    assert verdict(out, name) == f"{name}: miss in {check}"
+    assert verdict(out, name) == f"{name}: miss in {missed}"
     assert figure(out, check).startswith(found)
 
 
@@ -124,6 +127,8 @@ def test_pair_figures(built, capsys):
     assert figure(out, "rings") == "rings: 1 of 1 groups in a ring of their own"
     assert figure(out, "dummies").startswith("dummies: worst row end 1 found of 1 stated")
     assert figure(out, "centroids") == "centroids: worst spread 0.0 nm in x, 0.0 nm in y (group ma/mb)"
+    assert figure(out, "exits") == ("exits: worst mirror error 0.0 nm (da at x = 0.410 um, y = 16.020 um "
+                                    "against db, group ma/mb)")
 
 
 def test_only_the_asked_checks_run(built, tmp_path, capsys):
@@ -139,15 +144,16 @@ def test_pair_without_its_ring_fails(built, tmp_path, capsys):
     path = edited(built / f"{PAIR}.gds", tmp_path, "ring_deleted")
     status, out, _ = run(capsys, path)
     assert status == 1
-    assert verdict(out, PAIR) == f"{PAIR}: miss in rings"
+    assert verdict(out, PAIR) == f"{PAIR}: miss in rings, exits"
     assert figure(out, "rings") == "rings: 0 of 1 groups in a ring of their own"
+    assert "group ma/mb: no ring of its own to take the axis from" in out
 
 
 def test_ring_with_a_slit_of_one_grid_step_fails(built, tmp_path, capsys):
     path = edited(built / f"{PAIR}.gds", tmp_path, "ring_gap")
     status, out, _ = run(capsys, path)
     assert status == 1
-    assert verdict(out, PAIR) == f"{PAIR}: miss in rings"
+    assert verdict(out, PAIR) == f"{PAIR}: miss in rings, exits"
     assert "no closed tap ring encloses all 20 of its units" in out
 
 
@@ -157,7 +163,7 @@ def test_ring_without_cuts_or_metal_on_one_side_fails(built, tmp_path, capsys, f
     path = edited(built / f"{PAIR}.gds", tmp_path, fault)
     status, out, _ = run(capsys, path)
     assert status == 1
-    assert verdict(out, PAIR) == f"{PAIR}: miss in rings"
+    assert verdict(out, PAIR) == f"{PAIR}: miss in rings, exits"
     assert f"group ma/mb: the ring around it: {reason}" in out
 
 
@@ -170,18 +176,19 @@ LI = (67, 20)
 LICON = (66, 44)
 
 
-@pytest.mark.parametrize("name, group, layer, box, reason", [
-    ("pair_nmos_w5_l1_m24", "ma/mb", MCON, (39.780, 3.965, 40.230, 4.710),
-     "room for another mcon on its right side, a gap of 0.910 um at y 3.845 to 4.755 um"),
-    ("mirror_pmos_w5_l2_r1", "m4/m3", MCON, (52.530, 0.400, 53.420, 0.850),
-     "room for another mcon on its bottom side, a gap of 0.975 um at x 52.445 to 53.420 um"),
-    ("pair_nmos_w1p92_l1_m8", "ma/mb", LI, (9.115, 9.660, 10.085, 10.110), "its li is not one closed loop"),
+@pytest.mark.parametrize("name, group, layer, box, missed, reason", [
+    ("pair_nmos_w5_l1_m24", "ma/mb", MCON, (40.490, 3.965, 40.940, 4.710), "rings, exits",
+     "room for another mcon on its right side, a gap of 0.910 um at y 3.875 to 4.785 um"),
+    ("mirror_pmos_w5_l2_r1", "m4/m3", MCON, (52.650, 0.400, 53.400, 0.850), "rings",
+     "room for another mcon on its bottom side, a gap of 0.910 um at x 52.590 to 53.500 um"),
+    ("pair_nmos_w1p92_l1_m8", "ma/mb", LI, (9.115, 11.520, 10.085, 11.970), "rings, exits",
+     "its li is not one closed loop"),
 ])
-def test_ring_stack_cut_fails(built, tmp_path, capsys, name, group, layer, box, reason):
+def test_ring_stack_cut_fails(built, tmp_path, capsys, name, group, layer, box, missed, reason):
     path = edited(built / f"{name}.gds", tmp_path, "layer_cut", layer=layer, box=box)
     status, out, _ = run(capsys, path)
     assert status == 1
-    assert verdict(out, name) == f"{name}: miss in rings"
+    assert verdict(out, name) == f"{name}: miss in {missed}"
     assert f"group {group}: the ring around it: " in out
     assert reason in out
 
@@ -293,7 +300,7 @@ def test_kit_without_a_ring_stack_stops_the_check(built, tmp_path, capsys, monke
 # M2's centroid by 2.5 nm, within the grid step; 40 nm reaches the step, 45 nm
 # passes it
 
-FINGER = (32.500, 16.000, 34.550, 22.000)  # poly x 32.520 to 34.520 um, y 16.080 to 21.830 um
+FINGER = (32.910, 16.600, 34.960, 22.600)  # poly x 32.930 to 34.930 um, y 16.680 to 22.430 um
 
 
 @pytest.mark.parametrize("dx, spread, passes", [(20, 2.5, True), (40, 5.0, True), (45, 5.6, False)])
@@ -354,13 +361,22 @@ def test_ring_deleted_under_a_larger_ring_fails(two_pairs, tmp_path, capsys):
     status, out, _ = run(capsys, "--description", description, path)
     assert status == 1
     assert verdict(out, "two_pairs") == "two_pairs: miss in rings"
+    assert figure(out, "exits").endswith("exits are read on cells of one group")
     assert figure(out, "rings") == "rings: 1 of 2 groups in a ring of their own"
     assert "group ma1/mb1: the ring around it: it also holds units of ma2/mb2" in out
 
 
 def test_mirror_ring_deleted_fails(built, tmp_path, capsys):
+    # the bias device's source reaches the rail through its ring's metal, so
+    # with the whole ring gone its units no longer fit the description, and
+    # with the tap alone gone the ring check names the group
     name = "mirror_nmos_w5_l2_r1"
     path = edited(built / f"{name}.gds", tmp_path, "ring_deleted")
+    status, out, _ = run(capsys, path)
+    assert status == 1
+    assert verdict(out, name).startswith(f"{name}: miss in units")
+
+    path = edited(built / f"{name}.gds", tmp_path, "ring_deleted", tap_only=True)
     status, out, _ = run(capsys, path)
     assert status == 1
     assert verdict(out, name) == f"{name}: miss in rings"
@@ -381,7 +397,7 @@ def test_nmos_description_on_a_pmos_pair_fails(built, capsys):
     status, out, _ = run(capsys, "--description", "tests/cases/pair_ok.toml", "--cell", name,
                          built / f"{name}.gds")
     assert status == 1
-    assert verdict(out, name) == f"{name}: miss in units, rings, dummies, centroids"
+    assert verdict(out, name) == f"{name}: miss in units, rings, dummies, centroids, exits"
     assert "device ma (nmos_hv on nets ga, da tail) matches no class" in out
 
 
@@ -390,8 +406,200 @@ def test_ring_of_the_wrong_kind_fails(built, capsys):
     status, out, _ = run(capsys, "--description", f"{CASES}/pair_ntap_ring.toml", "--cell", name,
                          built / f"{name}.gds")
     assert status == 1
-    assert verdict(out, name) == f"{name}: miss in rings"
+    assert verdict(out, name) == f"{name}: miss in rings, exits"
     assert "it is not a ntap ring" in out
+
+
+# exits of the pattern cells
+
+KITS = ("sky130A", IHP)
+PATTERN_PAIR = "pattern_pair"
+
+
+@pytest.fixture(scope="module")
+def patterns(tmp_path_factory):
+    folders = {}
+    for kit in KITS:
+        out = tmp_path_factory.mktemp(f"patterns_{kit}")
+        assert build.main(["--kit", kit, "--out", str(out), "--patterns"]) == 0
+        folders[kit] = out / "gds"
+    return folders
+
+
+def pattern_cells(kit):
+    return list(groups.cells(reference.patterns(kit)[0]))
+
+
+@pytest.mark.parametrize("kit, name", [(kit, name) for kit in KITS for name in pattern_cells(kit)])
+def test_pattern_cell_passes(patterns, capsys, kit, name):
+    status, out, err = run_on(kit, capsys, "--patterns", patterns[kit] / f"{name}.gds")
+    assert status == 0, out + err
+    assert verdict(out, name) == f"{name}: pass"
+
+
+def test_pattern_exit_figures(patterns, capsys):
+    status, out, _ = run(capsys, "--patterns", patterns["sky130A"] / "pattern_four.gds")
+    assert status == 0, out
+    assert figure(out, "exits") == ("exits: worst mirror error 0.0 nm (fa at x = 0.560 um, y = 16.170 um "
+                                    "against fb, group m7/m8/m9/m10)")
+    status, out, _ = run(capsys, "--patterns", patterns["sky130A"] / "pattern_shared.gds")
+    assert status == 0, out
+    assert figure(out, "exits") == "exits: no matched group of two sides"
+
+
+@pytest.mark.parametrize("name, pairs, sides", [
+    ("pattern_pair", [("da", "db"), ("ina", "inb"), ("ta", "ta")],
+     {"da": "A", "db": "B", "ina": "A", "inb": "B", "ta": "AB"}),
+    ("pattern_rail_pair", [("sa", "sb"), ("ga", "ga")], {"sa": "A", "sb": "B", "ga": "AB"}),
+    ("pattern_stack", [("x", "y"), ("gb", "gb"), ("fa", "fb")],
+     {"x": "A", "y": "B", "gb": "AB", "fa": "A", "fb": "B"}),
+    ("pattern_four", [("fa", "fb"), ("bf", "bf"), ("bc", "bc")], {"fa": "A", "fb": "B", "bf": "AB", "bc": "AB"}),
+])
+def test_exit_pairs_of_the_patterns(name, pairs, sides):
+    # the sources on vdd and vss are joined to the ring and have no exit
+    cell = groups.cells(reference.patterns(KIT)[0])[name]
+    found = geometry.exit_pairs(cell, cell.groups()[0])
+    assert found == pairs
+    assert geometry.net_sides(found) == sides
+
+
+@pytest.mark.parametrize("dx, dy, passes", [(5, 0, True), (6, 0, False), (10, 0, False),
+                                            (0, 5, True), (0, 10, False)])
+def test_exit_label_off_its_mirror(patterns, tmp_path, capsys, dx, dy, passes):
+    path = edited(patterns["sky130A"] / f"{PATTERN_PAIR}.gds", tmp_path, "label_move", net="db", dx=dx, dy=dy)
+    status, out, _ = run(capsys, "--patterns", path)
+    assert figure(out, "exits") == (f"exits: worst mirror error {dx + dy:.1f} nm (da at x = 0.410 um, "
+                                    f"y = 16.020 um against db, group m1/m2)")
+    if passes:
+        assert status == 0, out
+    else:
+        assert status == 1
+        assert verdict(out, PATTERN_PAIR) == f"{PATTERN_PAIR}: miss in exits"
+        assert "group m1/m2: no label db within the 5 nm grid step of the mirror image of da" in out
+
+
+@pytest.mark.parametrize("net, reason", [("db", "port db of side B has no label"),
+                                         ("ta", "port ta of both sides has no label")])
+def test_missing_exit_label_fails(patterns, tmp_path, capsys, net, reason):
+    path = edited(patterns["sky130A"] / f"{PATTERN_PAIR}.gds", tmp_path, "label_removed", net=net)
+    status, out, _ = run(capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, PATTERN_PAIR) == f"{PATTERN_PAIR}: miss in exits"
+    assert f"group m1/m2: {reason}" in out
+
+
+@pytest.mark.parametrize("content", ["missing", "garbage"])
+def test_exits_alone_on_no_input(tmp_path, capsys, content):
+    path = tmp_path / f"{PATTERN_PAIR}.gds"
+    if content == "garbage":
+        path.write_bytes(b"not a stream file\n" * 8)
+    status, out, err = run(capsys, "--only", "exits", "--patterns", path)
+    assert status == 2
+    assert "pass" not in out
+    assert ("is missing" if content == "missing" else "can't be read") in err
+
+
+# pattern cells with one deliberate fault each, and the check that names it
+
+def fixed_finger_across(rows, fixed, controlled):
+    """The rows with the first fixed finger in the left half of a row swapped with a
+    controlled finger in the right half of the same row."""
+    for row in rows:
+        half = len(row) // 2
+        left = [i for i in range(half) if row[i] == fixed]
+        right = [i for i in range(half, len(row)) if row[i] == controlled]
+        if left and right:
+            row[left[0]], row[right[-1]] = row[right[-1]], row[left[0]]
+            return rows
+    raise AssertionError(f"no row holds {fixed} left of its middle and {controlled} right of it")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_four_with_a_fixed_finger_across_the_middle_fails(tmp_path, capsys, kit):
+    cell = groups.cells(reference.patterns(kit)[0])["pattern_four"]
+    group = cell.groups()[0]
+    fixed_a, _, controlled_a, _ = (cell.devices[name] for name in group.devices)
+    rows = device_array.four_rows(*group.devices, fixed_a.m, controlled_a.m)
+    assert rows == device_array.rows_for(cell, group)
+    fixed_finger_across(rows, fixed_a.name, controlled_a.name)
+
+    canvas = Canvas(kit, cell.name)
+    device_array.draw(canvas, cell, group, rows)
+    canvas.finish()
+    path = canvas.write(str(tmp_path / f"{cell.name}.gds"))
+    status, out, _ = run_on(kit, capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, cell.name) == f"{cell.name}: miss in centroids"
+    assert "group m7/m8/m9/m10: centroids" in out
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_shared_ring_without_a_dummy_fails(patterns, tmp_path, capsys, kit):
+    name = "pattern_shared"
+    path = edited(patterns[kit] / f"{name}.gds", tmp_path, "dummy_removed", kit=kit)
+    status, out, _ = run_on(kit, capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, name) == f"{name}: miss in dummies"
+    assert "0 dummy units at the left end, 1 stated" in out
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_shared_ring_deleted_fails(patterns, tmp_path, capsys, kit):
+    # The ring's metal goes too, and with it the only join between the two rows
+    # of sources on vss, so vss falls apart and the units check names the fault
+    name = "pattern_shared"
+    path = edited(patterns[kit] / f"{name}.gds", tmp_path, "ring_deleted", kit=kit)
+    status, out, _ = run_on(kit, capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, name) == f"{name}: miss in units, rings, dummies, centroids, exits"
+    assert "device m13 (nmos_hv on nets g2, g2 vss) matches no class of units" in out
+    assert figure(out, "rings") == "rings: not judged, the units could not be assigned to devices"
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_shared_ring_tap_deleted_fails(patterns, tmp_path, capsys, kit):
+    name = "pattern_shared"
+    path = edited(patterns[kit] / f"{name}.gds", tmp_path, "ring_deleted", kit=kit, tap_only=True)
+    status, out, _ = run_on(kit, capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, name) == f"{name}: miss in rings"
+    assert "group m11/m12/m13: no closed tap ring encloses all 10 of its units" in out
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_rail_pair_unjoined_from_its_ring_fails(patterns, tmp_path, capsys, kit):
+    name = "pattern_rail_pair"
+    path = edited(patterns[kit] / f"{name}.gds", tmp_path, "joins_removed", kit=kit)
+    status, out, _ = run_on(kit, capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, name).startswith(f"{name}: miss in units")
+    assert "device m3 (nmos_hv on nets ga, sa vss) matches no class of units" in out
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_pair_drains_swapped_between_the_edges_fails(patterns, tmp_path, capsys, kit):
+    # da now names the drains of the m2 fingers, whose gates stay on inb, so
+    # the names no longer fit the devices and the units check names it first
+    path = edited(patterns[kit] / f"{PATTERN_PAIR}.gds", tmp_path, "label_swap", kit=kit)
+    status, out, _ = run_on(kit, capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, PATTERN_PAIR) == f"{PATTERN_PAIR}: miss in units, rings, dummies, centroids, exits"
+    assert "device m1 (nmos_hv on nets ina, da ta) matches no class of units" in out
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_pair_sides_swapped_between_the_edges_fails(patterns, tmp_path, capsys, kit):
+    # drains and gates swapped together: a consistent naming with side A on the
+    # right, which only the exits check can see
+    path = edited(patterns[kit] / f"{PATTERN_PAIR}.gds", tmp_path, "label_swap", kit=kit,
+                  pairs=(("da", "db"), ("ina", "inb")))
+    status, out, _ = run_on(kit, capsys, "--patterns", path)
+    assert status == 1
+    assert verdict(out, PATTERN_PAIR) == f"{PATTERN_PAIR}: miss in exits"
+    for net, side, where in (("da", "A", "left"), ("db", "B", "right"), ("ina", "A", "left"),
+                             ("inb", "B", "right")):
+        assert f"group m1/m2: label {net} of side {side} at x = " in out
+        assert f"is not {where} of the axis at x = " in out
 
 
 # input the check can't run on
@@ -486,6 +694,23 @@ def test_worst_spread(spreads):
     assert geometry.worst_spread(spreads)[0] == "mc/md"
 
 
+@pytest.mark.parametrize("errors, worst", [
+    ([(5, "da"), (10, "ina")], "ina"),
+    ([(10, "ina"), (5, "da")], "ina"),
+    ([(0, "da"), (10, "ina"), (10, "ta")], "ina"),
+    ([(10, "ta"), (10, "ina"), (0, "da")], "ta"),
+])
+def test_worst_mirror(errors, worst):
+    assert geometry.worst_mirror(errors)[1] == worst
+
+
+def test_mirror_error_is_the_larger_offset_to_the_nearest():
+    # axis at x = 50: (10, 7) mirrors onto (90, 7)
+    assert geometry.mirror_error((10, 7), 100, [(90, 7)]) == 0
+    assert geometry.mirror_error((10, 7), 100, [(93, 5), (40, 7)]) == 3
+    assert geometry.mirror_error((10, 7), 100, [(40, 7), (91, 12)]) == 5
+
+
 @pytest.mark.parametrize("ends", [
     [(1, 1, "top left"), (0, 1, "bottom right")],
     [(0, 1, "bottom right"), (1, 1, "top left")],
@@ -507,6 +732,7 @@ def test_count_rings(found):
 def test_worst_of_nothing():
     assert geometry.worst_spread([]) is None
     assert geometry.worst_row_end([]) is None
+    assert geometry.worst_mirror([]) is None
 
 
 @pytest.mark.parametrize("row, ends", [

@@ -65,7 +65,11 @@ PAIR_IDS = [f"{kit.NAME}-{name}" for kit, name in PAIRS]
 @pytest.mark.parametrize("kit, name", PAIRS, ids=PAIR_IDS)
 def test_pair_ports_are_labelled(kit, name):
     canvas, block = build.build_cell(name, kit)
-    assert sorted(net for net, _, _ in canvas.pins) == sorted(block.ports)
+    assert {net for net, _, _ in canvas.pins} == set(block.ports)
+
+    # the shared source leaves at both edges, the ring's rail at the ring alone
+    assert sorted(net for net, _, _ in canvas.pins).count("tail") == 2
+    assert sorted(net for net, _, _ in canvas.pins).count(block.ports[-1]) == 1
 
 
 def gates(canvas):
@@ -108,8 +112,9 @@ def test_narrowest_pair(kit, w, fits):
 
 def test_a_subcell_name_is_drawn_once():
     canvas, _ = build.build_cell("pair_nmos_w5_l1_m8", KIT)
-    with pytest.raises(LayoutError, match="pair_nmos_w5_l1_m8_row0 is drawn twice"):
-        canvas.subcell("row0")
+    canvas.subcell("extra")
+    with pytest.raises(LayoutError, match="pair_nmos_w5_l1_m8_extra is drawn twice"):
+        canvas.subcell("extra")
 
 
 MIRRORS = [name for name, (primitive, _) in reference.cells(KIT).items() if primitive == "cascode_mirror"]

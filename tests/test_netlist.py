@@ -148,3 +148,34 @@ def test_passive_lines_carry_only_the_model_parameters():
     assert lines == ["Xr1_0 a b vss sky130_fd_pr__res_high_po_0p69 L=20",
                      "Xc1_0 b c sky130_fd_pr__cap_mim_m3_1 W=10 L=11",
                      "Xc1_1 b c sky130_fd_pr__cap_mim_m3_1 W=10 L=11"]
+
+
+def test_series_units_form_a_chain():
+    block = Block("sense", ports="a b vss")
+    block.device("r1", "res_poly", r0="a", r1="b", b="vss", w=0.69, l=10, m=2, series=3)
+    lines = netlist.subcircuit(block, "sky130A").splitlines()[1:-1]
+    assert [line.split()[:4] for line in lines] == [
+        ["Xr1_0_0", "a", "r1_0_1", "vss"], ["Xr1_0_1", "r1_0_1", "r1_0_2", "vss"],
+        ["Xr1_0_2", "r1_0_2", "b", "vss"],
+        ["Xr1_1_0", "a", "r1_1_1", "vss"], ["Xr1_1_1", "r1_1_1", "r1_1_2", "vss"],
+        ["Xr1_1_2", "r1_1_2", "b", "vss"]]
+
+
+def test_a_net_named_like_an_inner_node_of_a_chain_is_refused():
+    block = Block("sense", ports="a b vss", nets="r1_0_1")
+    block.device("r1", "res_poly", r0="a", r1="b", b="vss", w=0.69, l=10, series=2)
+    block.device("r2", "res_poly", r0="a", r1="r1_0_1", b="vss", w=0.69, l=10)
+    with pytest.raises(DescriptionError, match="net r1_0_1 is also an inner node of a chain"):
+        netlist.subcircuit(block, "sky130A")
+
+
+@pytest.mark.parametrize("kind, series, message", [
+    ("res_poly", 0, "has 0 series units"),
+    ("res_poly", 1.5, "has 1.5 series units"),
+    ("nmos_hv", 2, "only a res_poly is drawn as a chain"),
+])
+def test_series_units_errors(kind, series, message):
+    block = Block("cell", ports="a b vss")
+    pins = {"r0": "a", "r1": "b", "b": "vss"} if kind == "res_poly" else {"d": "a", "g": "b", "s": "vss", "b": "vss"}
+    with pytest.raises(DescriptionError, match=message):
+        block.device("x1", kind, w=0.69 if kind == "res_poly" else 5, l=10, series=series, **pins)

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from titlay import kits, lef, netlist, reference
+from titlay import groups, kits, lef, netlist, reference
 from titlay.description import Block, DescriptionError
 from titlay.layout import LayoutError
 from titlay.primitives import cascode_mirror, diff_pair, guard_ring
@@ -70,10 +70,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--block", help="a block's description script, whose groups are built as cells")
+    parser.add_argument("--sizes", help="the sizes file of the block's description")
+    parser.add_argument("--patterns", action="store_true",
+                        help="the reference set's group of each pattern, built as cells")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
+    if bool(args.block) != bool(args.sizes):
+        parser.error("--block and --sizes are given together")
+    if (args.block or args.patterns) and args.cells or (args.block and args.patterns):
+        parser.error("reference cells, --patterns and --block are built apart")
     try:
         kit = kits.load(args.kit)
+        if args.block or args.patterns:
+            if args.patterns:
+                written, placed, size = groups.build_block(*reference.patterns(kit), kit, args.out, check_size)
+            else:
+                written, placed, size = groups.build(args.block, args.sizes, kit, args.out, check_size)
+            print(f"{kit.NAME} {args.block or 'patterns'}: {len(written) // 3} group cells, "
+                  f"{os.path.basename(placed)} of {size} bytes")
+            return 0
         names = args.cells or list(reference.cells(kit))
         for folder in ("gds", "spice", "lef"):
             os.makedirs(os.path.join(args.out, folder), exist_ok=True)

@@ -16,25 +16,41 @@ NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class Device:
-    def __init__(self, name, kind, nets, w, l, m):
+    """One device: m units in parallel, each of `series` kit instances in a chain."""
+
+    def __init__(self, name, kind, nets, w, l, m, series=1):
         self.name = name
         self.kind = kind
         self.nets = nets
         self.w = w
         self.l = l
         self.m = m
+        self.series = series
 
     @property
     def area_um2(self):
-        return self.w * self.l * self.m
+        return self.w * self.l * self.m * self.series
 
 
 class Match:
-    def __init__(self, devices, pattern, dummies, ring):
+    """Devices drawn in one ring: matched, sharing a ring unmatched, or alone.
+
+    A matched group lists its devices in pairs of side A and side B (ma, mb,
+    or m3f, m4f, m3c, m4c), which sets where each net leaves the cell.
+    """
+
+    def __init__(self, devices, pattern, dummies, ring, name=None):
         self.devices = devices
         self.pattern = pattern
         self.dummies = dummies
         self.ring = ring
+        self.name = name or "_".join(devices)
+
+    def sides(self):
+        """(side A devices, side B devices) of a matched group, or None."""
+        if self.pattern != "common_centroid" or len(self.devices) % 2:
+            return None
+        return self.devices[0::2], self.devices[1::2]
 
 
 class Block:
@@ -61,10 +77,11 @@ class Block:
             raise DescriptionError(f"block {name}: net {sorted(repeated)[0]} is named twice")
         self.devices = {}
         self.matches = []
+        self.unmatched = []
         self.isolated = []
         self.kit = kits.load(kit) if kit is not None else None
 
-    def device(self, name, kind, w=None, l=None, m=1, **given):
+    def device(self, name, kind, w=None, l=None, m=1, series=1, **given):
         if not NAME.match(name):
             raise DescriptionError(f"block {self.name}: device name {name!r} is not a plain identifier")
         if name in self.devices:
@@ -94,17 +111,23 @@ class Block:
         if not isinstance(m, int) or isinstance(m, bool) or m < 1:
             raise DescriptionError(f"block {self.name}: device {name} has multiplicity {m!r}, "
                                    f"which is not a whole number of 1 or more")
-        device = Device(name, kind, nets, float(w), float(l), m)
+        if not isinstance(series, int) or isinstance(series, bool) or series < 1:
+            raise DescriptionError(f"block {self.name}: device {name} has {series!r} series units, "
+                                   f"which is not a whole number of 1 or more")
+        if series > 1 and kind != "res_poly":
+            raise DescriptionError(f"block {self.name}: device {name} is a {kind}, and only a "
+                                   f"res_poly is drawn as a chain of series units")
+        device = Device(name, kind, nets, float(w), float(l), m, series)
         if self.kit is not None:
             kits.check_size(self.kit, device, self.name)
         self.devices[name] = device
         return device
 
-    def match(self, *names, pattern="common_centroid", dummies=1, ring="ptap"):
+    def match(self, *names, pattern="common_centroid", dummies=1, ring="ptap", name=None):
         if len(names) < 2:
             raise DescriptionError(f"block {self.name}: a match group needs two or more devices")
-        for name in names:
-            self._free(name, "match group")
+        for device in names:
+            self._free(device, "match group")
         if pattern not in PATTERNS:
             raise DescriptionError(
                 f"block {self.name}: match group {'/'.join(names)} asks for pattern {pattern!r}, "
@@ -116,21 +139,49 @@ class Block:
         if len(kinds) > 1 or len(sizes) > 1:
             raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} mixes device "
                                    f"kinds or unit sizes")
-        group = Match(list(names), pattern, dummies, ring)
+        if len({self.devices[n].series for n in names}) > 1:
+            raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} mixes chains "
+                                   f"of different lengths")
+        group = Match(list(names), pattern, dummies, ring, name)
+        self._check_name(group)
         self.matches.append(group)
         return group
 
-    def isolate(self, name, dummies=1, ring="ptap"):
+    def group(self, *names, dummies=1, ring="ptap", name=None):
+        """Unmatched devices of one kind and body sharing one ring, each in rows of its own."""
+        if not names:
+            raise DescriptionError(f"block {self.name}: a group needs at least one device")
+        for device in names:
+            self._free(device, "group")
+        self._check_guard(f"group {'/'.join(names)}", dummies, ring)
+        kinds = {self.devices[n].kind for n in names}
+        bodies = {self.devices[n].nets.get("b") for n in names}
+        if len(kinds) > 1 or len(bodies) > 1:
+            raise DescriptionError(f"block {self.name}: group {'/'.join(names)} mixes device kinds "
+                                   f"or bodies, and one ring has one kind and one net")
+        group = Match(list(names), "none", dummies, ring, name)
+        self._check_name(group)
+        self.unmatched.append(group)
+        return group
+
+    def isolate(self, name, dummies=1, ring="ptap", group=None):
         """An unmatched device in a row of its own, with dummies and a ring of its own."""
         self._free(name, "ring of its own")
         self._check_guard(f"device {name}", dummies, ring)
-        group = Match([name], "alone", dummies, ring)
-        self.isolated.append(group)
-        return group
+        isolated = Match([name], "alone", dummies, ring, group)
+        self._check_name(isolated)
+        self.isolated.append(isolated)
+        return isolated
 
     def groups(self):
         """Every group that is drawn in a ring of its own, matched ones first."""
-        return self.matches + self.isolated
+        return self.matches + self.unmatched + self.isolated
+
+    def _check_name(self, new):
+        if not NAME.match(new.name):
+            raise DescriptionError(f"block {self.name}: group name {new.name!r} is not a plain identifier")
+        if any(group.name == new.name for group in self.groups()):
+            raise DescriptionError(f"block {self.name}: two groups are named {new.name}")
 
     def _free(self, name, what):
         if name not in self.devices:
@@ -179,6 +230,9 @@ def from_toml(path, kit=None):
         for entry in data.get("match", []):
             entry = dict(entry)
             block.match(*entry.pop("devices"), **entry)
+        for entry in data.get("group", []):
+            entry = dict(entry)
+            block.group(*entry.pop("devices"), **entry)
         for entry in data.get("isolate", []):
             entry = dict(entry)
             block.isolate(entry.pop("device"), **entry)

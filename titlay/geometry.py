@@ -1,4 +1,4 @@
-"""Ring, dummy and centroid checks of a built cell against its description."""
+"""Ring, dummy, centroid and exit checks of a built cell against its description."""
 
 import argparse
 import itertools
@@ -9,11 +9,11 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from titlay import build, kits, reference
+from titlay import build, groups, kits, reference
 from titlay.description import DescriptionError, from_toml
 from titlay.layout import LayoutError, read_gds
 
-CHECKS = ("rings", "dummies", "centroids")
+CHECKS = ("rings", "dummies", "centroids", "exits")
 
 # unit kind of each description kind, and its pins in groups whose order the
 # layout can't tell (source and drain of a MOS are interchangeable)
@@ -198,10 +198,11 @@ class Extraction:
             self.l2n.connect(self.layers[cut], self.layers[top])
         self.l2n.extract_netlist()
 
-        # port nets by label
+        # port nets by label, and where each label on a net stands
         self.labels = {}
         self.names = {}
         self.loose = []
+        self.places = {}
         for text, point, conductor in texts:
             net = self.net(conductor, point)
             if net is None:
@@ -209,6 +210,7 @@ class Extraction:
                 continue
             self.labels.setdefault(text, set()).add(net)
             self.names.setdefault(net, []).append(text)
+            self.places.setdefault(text, []).append((point.x, point.y))
 
     def _deep(self, name):
         if name not in self.layers:
@@ -648,8 +650,22 @@ def count_rings(found):
     return len(found) - len(misses), len(found), misses
 
 
-def check_rings(block, extraction, units, device_of):
-    rings = find_rings(extraction)
+def group_rings(block, extraction, units, device_of, rings):
+    """(group, its ring or None, the fault or None) of every group of the block."""
+    group_of = {device: group for group in block.groups() for device in group.devices}
+    owner = {unit: group_of_unit(unit, device_of, group_of) for unit in units}
+    taps = extraction.region("tap")
+    found = []
+    for group in block.groups():
+        members = [unit for unit in units if owner[unit] is group]
+        others = [(group_name(owner[unit]) if owner[unit] else "no group", unit)
+                  for unit in units if owner[unit] is not group]
+        ring, fault = ring_of_group(group, members, others, rings, taps)
+        found.append((group, ring, fault))
+    return found
+
+
+def check_rings(block, extraction, units, device_of, rings):
     if not block.devices:
         good = [ring for ring in rings if ring.kinds and not ring.faults]
         figure = f"{count(len(good), 'closed ring')} in a cell with no devices"
@@ -661,16 +677,8 @@ def check_rings(block, extraction, units, device_of):
                 misses.append("a tap with one hole is no ring: " + ", ".join(faults))
         return Result("rings", figure, misses)
 
-    group_of = {device: group for group in block.groups() for device in group.devices}
-    owner = {unit: group_of_unit(unit, device_of, group_of) for unit in units}
-    taps = extraction.region("tap")
-    found = []
-    for group in block.groups():
-        members = [unit for unit in units if owner[unit] is group]
-        others = [(group_name(owner[unit]) if owner[unit] else "no group", unit)
-                  for unit in units if owner[unit] is not group]
-        _, fault = ring_of_group(group, members, others, rings, taps)
-        found.append((group_name(group), fault))
+    found = [(group_name(group), fault)
+             for group, _, fault in group_rings(block, extraction, units, device_of, rings)]
     inside, total, misses = count_rings(found)
     return Result("rings", f"{inside} of {total} groups in a ring of their own", misses)
 
@@ -753,6 +761,115 @@ def check_centroids(block, units, device_of, nm, grid):
     return Result("centroids", figure, misses)
 
 
+# exits
+
+def exit_pairs(block, group):
+    """(side A net, side B net) of each pin of each A device and its B device, pins d, g, s,
+    each pair once. A net that the ring joins stands as None, since it has no exit label."""
+    devices = [block.devices[name] for name in group.devices]
+    joined = {device.nets["s"] for device in devices if device.nets["s"] == device.nets["b"]}
+    pairs = []
+    for a, b in zip(*group.sides()):
+        for pin in ("d", "g", "s"):
+            pair = tuple(None if net in joined else net
+                         for net in (block.devices[a].nets[pin], block.devices[b].nets[pin]))
+            if pair != (None, None) and pair not in pairs:
+                pairs.append(pair)
+    return pairs
+
+
+SIDE_NAMES = {"A": "side A", "B": "side B", "AB": "both sides"}
+
+
+def net_sides(pairs):
+    """{net: "A", "B" or "AB"} of the nets of exit_pairs."""
+    sides = {}
+    for a, b in pairs:
+        for net, side in ((a, "A"), (b, "B")):
+            if net is not None and side not in sides.get(net, ""):
+                sides[net] = "".join(sorted(sides.get(net, "") + side))
+    return sides
+
+
+def mirror_error(point, axis2, others):
+    """How far the nearest of others lies from the mirror image of point about x = axis2 / 2,
+    the larger of its x and y offsets, in dbu."""
+    x, y = point
+    return min(max(abs(other_x - (axis2 - x)), abs(other_y - y)) for other_x, other_y in others)
+
+
+def worst_mirror(errors):
+    """errors: (error, where); the largest, the first on a tie."""
+    return max(errors, key=lambda entry: entry[0]) if errors else None
+
+
+def check_exits(block, extraction, found, grid):
+    """Labels of each matched group of two sides on their own side of its ring's axis, each
+    opposite its partner's; found: (group, ring, fault) of every group, from group_rings."""
+    sided = [(group, ring, fault) for group, ring, fault in found if group.sides() is not None]
+    if not sided:
+        return Result("exits", "no matched group of two sides")
+
+    # A cell of several groups (a mirror) routes them inside itself and
+    # labels its own ports, so the edges of each group are no exits.
+    if len(block.groups()) > 1:
+        return Result("exits", f"a cell of {len(block.groups())} groups routed inside itself, whose "
+                               f"labels are its own ports; exits are read on cells of one group")
+    um = extraction.um
+    errors = []
+    misses = []
+    for group, ring, fault in sided:
+        name = group_name(group)
+        if ring is None:
+            misses.append(f"group {name}: no ring of its own to take the axis from ({fault})")
+            continue
+        hole = ring.hole.bbox()
+        axis2 = hole.left + hole.right
+        axis = f"x = {um(Fraction(axis2, 2)):.3f} um"
+        pairs = exit_pairs(block, group)
+
+        # each net on its own side, a net of both sides on both
+        for net, side in net_sides(pairs).items():
+            places = extraction.places.get(net, [])
+            if not places:
+                if net in block.ports:
+                    misses.append(f"group {name}: port {net} of {SIDE_NAMES[side]} has no label")
+                continue
+            left = [x for x, _ in places if 2 * x < axis2]
+            right = [x for x, _ in places if 2 * x > axis2]
+            if side == "AB" and not (left and right):
+                only = "left of" if left else "right of" if right else "on"
+                misses.append(f"group {name}: net {net} of both sides is labelled only {only} "
+                              f"the axis at {axis}")
+            elif side != "AB":
+                own, where = (left, "left") if side == "A" else (right, "right")
+                for x in [x for x, _ in places if x not in own]:
+                    misses.append(f"group {name}: label {net} of side {side} at x = {um(x):.3f} um "
+                                  f"is not {where} of the axis at {axis}")
+
+        # each label against the mirror image of its partner's
+        for a, b in pairs:
+            if a is None or b is None:
+                continue
+            for net, partner in ((a, b), (b, a)) if a != b else ((a, a),):
+                others = extraction.places.get(partner, [])
+                if not others:
+                    continue
+                for x, y in extraction.places.get(net, []):
+                    error = mirror_error((x, y), axis2, others) * extraction.nm
+                    where = (f"{net} at x = {um(x):.3f} um, y = {um(y):.3f} um against {partner}, "
+                             f"group {name}")
+                    errors.append((error, where))
+                    if error > grid:
+                        misses.append(f"group {name}: no label {partner} within the {grid} nm grid "
+                                      f"step of the mirror image of {net} at x = {um(x):.3f} um, "
+                                      f"y = {um(y):.3f} um, the nearest {float(error):.1f} nm off")
+    worst = worst_mirror(errors)
+    if worst is None:
+        return Result("exits", "no exit label mirrored", misses)
+    return Result("exits", f"worst mirror error {float(worst[0]):.1f} nm ({worst[1]})", misses)
+
+
 # one cell
 
 def judge(layout, cell, block, kit, checks=CHECKS):
@@ -771,13 +888,17 @@ def judge(layout, cell, block, kit, checks=CHECKS):
     results = [Result("units", summary, misses)]
 
     row_misses = place_rows(block, rows, device_of)
+    rings = find_rings(extraction) if {"rings", "exits"} & set(checks) else []
     for check in checks:
         if check == "rings":
-            results.append(check_rings(block, extraction, units, device_of))
+            results.append(check_rings(block, extraction, units, device_of, rings))
         elif check == "dummies":
             results.append(check_dummies(rows, row_misses))
         elif check == "centroids":
             results.append(check_centroids(block, units, device_of, extraction.nm, kit.GRID))
+        elif check == "exits":
+            found = group_rings(block, extraction, units, device_of, rings)
+            results.append(check_exits(block, extraction, found, kit.GRID))
     for note in extraction.loose:
         results[0].figure += f" ({note})"
     return results
@@ -803,11 +924,20 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--only", type=check_list, default=list(CHECKS))
     parser.add_argument("--description")
+    parser.add_argument("--block", help="a block's description script, whose group cells are judged")
+    parser.add_argument("--sizes", help="the sizes file of the block's description")
+    parser.add_argument("--patterns", action="store_true",
+                        help="judge the group cells of the reference set's patterns")
     parser.add_argument("--cell")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
+    if bool(args.block) != bool(args.sizes):
+        parser.error("--block and --sizes are given together")
+    if sum(map(bool, (args.description, args.block, args.patterns))) > 1:
+        parser.error("--description, --block and --patterns are given one at a time")
 
     status = 0
+    described = None
     for path in args.gds:
         name = args.cell or os.path.splitext(os.path.basename(path))[0]
         try:
@@ -815,6 +945,14 @@ def main(argv=None):
             layout, cell = read_cell(path, name, kit)
             if args.description:
                 block = from_toml(args.description, kit=kit)
+            elif args.block or args.patterns:
+                if described is None:
+                    whole = reference.patterns(kit)[0] if args.patterns else \
+                        groups.load(args.block, args.sizes, kit)[0]
+                    described = groups.cells(whole)
+                if name not in described:
+                    raise GeometryError(f"{name} is no group cell of {args.block or 'the patterns'}")
+                block = described[name]
             else:
                 block = reference_description(name, kit)
             results = judge(layout, cell, block, kit, args.only)

@@ -24,13 +24,22 @@ def read_gds(path, what="GDS", error=LayoutError):
 
 
 class Canvas:
-    def __init__(self, kit, name):
+    def __init__(self, kit, name, share=None):
+        """A top cell named name, in a layout of its own or in that of the canvas share."""
         self.kit = kits.load(kit)
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        if share is None:
+            self.layout = db.Layout()
+            self.layout.dbu = 0.001
+            self.layers = {}
+        else:
+            if share.kit is not self.kit:
+                raise LayoutError(f"{name}: a {self.kit.NAME} cell can't share a {share.kit.NAME} layout")
+            self.layout = share.layout
+            self.layers = share.layers
+        if self.layout.cell(name) is not None:
+            raise LayoutError(f"cell {name} is drawn twice")
         self.cell = self.layout.create_cell(name)
         self.name = name
-        self.layers = {}
         self.pins = []
 
     def layer(self, name):
@@ -53,9 +62,12 @@ class Canvas:
         return (left, bottom, right, top)
 
     def via(self, name, x, y, cell=None):
-        """A square cut of the kit's size for layer name, centred on (x, y)."""
-        half = self.kit.RULES[name] // 2
-        return self.box(name, x - half, y - half, x + half, y + half, cell=cell)
+        """A square cut of the kit's size for layer name, centred on (x, y), placed as its cell."""
+        size = self.kit.RULES[name]
+        left, bottom = self.snap(x - size // 2), self.snap(y - size // 2)
+        self._target(cell).insert(db.CellInstArray(self.cut_cell(name, size).cell_index(),
+                                                   db.Trans(left, bottom)))
+        return (left, bottom, left + size, bottom + size)
 
     def region(self, name, region, cell=None):
         self._target(cell).shapes(self.layer(name)).insert(region)
@@ -69,6 +81,13 @@ class Canvas:
         if self.layout.cell(name) is not None:
             raise LayoutError(f"{self.name}: cell {name} is drawn twice")
         return self.layout.create_cell(name)
+
+    def leaf(self, name):
+        """A cell of the layout named by its content: (cell, True) when it is new."""
+        cell = self.layout.cell(name)
+        if cell is not None:
+            return cell, False
+        return self.layout.create_cell(name), True
 
     def part(self, suffix):
         """A canvas on a new subcell of this layout, to be placed as one piece."""
@@ -115,10 +134,8 @@ class Canvas:
 
     def cut_cell(self, name, size):
         """One cut as a subcell, so arrays of cuts stay small in the GDS."""
-        key = f"{self.name}_{name}_{size}"
-        cell = self.layout.cell(key)
-        if cell is None:
-            cell = self.layout.create_cell(key)
+        cell, new = self.leaf(f"{name}_{size}")
+        if new:
             cell.shapes(self.layer(name)).insert(db.Box(0, 0, size, size))
         return cell
 
@@ -139,5 +156,8 @@ class Canvas:
         return self
 
     def write(self, path):
-        self.layout.write(path)
+        """This cell and the cells under it, without the other top cells of a shared layout."""
+        options = db.SaveLayoutOptions()
+        options.select_cell(self.cell.cell_index())
+        self.layout.write(path, options)
         return path

@@ -16,9 +16,22 @@ def _finger_lines(device, kit, count):
     mismatch draw, and signoff's LVS multiplies only by m.
     """
     model = kit.DEVICES[device.kind]
-    pins = " ".join(device.nets[pin] for pin in kits.KINDS[device.kind])
     values = instance_sizes(kit, device.kind, device.w, device.l)
-    return [f"X{device.name}_{index} {pins} {model} {values}" for index in range(count)]
+    if device.series == 1:
+        pins = " ".join(device.nets[pin] for pin in kits.KINDS[device.kind])
+        return [f"X{device.name}_{index} {pins} {model} {values}" for index in range(count)]
+
+    # a chain of series units between the two ends, its inner nodes named after the device
+    first, last, *rest = kits.KINDS[device.kind]
+    lines = []
+    for index in range(count):
+        nodes = [device.nets[first]]
+        nodes += [f"{device.name}_{index}_{step}" for step in range(1, device.series)]
+        nodes.append(device.nets[last])
+        for step in range(device.series):
+            pins = " ".join([nodes[step], nodes[step + 1]] + [device.nets[pin] for pin in rest])
+            lines.append(f"X{device.name}_{index}_{step} {pins} {model} {values}")
+    return lines
 
 
 def instance_sizes(kit, kind, w, l):
@@ -100,6 +113,12 @@ def subcircuit(block, kit, periods=None):
     for device in block.devices.values():
         if device.name not in in_period:
             flat += _finger_lines(device, kit, device.m)
+    inner = {f"{device.name}_{index}_{step}" for device in block.devices.values() if device.series > 1
+             for index in range(device.m) for step in range(1, device.series)}
+    named = sorted(inner & set(nets))
+    if named:
+        raise DescriptionError(f"block {block.name}: net {named[0]} is also an inner node of a chain "
+                               f"of series units")
     clashes = {line.split()[0] for line in flat} & {line.split()[0] for line in calls}
     if clashes:
         raise DescriptionError(f"block {block.name}: instance name {sorted(clashes)[0]} of a "

@@ -97,22 +97,53 @@ TOPOLOGY = {
 # sense resistors, each a string of equal units in series
 RESISTORS = {"rsp": ("cmsp", "sense"), "rsm": ("cmsm", "sense")}
 
-# devices of one match group share one array
-MATCHES = [
-    ("m1", "m2"),
-    ("m3f", "m4f", "m3c", "m4c"),
-    ("m5", "m6"),
-    ("m7", "m8"),
-    ("m9", "m10"),
-    ("m18a", "m18b"),
-    ("m21a", "m21b"),
-    ("m22a", "m22b"),
-    ("m23", "m24"),
-    ("mcd", "mcr"),
-    ("mcdc", "mcrc"),
+# Groups follow the floorplan, one cell and one ring each. A matched group
+# lists side A before side B, and the folding sources fixed A, fixed B,
+# controlled A, controlled B.
+MATCHES = {
+    "pair": ("m1", "m2"),
+    "fold": ("m3f", "m4f", "m3c", "m4c"),
+    "fold_cascode": ("m5", "m6"),
+    "sum_cascode": ("m7", "m8"),
+    "sink": ("m9", "m10"),
+    "ab_nmos": ("m18a", "m18b"),
+    "error_pair": ("m23", "m24"),
+    "error_load": ("mcd", "mcr"),
+    "error_cascode": ("mcdc", "mcrc"),
+    "sense": ("rsp", "rsm"),
+    "comp_a": ("ccpa", "ccna"),
+    "comp_b": ("ccpb", "ccnb"),
+    "shunt": ("csp", "csm"),
+}
+
+# unmatched devices sharing a ring, one group for each place in the floorplan
+SHARED = {
+    "tail": ("m0",),
+    "error_tail": ("m25",),
+    "bias_n": ("mb1", "mb1c", "mbc", "mnp", "mnc"),
+    "bias_p": ("mpbc", "mp1", "mp1c", "mpc"),
+    "replica_n": ("mrs", "mr22", "mr18"),
+    "replica_p": ("mr21", "mrp"),
+}
+
+# Lone devices with a ring of their own: the output devices, whose mismatch
+# reaches the input divided by the first stage's gain and which sit at the
+# block's outer edges, the devices whose body is a signal net, each in a well
+# on that net, and the bias line bypasses.
+ALONE = ("m21a", "m21b", "m22a", "m22b", "m17a", "m17b", "mr17", "cbp", "cbn")
+
+# Bands of the floorplan, top to bottom, each read left to right and
+# centred on the block's axis
+FLOORPLAN = [
+    ("m21a", "bias_p", "m17a", "fold", "m17b", "error_load", "m21b"),
+    ("replica_p", "mr17", "fold_cascode", "error_cascode"),
+    ("error_pair", "pair", "bias_n"),
+    ("error_tail", "tail", "replica_n"),
+    ("sum_cascode",),
+    ("m22a", "ab_nmos", "sink", "m22b"),
 ]
 
-RING = {"nmos_hv": "ptap", "pmos_hv": "ntap"}
+RING = {"nmos_hv": "ptap", "pmos_hv": "ntap", "res_poly": "ptap", "cap_mim": "ptap"}
 
 
 def load_sizes(path):
@@ -147,25 +178,22 @@ def describe(sizes, kit=None):
             body = nets[3] if len(nets) > 3 else ("vss" if kind == "nmos_hv" else "vdd")
             block.device(name, kind, d=nets[0], g=nets[1], s=nets[2], b=body, w=w, l=l, m=m)
 
-    # series units of the sense resistors
+    # sense resistors, each one device of equal units in series
     resistor = sizes.get("resistor")
     if not resistor or not {"w", "l", "units"} <= set(resistor):
         raise DescriptionError("block fda: the sizes give no resistor w, l and units")
-    units = resistor["units"]
-    if not isinstance(units, int) or isinstance(units, bool) or units < 1:
-        raise DescriptionError(f"block fda: the sense resistor has {units!r} units, "
-                               f"which is not a whole number of 1 or more")
     for name, (start, end) in RESISTORS.items():
-        inner = [f"{name}n{index}" for index in range(1, units)]
-        block.inner += inner
-        chain = [start] + inner + [end]
-        for index in range(units):
-            block.device(f"{name}{index}", "res_poly", r0=chain[index], r1=chain[index + 1],
-                         b="vss", w=resistor["w"], l=resistor["l"], m=1)
+        block.device(name, "res_poly", r0=start, r1=end, b="vss", w=resistor["w"], l=resistor["l"],
+                     m=1, series=resistor["units"])
 
-    for names in MATCHES:
-        kind = block.devices[names[0]].kind
-        block.match(*names, pattern="common_centroid", dummies=1, ring=RING[kind])
+    for name, devices in MATCHES.items():
+        kind = block.devices[devices[0]].kind
+        block.match(*devices, pattern="common_centroid", dummies=1, ring=RING[kind], name=name)
+    for name, devices in SHARED.items():
+        kind = block.devices[devices[0]].kind
+        block.group(*devices, dummies=1, ring=RING[kind], name=name)
+    for name in ALONE:
+        block.isolate(name, dummies=1, ring=RING[block.devices[name].kind], group=name)
     return block
 
 

@@ -123,14 +123,16 @@ def build(block, kit):
         y = top - outer[3]
         canvas.place(part.cell, x, y)
         cursor = x + extent.right + GROUP_GAP
-        for net, (vx, vy) in vias.items():
-            risers.setdefault(net, []).append((x + vx, y + vy))
+        for net, places in vias.items():
+            for vx, vy in places:
+                risers.setdefault(net, []).append((x + vx, y + vy))
 
-        # the ring joins the rail through a via on its top side
+        # the ring joins the rail through a via in the middle of its top side,
+        # clear of the exits that rise at both edges
         band = outer[3] - canvas.kit.RULES["tap_width"] // 2
-        ring_x = x + outer[2] - 800
+        ring_x = x + (outer[0] + outer[2]) // 2
         canvas.via("via1", ring_x, y + band)
-        risers[rail].append((ring_x, y + band))
+        risers.setdefault(rail, []).append((ring_x, y + band))
 
     # a channel above the rings, one metal3 track a net
     order = ["in", "out", "bias", rail, "x", "y"]

@@ -1,5 +1,9 @@
-"""Matched MOS devices in rows of shared diffusion, dummies at both ends, one ring."""
+"""MOS devices in rows of shared diffusion, dummies at both ends, one ring a group."""
 
+import hashlib
+import math
+
+from titlay.description import DescriptionError
 from titlay.layout import LayoutError
 from titlay.primitives import guard_ring
 
@@ -7,9 +11,145 @@ ROW_GAP = 1000
 BUS_PITCH = 600
 BUS_WIDTH = 320
 PAD_WIDTH = 320
+CONNECTOR_OFFSET = 700
 CONNECTOR_PITCH = 640
 EXIT_RISE = 500
+EXIT_PITCH = 600
 
+# longest row the patterns aim for, in nm; a longer one is split into rows
+ROW_SPAN = 80000
+
+
+# patterns
+
+def swapped(row, swap):
+    return [swap.get(name, name) for name in row]
+
+
+def pair_rows(a, b, m, pairs=1):
+    """Two devices of a shared source: rows ABBA... over their swap BAAB..., for any even m.
+
+    The lower row of each pair is the upper with A and B swapped, so every
+    position holds each device once over the pair, and both centroids fall
+    on the middle of the pair. pairs splits m over that many row pairs.
+    """
+    if m % (2 * pairs):
+        raise DescriptionError(f"devices {a} and {b}: m = {m} can't be split into {pairs} row pairs "
+                               f"of even rows")
+    fingers = m // pairs
+    top = [(a, b, b, a)[i % 4] for i in range(fingers)]
+    return [top, swapped(top, {a: b, b: a})] * pairs
+
+
+def stack_rows(a, b, m):
+    """Two devices that share only a gate: one-device rows A, B, B, A from the top."""
+    half = m // 2
+    return [[a] * half, [b] * half, [b] * half, [a] * half]
+
+
+def four_rows(fixed_a, fixed_b, controlled_a, controlled_b, fixed_m, controlled_m):
+    """Two sides of a fixed and a controlled part: a pair row over its swap, each row
+    mirror-symmetric in fixed against controlled units, so all four centroids meet.
+
+    The fixed units take mirror pairs of places spread along the row, with as
+    many on side A as on side B.
+    """
+    fingers = fixed_m + controlled_m
+    sides = [("a", "b", "b", "a")[i % 4] for i in range(fingers)]
+    places = {"ab": [], "aa": [], "bb": []}
+    for i in range(fingers // 2):
+        kinds = "".join(sorted(sides[i] + sides[fingers - 1 - i]))
+        places[kinds].append(i)
+    wanted = fixed_m // 2
+
+    def spread(choices, count):
+        return [choices[int((j + 0.5) * len(choices) / count)] for j in range(count)] if count else []
+
+    if len(places["ab"]) >= wanted and not places["aa"]:
+        chosen = spread(places["ab"], wanted)
+    elif wanted % 2 == 0 and min(len(places["aa"]), len(places["bb"])) >= wanted // 2:
+        chosen = spread(places["aa"], wanted // 2) + spread(places["bb"], wanted // 2)
+    else:
+        raise DescriptionError(f"devices {fixed_a}/{fixed_b}/{controlled_a}/{controlled_b}: "
+                               f"{fixed_m} fixed and {controlled_m} controlled units can't be "
+                               f"placed symmetric in one row; a fixed m that is a multiple of 4, "
+                               f"or a row of 2 modulo 4 units, would be")
+    fixed = set(chosen) | {fingers - 1 - i for i in chosen}
+    names = {("a", True): fixed_a, ("b", True): fixed_b, ("a", False): controlled_a,
+             ("b", False): controlled_b}
+    top = [names[(side, i in fixed)] for i, side in enumerate(sides)]
+    swap = {fixed_a: fixed_b, fixed_b: fixed_a, controlled_a: controlled_b, controlled_b: controlled_a}
+    return [top, swapped(top, swap)]
+
+
+def single_rows(name, m, pitch):
+    """One unmatched device in rows of nearly equal length, none longer than ROW_SPAN."""
+    per_row = max(1, ROW_SPAN // pitch)
+    count = math.ceil(m / per_row)
+    return [[name] * (m // count + (1 if index < m % count else 0)) for index in range(count)]
+
+
+def finger_pitch(kit, length_um):
+    rules = kit.RULES
+    contact = kit.DIFF_STACK[1]
+    return rules[contact] + 2 * rules[f"{contact}_gate_space"] + round(length_um * 1000)
+
+
+def rows_for(block, group):
+    """The rows of a group of the block by its pattern, top row first.
+
+    A multiplicity that no pattern takes is refused with the group's name and
+    the multiplicities that it would take.
+    """
+    devices = [block.devices[name] for name in group.devices]
+    label = f"block {block.name}, group {group.name}"
+    if group.pattern in ("none", "alone"):
+        rows = []
+        for device in devices:
+            rows += single_rows(device.name, device.m, finger_pitch(block.kit, device.l))
+        return rows
+    if group.pattern != "common_centroid":
+        raise DescriptionError(f"{label}: no rows are drawn for pattern {group.pattern!r}")
+
+    ms = [device.m for device in devices]
+    odd = [device.name for device in devices if device.m % 2]
+    if odd:
+        raise DescriptionError(f"{label}: device {odd[0]} has m = {block.devices[odd[0]].m}; every "
+                               f"matched device needs an even m, so that each row and its swap "
+                               f"hold it alike")
+    if len(devices) == 2:
+        a, b = devices
+        if a.m != b.m:
+            raise DescriptionError(f"{label}: m = {a.m} and {b.m}; two matched devices are drawn "
+                                   f"with equal even m")
+        if a.nets["s"] == b.nets["s"]:
+            pitch = finger_pitch(block.kit, a.l)
+            pairs = 1
+            while a.m // pairs * pitch > ROW_SPAN and a.m % (4 * pairs) == 0:
+                pairs *= 2
+            return pair_rows(a.name, b.name, a.m, pairs)
+        if a.nets["g"] == b.nets["g"]:
+            return stack_rows(a.name, b.name, a.m)
+        raise DescriptionError(f"{label}: {a.name} and {b.name} share neither a source nor a gate, "
+                               f"so neither a pair row nor one-device rows can hold them")
+    if len(devices) == 4:
+        fixed_a, fixed_b, controlled_a, controlled_b = devices
+        same_side = fixed_a.nets["d"] == controlled_a.nets["d"] and fixed_b.nets["d"] == controlled_b.nets["d"]
+        one_source = len({device.nets["s"] for device in devices}) == 1
+        if not (same_side and one_source):
+            raise DescriptionError(f"{label}: four devices are drawn as two sides of one source, "
+                                   f"listed fixed A, fixed B, controlled A, controlled B, each side "
+                                   f"on one drain")
+        if fixed_a.m != fixed_b.m or controlled_a.m != controlled_b.m:
+            raise DescriptionError(f"{label}: m = {' : '.join(str(m) for m in ms)}; the two sides "
+                                   f"need equal even m, such as {fixed_a.m} : {fixed_a.m} : "
+                                   f"{controlled_a.m} : {controlled_a.m}")
+        return four_rows(*(device.name for device in devices), fixed_a.m, controlled_a.m)
+    raise DescriptionError(f"{label}: a matched group of {len(devices)} devices has no pattern; "
+                           f"two devices of equal even m or four of m a : a : c : c are drawn")
+
+
+# rows
 
 class Finger:
     def __init__(self, device, gate, left, right):
@@ -22,15 +162,16 @@ class Finger:
         return (self.device, self.gate, self.left, self.right)
 
 
-def strips_for(row, block):
+def strips_for(row, block, first=("s", "d")):
     """Orient each finger so that neighbours share a strip.
 
     Returns the fingers with their left and right strip nets. A row that can
     start on a source does, so its dummies sit on the source rather than on a
-    drain that may be a high-impedance output. A row whose neighbours have no
-    net in common can't share diffusion and is refused.
+    drain that may be a high-impedance output, unless first names the pins
+    to try in another order. A row whose neighbours have no net in common
+    can't share diffusion and is refused.
     """
-    for first_left in ("s", "d"):
+    for first_left in first:
         fingers = []
         device = block.devices[row[0]]
         left = device.nets[first_left]
@@ -53,11 +194,10 @@ def strips_for(row, block):
 
 
 def period_of(fingers):
-    """The fewest fingers after which the row repeats itself."""
+    """The fewest fingers after which the row repeats itself, the last repeat maybe cut short."""
     count = len(fingers)
     for period in range(1, count + 1):
-        if count % period == 0 and all(fingers[i].key() == fingers[i - period].key()
-                                       for i in range(period, count)):
+        if all(fingers[i].key() == fingers[i - period].key() for i in range(period, count)):
             return period
     return count
 
@@ -69,13 +209,15 @@ class Row:
     diffusion edge nearest to it, so a lower row is the same drawing mirrored.
     """
 
-    def __init__(self, fingers, dummies, width):
+    def __init__(self, fingers, dummies, width, length):
         self.fingers = fingers
         self.dummies = dummies
+        self.length = length
         self.start = fingers[0].left
         self.end = fingers[-1].right
         self.period = period_of(fingers)
         self.repeat = len(fingers) // self.period
+        self.rest = len(fingers) % self.period
 
         self.sd_nets = []
         self.gate_nets = []
@@ -96,32 +238,85 @@ class Row:
         sd = self.sd_nets.index
         gate = self.gate_nets.index
         period = tuple((sd(f.left), gate(f.gate)) for f in self.fingers[:self.period])
-        return (period, self.repeat, self.dummies, sd(self.start), sd(self.end),
-                len(self.sd_nets), len(self.gate_nets))
+        return (period, self.repeat, self.rest, self.dummies, sd(self.start), sd(self.end),
+                len(self.sd_nets), len(self.gate_nets), self.length)
 
     @property
     def count(self):
         return len(self.fingers) + 2 * self.dummies
 
 
-def draw(canvas, block, group, rows, exits=(), label=True):
+# exits
+
+def mirrored_start(block, group, row):
+    """The pins to start a row on: a row of side B alone starts where its side A row ends.
+
+    A row of an odd count of one device starts on a source and ends on a
+    drain, so side B's row is drawn the other way round, as the mirror image
+    of side A's, and each edge's exits face the same nets on both sides.
+    """
+    sides = group.sides()
+    if sides is None or not set(row) <= set(sides[1]):
+        return ("s", "d")
+    partner = dict(zip(sides[1], sides[0]))
+    fingers = strips_for([partner[name] for name in row], block)
+    end = block.devices[fingers[-1].device]
+    return ("s", "d") if fingers[-1].right == end.nets["s"] else ("d", "s")
+
+
+def exit_slots(block, group, nets):
+    """Where each net leaves: (left net, right net) a slot, in the order of the block's nets.
+
+    A matched group brings the nets of its A devices out at its left edge and
+    those of its B devices at its right edge, a pin of A opposite the same pin
+    of B, and a net of both sides at both edges, so a mirrored route of one
+    side meets its own net. Any other group brings every net out at the left.
+    """
+    order = block.ports + block.inner
+    sides = group.sides()
+    slots = []
+    if sides is None:
+        for net in sorted(nets, key=order.index):
+            slots.append((net, None))
+        return slots
+    for a, b in zip(*sides):
+        for pin in ("d", "g", "s"):
+            left, right = block.devices[a].nets[pin], block.devices[b].nets[pin]
+            slot = (left if left in nets else None, right if right in nets else None)
+            if slot != (None, None) and slot not in slots:
+                slots.append(slot)
+    placed = {net for slot in slots for net in slot}
+    for net in sorted(nets - placed, key=order.index):
+        slots.append((net, None))
+    return slots
+
+
+def draw(canvas, block, group, rows, exits=None, label=True):
     """Draw the rows of one group and its ring.
 
     rows: lists of device names, one list a row, top row first. Rows go in
     pairs, the lower row of a pair mirrored about the gap between them, so
     the gate contacts of the upper row point up and those of the lower row
     down. A further pair is placed below, and a row shorter than the longest
-    is centred on it. Each net in exits gets a connector at the left that
-    ends in a via1 and a metal2 pad above everything else in the ring's hole.
+    is centred on it. A source on the ring's net is joined to the ring at
+    each bus. Each net in exits (by default every port of the block on the
+    group's devices) rises at its side to a height of its own above the rows,
+    and with label, runs on metal2 to the ring's outer edge, where it is the
+    port.
 
-    Returns the ring's outer box and {net: (x, y)} of the exit vias.
+    Returns the ring's outer box and {net: [(x, y), ...]} of the exit vias.
     """
     kit = canvas.kit
     rules = kit.RULES
     devices = [block.devices[name] for name in group.devices]
     kind = devices[0].kind
-    width = round(devices[0].w * 1000)
-    length = round(devices[0].l * 1000)
+    if any(device.kind != kind for device in devices):
+        raise LayoutError(f"block {block.name}: group {group.name} mixes device kinds")
+    widths = {round(device.w * 1000) for device in devices}
+    if len(widths) != 1:
+        raise LayoutError(f"block {block.name}: group {group.name} mixes finger widths, and one "
+                          f"group is drawn at one W")
+    width = widths.pop()
     bodies = {d.nets["b"] for d in devices}
     if len(bodies) != 1:
         raise LayoutError(f"block {block.name}: devices of group {'/'.join(group.devices)} have "
@@ -132,12 +327,23 @@ def draw(canvas, block, group, rows, exits=(), label=True):
         raise LayoutError(f"block {block.name}: a {kind} group needs a {layers['ring']} ring, "
                           f"not {group.ring}")
     nets = {net for d in devices for pin, net in d.nets.items() if pin != "b"}
+    joined = {d.nets["s"] for d in devices if d.nets["s"] == body}
+    if exits is None:
+        exits = [net for net in block.ports if net in nets]
     strangers = [net for net in exits if net not in nets]
     if strangers:
         raise LayoutError(f"block {block.name}: net {strangers[0]} leaves group "
                           f"{'/'.join(group.devices)}, which has no device on it")
+    leaving = set(exits) - joined
 
-    planned = [Row(strips_for(row, block), group.dummies, width) for row in rows]
+    lengths = {name: round(block.devices[name].l * 1000) for name in group.devices}
+    planned = []
+    for row in rows:
+        row_lengths = {lengths[name] for name in row}
+        if len(row_lengths) != 1:
+            raise LayoutError(f"block {block.name}: a row of group {group.name} mixes gate lengths")
+        planned.append(Row(strips_for(row, block, mirrored_start(block, group, row)), group.dummies,
+                           width, row_lengths.pop()))
     buses = max(len(row.sd_nets) for row in planned)
     need = buses * BUS_PITCH + 2 * rules[f"{kit.DIFF_STACK[1]}_diff_enclosure"]
     if width < need:
@@ -145,67 +351,69 @@ def draw(canvas, block, group, rows, exits=(), label=True):
                           f"{buses} source/drain buses across the row; {need / 1000} um is the "
                           f"least that is drawn")
 
-    # row cells, and each row's left end when centred on the longest
-    shapes = Shapes(canvas, width, length)
-    cells = {}
-    for row in planned:
-        signature = row.signature()
-        if signature not in cells:
-            cells[signature] = shapes.row_cell(row)
-    longest = max(shapes.row_width(row) for row in planned)
+    # row cells, shared by content, and each row's left end when centred on the longest
+    shapes = {length: Shapes(canvas, width, length) for length in {row.length for row in planned}}
+    cells = [shapes[row.length].row_cell(row) for row in planned]
+    widths = [shapes[row.length].row_width(row) for row in planned]
+    longest = max(widths)
+    matched = group.pattern == "common_centroid"
     starts = []
-    for row in planned:
-        spare = longest - shapes.row_width(row)
-        if spare % (2 * kit.GRID):
+    for row, row_width in zip(planned, widths):
+        spare = longest - row_width
+        if matched and spare % (2 * kit.GRID):
             raise LayoutError(f"block {block.name}: a row of {row.count} units can't be centred "
                               f"on the grid under the longest row")
-        starts.append(spare // 2)
+        starts.append(canvas.snap(spare // 2 - (spare // 2) % kit.GRID))
 
     # rows in mirrored pairs, each pair below the one before
     base = ROW_GAP // 2
     gap = 0
     placed = []
     for index, row in enumerate(planned):
-        cell = cells[row.signature()]
+        cell = cells[index]
         if index % 2 == 0 and index:
-            above = cells[planned[index - 1].signature()].bbox().top
+            above = cells[index - 1].bbox().top
             gap -= base + above + ROW_GAP + base + cell.bbox().top
         sign = 1 if index % 2 == 0 else -1
         canvas.place(cell, starts[index], gap + sign * base, mirror=sign < 0)
         for net, y in list(row.bus_y.items()) + list(row.gate_y.items()):
-            placed.append((net, gap + sign * (base + y), starts[index]))
+            placed.append((net, gap + sign * (base + y), starts[index], starts[index] + widths[index]))
 
-    # connectors at the left join a net's buses and take it out of the group
+    # connectors at each side join a net's buses and take it out of the group
     conductors = list(kit.DIFF_STACK[2::2]) + ["met2"]
     content_top = canvas.bbox(["diff", "poly"] + conductors).top
-    exit_y = content_top + EXIT_RISE
-    needed = [net for net in block.ports + block.inner
-              if sum(1 for n, _, _ in placed if n == net) > 1 or net in exits]
-    connector_x = {net: -700 - k * CONNECTOR_PITCH for k, net in enumerate(needed)}
-    for net in needed:
-        x = connector_x[net]
-        ys = [y for n, y, _ in placed if n == net]
-        top = exit_y if net in exits else max(ys)
-        canvas.box("met1", x - PAD_WIDTH // 2, min(ys) - BUS_WIDTH // 2,
+    exit_base = content_top + EXIT_RISE
+    needed = (leaving | {net for net, *_ in placed if sum(1 for n, *_ in placed if n == net) > 1}) - joined
+    slots = exit_slots(block, group, needed)
+    # Both connectors of a slot span the lower of their buses, so the A and
+    # B nets of rows stacked A, B, B, A get metal1 of one length.
+    columns = []
+    for k, slot in enumerate(slots):
+        lowest = min(y for n, y, *_ in placed if n in slot)
+        for side, net in zip((-1, 1), slot):
+            if net is None:
+                continue
+            x = -CONNECTOR_OFFSET - k * CONNECTOR_PITCH if side < 0 else \
+                longest + CONNECTOR_OFFSET + k * CONNECTOR_PITCH
+            columns.append((net, side, x, exit_base + k * EXIT_PITCH, lowest))
+    vias = {}
+    for net, side, x, height, lowest in columns:
+        buses_of = [(y, start, end) for n, y, start, end in placed if n == net]
+        ys = [y for y, _, _ in buses_of]
+        top = height if net in leaving else max(ys)
+        canvas.box("met1", x - PAD_WIDTH // 2, lowest - BUS_WIDTH // 2,
                    x + PAD_WIDTH // 2, top + BUS_WIDTH // 2)
-        for n, y, start in placed:
-            if n == net:
-                canvas.via("via1", x, y)
+        for y, start, end in buses_of:
+            canvas.via("via1", x, y)
+            if side < 0:
                 canvas.box("met2", x - PAD_WIDTH // 2, y - BUS_WIDTH // 2, start, y + BUS_WIDTH // 2)
-        if net in exits:
-            canvas.via("via1", x, exit_y)
-            canvas.box("met2", x - PAD_WIDTH // 2, exit_y - BUS_WIDTH // 2,
-                       x + PAD_WIDTH // 2, exit_y + BUS_WIDTH // 2)
-
-    # ports on the top row's buses
-    if label:
-        labelled = set()
-        for net, y, _ in placed:
-            if net in block.ports and net not in labelled:
-                x = connector_x[net] if net in connector_x else shapes.strip // 2
-                canvas.label("met2", net, x - PAD_WIDTH // 2, y - BUS_WIDTH // 2,
-                             x + PAD_WIDTH // 2, y + BUS_WIDTH // 2)
-                labelled.add(net)
+            else:
+                canvas.box("met2", end, y - BUS_WIDTH // 2, x + PAD_WIDTH // 2, y + BUS_WIDTH // 2)
+        if net in leaving:
+            canvas.via("via1", x, height)
+            canvas.box("met2", x - PAD_WIDTH // 2, height - BUS_WIDTH // 2,
+                       x + PAD_WIDTH // 2, height + BUS_WIDTH // 2)
+            vias.setdefault(net, []).append((x, height))
 
     # implants over the diffusion, where the kind needs one
     diff = canvas.bbox(["diff"])
@@ -224,7 +432,33 @@ def draw(canvas, block, group, rows, exits=(), label=True):
     outer = guard_ring.draw(canvas, (hole.left, hole.bottom, hole.right, hole.top), group.ring, body,
                             label=label)
     guard_ring.wells(canvas, outer, group.ring)
-    return outer, {net: (connector_x[net], exit_y) for net in exits}
+
+    # a source on the ring's net joins the ring at every bus, on both sides of a matched group
+    band = rules["tap_width"] // 2
+    join_sides = (-1, 1) if group.sides() is not None else (-1,)
+    for net, y, start, end in placed:
+        if net not in joined:
+            continue
+        for side in join_sides:
+            x = hole.left - band if side < 0 else hole.right + band
+            canvas.via("via1", x, y)
+            reach = rules["via1"] // 2 + rules["via1_enclosure"]
+            if side < 0:
+                canvas.box("met2", x - reach, y - BUS_WIDTH // 2, start, y + BUS_WIDTH // 2)
+            else:
+                canvas.box("met2", end, y - BUS_WIDTH // 2, x + reach, y + BUS_WIDTH // 2)
+
+    # each leaving net runs to the ring's outer edge, where it is labelled
+    if label:
+        for net, side, x, height, _ in columns:
+            if net not in leaving:
+                continue
+            edge = outer[0] if side < 0 else outer[2]
+            low, high = sorted((edge, x - side * PAD_WIDTH // 2))
+            canvas.box("met2", low, height - BUS_WIDTH // 2, high, height + BUS_WIDTH // 2)
+            pin = (edge, edge + PAD_WIDTH) if side < 0 else (edge - PAD_WIDTH, edge)
+            canvas.label("met2", net, pin[0], height - BUS_WIDTH // 2, pin[1], height + BUS_WIDTH // 2)
+    return outer, vias
 
 
 class Shapes:
@@ -264,14 +498,16 @@ class Shapes:
         return self.canvas.box(layer, left, bottom, right, top, cell=cell)
 
     def row_cell(self, row):
+        """The row's cell, drawn once for each content and shared by every group that has it."""
         canvas = self.canvas
-        number = 0
-        while canvas.layout.cell(f"{canvas.name}_row{number}") is not None:
-            number += 1
-        cell = canvas.subcell(f"row{number}")
-        period = canvas.subcell(f"row{number}_period")
-        head = canvas.subcell(f"row{number}_head")
-        tail = canvas.subcell(f"row{number}_tail")
+        content = repr((row.signature(), self.width, self.length, canvas.kit.NAME))
+        name = f"row_w{self.width}_l{self.length}_{hashlib.sha1(content.encode()).hexdigest()[:10]}"
+        cell, new = canvas.leaf(name)
+        if not new:
+            return cell
+        period, _ = canvas.leaf(f"{name}_period")
+        head, _ = canvas.leaf(f"{name}_head")
+        tail, _ = canvas.leaf(f"{name}_tail")
         pitch = self.pitch
         dummies = row.dummies
         top_gate = max(row.gate_y.values()) + BUS_WIDTH // 2
@@ -297,10 +533,16 @@ class Shapes:
         end = dummies * pitch + self.strip // 2 + PAD_WIDTH // 2
         self.box(tail, "met1", inner, self.pad_lo, end, self.pad_hi)
 
-        # the row itself
+        # the row itself, a repeat cut short at its end in a cell of its own
         active = len(row.fingers)
         canvas.place(head, 0, 0, into=cell)
         canvas.place(period, dummies * pitch, 0, columns=row.repeat, step=row.period * pitch, into=cell)
+        if row.rest:
+            rest, _ = canvas.leaf(f"{name}_rest")
+            for i, finger in enumerate(row.fingers[:row.rest]):
+                self.strip_shapes(rest, i * pitch, row.bus_y[finger.left], outermost=False)
+                self.gate_shapes(rest, i * pitch + self.strip, row.gate_y[finger.gate], top_gate)
+            canvas.place(rest, (dummies + row.repeat * row.period) * pitch, 0, into=cell)
         canvas.place(tail, (dummies + active) * pitch, 0, into=cell)
         total = self.row_width(row)
         self.box(cell, "diff", 0, 0, total, self.width)

@@ -13,18 +13,18 @@ def rows_for(block, group):
     if block.devices[second].m != m:
         raise DescriptionError(f"block {block.name}: devices {first} and {second} of the pair "
                                f"have different multiplicity")
-    if m % 4:
-        raise DescriptionError(f"block {block.name}: a pair drawn ABBA over BAAB needs a "
-                               f"multiplicity that is a multiple of 4 (got {m})")
-    a, b = first, second
-    top = [a, b, b, a] * (m // 4)
-    bottom = [b, a, a, b] * (m // 4)
-    return [top, bottom]
+    if m % 2:
+        raise DescriptionError(f"block {block.name}: a pair drawn ABBA over BAAB needs an "
+                               f"even multiplicity (got {m})")
+    return device_array.pair_rows(first, second, m)
 
 
 def periods(block):
     """Fingers of each device in one column period of ABBA over BAAB, for the netlist."""
     first, second = block.matches[0].devices
+    if block.devices[first].m % 4:
+        raise DescriptionError(f"block {block.name}: a netlist of periods of ABBA over BAAB needs "
+                               f"a multiplicity that is a multiple of 4")
     return [{first: 4, second: 4}]
 
 

@@ -1,22 +1,22 @@
 # Status of the reference sets
 
-The figures below come from `signoff run signoff/primitives_sky130.toml` on the built reference set (signoff 1.6c, 2026-12-22, 8 cores), the run that added the cascode mirrors. The pairs' figures are the same as in the run before, because their drawing did not change (the flattened shapes of all seven pairs were compared with the earlier build layer by layer, and their XOR was empty).
+The figures below come from `signoff run signoff/primitives_sky130.toml` on the built reference set (signoff 1.6c, 2026-12-23, 8 cores), after the groups' exits moved side B's nets to the right edge and joined every source on the ring's net to the ring. That made the pairs 10 to 25 % larger than before (pair_nmos_w5_l1_m8 was 317.18 um2, pair_nmos_w5_l1_m24 668.73 um2), because each now has connectors and exit stubs at both edges, and the mirrors about 4 % larger.
 
 | cell | drawn | area (um2) | wiring (fF) | drc | lvs | pex | lef |
 |---|---|---|---|---|---|---|---|
 | ring_ptap | p-tap ring, hole 10 by 6 um | 84.36 | 0.0 | pass | open, see below | pass | pass |
 | ring_ntap | n-tap ring in an n-well, hole 10 by 6 um | 90.09 | 13.0 | pass | open, see below | pass | pass |
-| pair_nmos_w5_l1_m8 | NMOS pair, W = 5 um, L = 1 um, 8 a side | 317.18 | 44.8 | pass | pass | pass | pass |
-| pair_pmos_w5_l1_m8 | PMOS pair, W = 5 um, L = 1 um, 8 a side | 327.99 | 91.3 | pass | pass | pass | pass |
-| pair_nmos_w5_l1_m24 | NMOS pair, 120 um2 a device | 668.73 | 106.1 | pass | pass | pass | pass |
-| pair_nmos_w1p92_l1_m8 | NMOS pair at the narrowest W, 1.92 um | 198.91 | 33.4 | pass | pass | pass | pass |
-| pair_nmos_w5_l0p5_m8 | NMOS pair at the kit's shortest L, 0.5 um | 234.58 | 37.9 | pass | pass | pass | pass |
-| pair_pmos_w1p92_l0p5_m8 | PMOS pair at both edges | 154.57 | 48.7 | pass | pass | pass | pass |
-| pair_pmos_w5_l1_m64 | PMOS pair, W = 5 um, L = 1 um, 64 a side, netlist in period subcircuits | 1580.74 | 482.8 | pass | pass | pass | pass |
-| mirror_nmos_w5_l2_r1 | NMOS wide-swing cascode mirror, 1 to 1 | 2106.54 | 102.9 | pass | pass | pass | pass |
-| mirror_nmos_w5_l2_r2 | NMOS wide-swing cascode mirror, 1 to 2 | 2435.07 | 120.4 | pass | pass | pass | pass |
-| mirror_pmos_w5_l2_r1 | PMOS wide-swing cascode mirror, 1 to 1 | 2147.36 | 236.2 | pass | pass | pass | pass |
-| mirror_pmos_w5_l2_r2 | PMOS wide-swing cascode mirror, 1 to 2 | 2477.29 | 279.5 | pass | pass | pass | pass |
+| pair_nmos_w5_l1_m8 | NMOS pair, W = 5 um, L = 1 um, 8 a side | 365.95 | 48.4 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m8 | PMOS pair, W = 5 um, L = 1 um, 8 a side | 377.52 | 101.2 | pass | pass | pass | pass |
+| pair_nmos_w5_l1_m24 | NMOS pair, 120 um2 a device | 757.07 | 108.9 | pass | pass | pass | pass |
+| pair_nmos_w1p92_l1_m8 | NMOS pair at the narrowest W, 1.92 um | 243.30 | 36.3 | pass | pass | pass | pass |
+| pair_nmos_w5_l0p5_m8 | NMOS pair at the kit's shortest L, 0.5 um | 274.05 | 41.7 | pass | pass | pass | pass |
+| pair_pmos_w1p92_l0p5_m8 | PMOS pair at both edges | 190.43 | 56.3 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m64 | PMOS pair, W = 5 um, L = 1 um, 64 a side, netlist in period subcircuits | 1768.81 | 507.0 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r1 | NMOS wide-swing cascode mirror, 1 to 1 | 2183.36 | 107.7 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r2 | NMOS wide-swing cascode mirror, 1 to 2 | 2523.07 | 126.8 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r1 | PMOS wide-swing cascode mirror, 1 to 1 | 2225.28 | 245.4 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r2 | PMOS wide-swing cascode mirror, 1 to 2 | 2566.39 | 291.1 | pass | pass | pass | pass |
 
 The run ends SIGNOFF OPEN, not PASS. signoff's lvs refuses a cell whose schematic holds no device, and a lone ring has none, so both ring cells stand in signoff/pending with a 'tool:' reason. tests/test_layout.py stands in for them. It checks that the tap, li and metal1 of each ring are each one polygon with one hole and that the port lies on the metal, and that a gap of one grid step fails.
 
@@ -36,23 +36,23 @@ The same descriptions are drawn on ihp-sg13g2 with sg13_hv_nmos and sg13_hv_pmos
 
 The sky130A cells are unchanged by this. Their flattened shapes were compared layer by layer with a build of commit b0cc673, and the XOR was empty on every layer of all 13 cells, with equal GDS sizes.
 
-The figures below come from `signoff run signoff/primitives_sg13g2.toml` (signoff 1.6c, 2026-12-23, 8 cores).
+The figures below come from `signoff run signoff/primitives_sg13g2.toml` (signoff 1.6c, 2026-12-23, 8 cores), on the same drawing as the sky130A table.
 
 | cell | drawn | area (um2) | wiring (fF) | drc | lvs | pex | lef |
 |---|---|---|---|---|---|---|---|
 | ring_ptap | p-tap ring, hole 10 by 6 um | 85.87 | 0.0 | pass | open, as on sky130A | pass | pass |
 | ring_ntap | n-tap ring in an n-well, hole 10 by 6 um | 96.80 | 0.9 | pass | open, as on sky130A | pass | pass |
-| pair_nmos_w5_l1_m8 | NMOS pair, W = 5 um, L = 1 um, 8 a side | 329.18 | 51.7 | pass | pass | pass | pass |
-| pair_pmos_w5_l1_m8 | PMOS pair, W = 5 um, L = 1 um, 8 a side | 349.89 | 53.4 | pass | pass | pass | pass |
-| pair_nmos_w5_l1_m24 | NMOS pair, 120 um2 a device | 695.71 | 120.8 | pass | pass | pass | pass |
-| pair_nmos_w1p94_l1_m8 | NMOS pair at the narrowest W, 1.94 um | 207.82 | 38.9 | pass | pass | pass | pass |
-| pair_nmos_w5_l0p45_m8 | NMOS pair at the kit's shortest L, 0.45 um | 237.88 | 38.6 | pass | pass | pass | pass |
-| pair_pmos_w1p94_l0p4_m8 | PMOS pair at both edges, L = 0.40 um | 158.87 | 28.4 | pass | pass | pass | pass |
-| pair_pmos_w5_l1_m64 | PMOS pair, 64 a side, netlist in period subcircuits | 1676.02 | 298.9 | pass | pass | pass | pass |
-| mirror_nmos_w5_l2_r1 | NMOS wide-swing cascode mirror, 1 to 1 | 2144.35 | 129.6 | pass | pass | pass | pass |
-| mirror_nmos_w5_l2_r2 | NMOS wide-swing cascode mirror, 1 to 2 | 2479.84 | 151.2 | pass | pass | pass | pass |
-| mirror_pmos_w5_l2_r1 | PMOS wide-swing cascode mirror, 1 to 1 | 2221.07 | 134.6 | pass | pass | pass | pass |
-| mirror_pmos_w5_l2_r2 | PMOS wide-swing cascode mirror, 1 to 2 | 2559.22 | 155.4 | pass | pass | pass | pass |
+| pair_nmos_w5_l1_m8 | NMOS pair, W = 5 um, L = 1 um, 8 a side | 379.17 | 56.0 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m8 | PMOS pair, W = 5 um, L = 1 um, 8 a side | 401.32 | 57.9 | pass | pass | pass | pass |
+| pair_nmos_w5_l1_m24 | NMOS pair, 120 um2 a device | 786.77 | 124.5 | pass | pass | pass | pass |
+| pair_nmos_w1p94_l1_m8 | NMOS pair at the narrowest W, 1.94 um | 253.46 | 42.3 | pass | pass | pass | pass |
+| pair_nmos_w5_l0p45_m8 | NMOS pair at the kit's shortest L, 0.45 um | 277.64 | 43.0 | pass | pass | pass | pass |
+| pair_pmos_w1p94_l0p4_m8 | PMOS pair at both edges, L = 0.40 um | 194.79 | 32.0 | pass | pass | pass | pass |
+| pair_pmos_w5_l1_m64 | PMOS pair, 64 a side, netlist in period subcircuits | 1871.19 | 301.4 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r1 | NMOS wide-swing cascode mirror, 1 to 1 | 2222.48 | 134.0 | pass | pass | pass | pass |
+| mirror_nmos_w5_l2_r2 | NMOS wide-swing cascode mirror, 1 to 2 | 2569.38 | 156.7 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r1 | PMOS wide-swing cascode mirror, 1 to 1 | 2301.24 | 137.8 | pass | pass | pass | pass |
+| mirror_pmos_w5_l2_r2 | PMOS wide-swing cascode mirror, 1 to 2 | 2650.82 | 159.6 | pass | pass | pass | pass |
 
 The run ends SIGNOFF OPEN, for the same reason as on sky130A: lvs refuses the two lone rings, which stand in signoff/pending with a 'tool:' reason. The kit's KLayout deck finds no error in any cell, and lvs matches W, L and the count of every device of the eleven other cells. The first build failed pSD.i and pSD.i1 in the five PMOS cells (pSD was drawn 0.18 um around the diffusion), which the 0.40 um enclosure mended. The ring fault of the configuration (tests/faults/ring_deleted.patch, the same patch as on sky130A) is caught by the ring check.
 
@@ -60,16 +60,16 @@ The pair benches give systematic offsets under 7e-5 mV at every corner. That is 
 
 ## Size of the views
 
-A pair is written as a hierarchy: one period of a row (ABBA with its strips, gate heads, pads and vias) is a cell placed as an array, the dummies at each row end are cells of their own, and the lower row is the upper row's cell mirrored. The table compares the GDS of pairs at W = 5 um, L = 1 um, built with `diff_pair.build` on `reference.pair` at commit b4499db (flat, with only the contact cuts arrayed) and at the commit of this page.
+A pair is written as a hierarchy: one period of a row (ABBA with its strips, gate heads, pads and vias) is a cell placed as an array, the dummies at each row end are cells of their own, and the lower row is the upper row's cell mirrored. The table compares the GDS of pairs at W = 5 um, L = 1 um, built with `diff_pair.build` on `reference.pair` at commit b4499db (flat, with only the contact cuts arrayed), when the hierarchy came in, and with the exits at both edges and the cells named by content (2026-12-23).
 
-| pair | flat GDS (bytes) | hierarchical GDS (bytes) |
-|---|---|---|
-| NMOS, 8 a side | 20,880 | 9,688 |
-| NMOS, 24 a side | 45,894 | 9,718 |
-| PMOS, 40 a side | 70,854 | 9,718 |
-| PMOS, 64 a side | 108,294 | 9,718 |
+| pair | flat GDS (bytes) | hierarchical GDS, b4499db's drawing (bytes) | hierarchical GDS, exits at both edges (bytes) |
+|---|---|---|---|
+| NMOS, 8 a side | 20,880 | 9,688 | 10,248 |
+| NMOS, 24 a side | 45,894 | 9,718 | 10,250 |
+| PMOS, 40 a side | 70,854 | 9,718 | 10,250 |
+| PMOS, 64 a side | 108,294 | 9,718 | 10,250 |
 
-The flat form grew by about 780 bytes a finger. The hierarchical form does not grow with the fingers at all, and the 30 bytes between 8 and 24 a side come from the longer cell names. The flattened shapes of the two forms were compared layer by layer for all four pairs, and their XOR was empty. tests/test_layout.py holds the growth from 8 to 64 fingers a side under 200 bytes.
+The flat form grew by about 780 bytes a finger. The hierarchical form does not grow with the fingers at all. The flattened shapes of the flat and the first hierarchical form were compared layer by layer for all four pairs, and their XOR was empty. The second hierarchical form adds the connectors, vias and exit stubs of side B's right edge. tests/test_layout.py holds the growth from 8 to 64 fingers a side under 200 bytes.
 
 The netlist keeps one kit device line a finger, about 58 bytes each, so the flat netlist of the 64-finger pair is 7.7 KB. Written with period subcircuits (eight kit device lines in one period, repeated by 16 instance lines) it is 2.0 KB. The build's view check stops any view of 50 KB or more.
 
@@ -147,19 +147,85 @@ The area is large for the devices it holds, 2100 to 2500 um2 against 200 to 280 
 
 ## Geometric checks
 
-`make geometry` runs `python3 -m titlay.geometry --kit KIT build/KIT/gds/*.gds` for sky130A and ihp-sg13g2. It reads each GDS with the cell's description and extracts the nets with klayout.db's LayoutToNetlist over the kit's layer connections. Units are MOS gates (poly over diffusion), NMOS or PMOS by the implant and well over them. A unit whose gate, source and drain are on one net is a dummy, and the other units are mapped onto the description's devices by their nets, with the ports known by their labels. Then three checks run, each printing its worst figure:
+`make geometry` runs `python3 -m titlay.geometry` on every built reference cell and pattern cell of sky130A and ihp-sg13g2, and on every group cell of the amplifier. It reads each GDS with the cell's description and extracts the nets with klayout.db's LayoutToNetlist over the kit's layer connections. Units are MOS gates (poly over diffusion), NMOS or PMOS by the implant and well over them. A unit whose gate, source and drain are on one net is a dummy, and the other units are mapped onto the description's devices by their nets, with the ports known by their labels. Then four checks run, each printing its worst figure:
 
 | check | passes when |
 |---|---|
 | rings | every match group and every device drawn alone has a tap ring of its own kind with one hole, whose every conductor of the kit's ring stack is one closed loop and whose every cut lines all four sides, and the hole holds all the group's units with their dummies, no unit of another group and no other tap |
 | dummies | every row of a group has exactly the stated number of dummies at each end and none between its active units |
 | centroids | the area-weighted centroids of the devices of each match group lie within 5 nm of each other, in x and in y |
+| exits | in a cell of one matched group, every label of a side A net lies left of the ring's axis and every label of a side B net right of it, each within 5 nm of the mirror image of its partner's, and a net of both sides is labelled on both |
 
-It exits 1 on a miss and 2 when it can't run (a missing or unreadable GDS, a cell not in the file, a layer that the kit table doesn't name, a bad description or a crash). On the run of this page every reference cell of both kits passed, with a worst centroid spread of 0.0 nm and every row end holding its one stated dummy. The must-fail cases are in tests/cases/geometry and are listed in doc/design_review.rst under findings 3, 4 and 14. On ihp-sg13g2, tests/test_geometry.py runs the deleted ring (of a pair and of a mirror's group), the removed dummy and the centroid shifted by 10 nm in x and in y, which must fail, and the shift of 5 nm, which must pass.
+It exits 1 on a miss and 2 when it can't run (a missing or unreadable GDS, a cell not in the file, a layer that the kit table doesn't name, a bad description or a crash). On the run of this page (`make geometry`, 2026-12-23) all 62 cells passed: the reference cells and pattern cells of both kits and the amplifier's 22 group cells, with a worst centroid spread of 0.0 nm, every row end holding its one stated dummy, and a mirror error of 0.0 nm in each of the 31 cells of one matched group. A cell of several groups (the mirrors) routes them inside itself and labels its own ports, so its exits are not read. The must-fail cases are in tests/cases/geometry and are listed in doc/design_review.rst under findings 3, 4, 14 and 23 to 30. On ihp-sg13g2, tests/test_geometry.py runs the deleted ring (of a pair and of a mirror's group), the removed dummy and the centroid shifted by 10 nm in x and in y, which must fail, and the shift of 5 nm, which must pass.
 
-## What the pair does not do yet
+## The amplifier's groups
 
-The rows are joined at the left side only, so the two gate nets have slightly different wiring, which the capacitance-only extraction does not show in the DC offset row.
+Every MOS group of the amplifier is drawn as a cell of its own, with its devices, one ring, and every net the devices touch as a port. blocks/fda/description.py lists the groups by their place in the floorplan (MATCHES, SHARED and ALONE) and the bands of the floorplan (FLOORPLAN). `make` builds them with `python3 -m titlay.build --kit sky130A --out build/sky130A --block blocks/fda/description.py --sizes blocks/fda/sizes_sky130A.toml`, and signoff/fda_groups_sky130.toml signs them off. The passive groups (sense, comp_a, comp_b, shunt and the bypasses CBP and CBN) are drawn with the resistor and MIM arrays, and stand in signoff/pending under views:resistor_array and views:mim_array until then.
+
+### Patterns
+
+`device_array.rows_for` picks the rows from the group's devices:
+
+- **Two devices on one source** (the pair, the error pair, the sinks and the error pair's loads) are drawn as a row over its swap, ABBA... over BAAB... cut to the row's length. Every place then holds each device once over the two rows, so both centroids fall on the middle for any even m. A row that would be longer than 80 um is split into row pairs (the sinks, 40 fingers a side at L = 2 um, take two).
+- **Two devices sharing only a gate** (the folding and summing cascodes, the class-AB NMOS M18 and the error pair's load cascodes) are drawn in one-device rows A, B, B, A from the top, as the cascodes of the mirror are.
+- **The folding sources** are a row over its swap in sides A and B, with the fixed units at mirror-image places of each row, spread along it, as many on side A as on side B. The four centroids then meet at the middle.
+- **Unmatched devices** (the tail M0, the error pair's tail M25, the NMOS and PMOS bias devices, and the class-AB replicas of each kind) are drawn one device to a row, a long device split into rows of nearly equal length, with dummies at both ends of every row and one ring for the group. Their L may differ from row to row.
+- **Lone devices** (M21a, M21b, M22a, M22b, and M17a, M17b and MR17, whose bodies are xa, xb and rp) have a ring of their own. The ring of M17a is an n-tap ring in an n-well of its own on xa, and its source bus is joined to that ring.
+
+A source on the ring's net (VSS, VDD, or the signal net that is also the body) is joined to the ring at each of its buses by a via on the ring's metal1, inside the cell. This mends the 16 LVS failures of the earlier probe ("the port vss is open").
+
+A matched group brings the nets of its A devices out at its left edge and those of its B devices at its right edge. The same pin of A and B leaves at the same height, each on metal2 to the ring's outer edge, where it is labelled, and a net of both sides (a shared gate, or a shared source that is not the ring's) leaves at both edges. Both connectors of a pair of nets run the same length, and in one-device rows of an odd count the B rows are drawn the other way round, so that side B is the mirror image of side A. Every cell keeps its metal (li, metal1, metal2) inside its ring and uses no metal3, so the channels between cells are free for routing.
+
+`make capacitance` extracts every matched group cell with `signoff extract` and compares the capacitance of each mirrored pair of nets (titlay.capacitance, at most 5 % apart). On the run of this page the worst pair was inp and inm of the pair and sense and vcm of the error pair, 1.3 % apart, and the first-stage outputs xa and xb were 0.4 % apart in the folding cascodes and 0.6 % in M18. Before the B rows of M18 were turned round, xa and xb there differed by 9.5 %, because the left-end strips of the B rows (yb) faced xa's connector.
+
+### Sign-off of the cells
+
+`signoff run signoff/fda_groups_sky130.toml` (signoff 1.6c, 2026-12-23, 8 cores, the sizes of 08b01bf) ends SIGNOFF PASS. Every cell passes drc, lvs (W, L and the count of every device), pex and lef, and every view is under 50 KB. Our own rows hold the extracted pair to a systematic offset within 0.1 mV, and side B over side A of the fixed and controlled folding sources and of the sinks within 0.2 % (benches/groups, side A a diode and side B held at its drain voltage), at tt, ss_hot and ff_cold. Every figure came out under 3e-9 of its unit, which is what complete common-centroid groups with capacitance-only extraction give, and a finger lost on one side would read several per cent.
+
+| cell | devices | pattern | area (um2) | wiring (fF) | GDS (KB) |
+|---|---|---|---|---|---|
+| fda_pair | M1, M2 | pair rows, 56 a side | 1539.3 | 229.8 | 10.0 |
+| fda_fold | M3f, M4f, M3c, M4c | four devices, 4 : 4 : 12 : 12 | 576.3 | 151.7 | 18.6 |
+| fda_fold_cascode | M5, M6 | one-device rows, 20 a side | 536.5 | 151.1 | 9.0 |
+| fda_sum_cascode | M7, M8 | one-device rows, 20 a side | 522.0 | 75.8 | 9.0 |
+| fda_sink | M9, M10 | pair rows on VSS in two row pairs, 40 a side | 1748.6 | 200.9 | 10.5 |
+| fda_ab_nmos | M18a, M18b | one-device rows, 10 a side | 501.5 | 58.1 | 9.8 |
+| fda_error_pair | M23, M24 | pair rows, 18 a side | 610.4 | 86.0 | 11.5 |
+| fda_error_load | MCD, MCR | pair rows on VDD, 6 a side | 294.2 | 76.0 | 10.8 |
+| fda_error_cascode | MCDC, MCRC | one-device rows, 16 a side | 483.7 | 134.3 | 9.0 |
+| fda_tail | M0 | unmatched, 60 fingers in two rows | 1302.2 | 120.7 | 6.7 |
+| fda_error_tail | M25 | unmatched, 62 fingers in two rows | 1340.8 | 126.7 | 7.5 |
+| fda_bias_n | MB1, MB1C, MBC, MNP, MNC | unmatched | 799.4 | 53.4 | 15.5 |
+| fda_bias_p | MPBC, MP1, MP1C, MPC | unmatched | 484.4 | 90.9 | 14.8 |
+| fda_replica_n | MRS, MR22, MR18 | unmatched | 486.6 | 26.2 | 14.5 |
+| fda_replica_p | MR21, MRP | unmatched | 179.0 | 35.0 | 10.1 |
+| fda_m21a | M21a | alone | 268.8 | 68.0 | 7.1 |
+| fda_m21b | M21b | alone | 268.8 | 68.0 | 7.1 |
+| fda_m22a | M22a | alone | 257.8 | 33.6 | 7.1 |
+| fda_m22b | M22b | alone | 257.8 | 33.6 | 7.1 |
+| fda_m17a | M17a | alone, n-well on xa | 337.7 | 73.8 | 6.4 |
+| fda_m17b | M17b | alone, n-well on xb | 337.7 | 73.8 | 6.4 |
+| fda_mr17 | MR17 | alone, n-well on rp | 110.0 | 20.5 | 6.0 |
+
+The 22 cells take 13,243 um2 in all, against the specification's stretch area of 50,000 um2 for the whole amplifier. The passives add about 6,300 um2 of MIM plate (the compensation 3,595 um2, the bypasses 2,000 um2, the shunts 243 um2) and the sense resistors about 570 um2 of body, before rings, dummies and routing.
+
+### The placed cells
+
+`make` also writes build/sky130A/gds/fda_placed.gds, which places the 22 cells unrouted in the bands of FLOORPLAN, each band centred on the axis, with 4 um channels between cells and between bands. Row cells and cut cells are named by their content (a row by its pattern, W and L, a cut by its layer and size), so one copy serves every group that draws it. The file is 171,984 bytes, over the 50 KB of a view, so views:fda stands in signoff/pending. Of the bytes, about 55 KB are the group cells' own shapes (the rings, the implants, and the connector metal, vias and exit stubs, of which the labels and pins take 11 KB), about 64 KB are the shapes of the 19 distinct rows (each with its period, dummy ends and a repeat cut short), and the rest are the 1,039 cell placements and the records of the 108 cells. Sharing saves only a fifth here, because the amplifier's groups rarely draw the same row: the 22 cells written apart come to 215 KB.
+
+### The patterns on ihp-sg13g2
+
+titlay/reference.py (`patterns`) describes one small group of each pattern, built on both kits as pattern_NAME cells. `signoff run signoff/fda_groups_sg13g2.toml` (2026-12-23, 8 cores) ends SIGNOFF PASS on ihp-sg13g2, with the pair's extracted offset at -8e-5 mV and both balances of the four-device group under 1e-9 %.
+
+| cell | what it holds | area (um2) | wiring (fF) | GDS (KB) |
+|---|---|---|---|---|
+| pattern_pair | a pair of m = 6, whose rows are no multiple of 4 | 328.2 | 47.3 | 8.7 |
+| pattern_rail_pair | a pair on VSS, joined to its ring | 328.9 | 43.5 | 7.1 |
+| pattern_stack | two devices sharing only a gate, one-device rows | 347.8 | 43.8 | 7.3 |
+| pattern_four | fixed and controlled parts of two sides, 2 : 2 : 4 : 4 | 348.8 | 50.3 | 9.0 |
+| pattern_shared | three unmatched devices of L = 2, 0.5 and 3 um in one ring | 368.5 | 24.3 | 9.9 |
+| pattern_alone | a lone PMOS on VDD | 94.2 | 7.0 | 5.2 |
+| pattern_own_well | a lone PMOS in an n-well of its own on a signal net | 105.9 | 6.1 | 4.6 |
 
 ## The amplifier on the schematic
 
