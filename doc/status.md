@@ -163,9 +163,9 @@ The rows are joined at the left side only, so the two gate nets have slightly di
 
 ## The amplifier on the schematic
 
-The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 650 repeated kit instances and no ideal element. It has no layout yet. `signoff run signoff/fda_sky130.toml` of 2026-12-23 on the sizes of this page held the schematic to every binding row that has a bench and to our own rows (startup, cmloop_margin, gain_margin, cmloop_gain_margin and output_cm) at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd and rejection benches are not written yet.
+The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 774 repeated kit instances and no ideal element. It has no layout yet. `signoff run signoff/fda_sky130.toml` of 2026-12-23 on the sizes of this page (commit 08b01bf) held the schematic to every binding row that has a bench and to our own rows (startup, cmloop_margin, gain_margin, cmloop_gain_margin and output_cm) at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd and rejection benches are not written yet.
 
-The "before" column is `signoff run` on the sizes of commit 964adba, with the loop and cmloop benches of this page (which read the gain margins and the output common mode), on 2026-12-23. The "after" column is the sizes of this page.
+The next table records the gain-margin repair of the subsections below. Its "before" column is `signoff run` on the sizes of commit 964adba, with the loop and cmloop benches of this page (which read the gain margins and the output common mode), on 2026-12-23. Its "after" column is the same run on the sizes that the repair committed (e70cd76), before the even multiplicities of the next subsection changed them.
 
 | row | before | after | where (after) | limit |
 |---|---|---|---|---|
@@ -182,17 +182,50 @@ The "before" column is `signoff run` on the sizes of commit 964adba, with the lo
 | cmloop_gain_margin (ours) | 20.5 dB at ss_cold | 18.6 dB | ss_cold | at least 6 dB |
 | output_cm (ours) | 75.5 mV at ss_hot | 1.78 mV | ff_cold | within 20 mV |
 
-Every corner of the after run (the loop bench found one fall through 0 dB at every corner):
+### Even multiplicities for the layout
+
+The layout centres every match group in a common-centroid array, so each device of a group needs an even m, and blocks/fda/sizing.py now refuses sizes that give one an odd m. Commit 08b01bf moved the sizes of e70cd76 to even counts, as below. Its commit message and the sizing's comments give the details.
+
+| device | e70cd76 | 08b01bf | reason |
+|---|---|---|---|
+| M3f, M4f (fixed folding part) | 5 fingers, 50 uA | 4 fingers, 40 uA | the fixed part stays at most 50 uA and a sixth of the 350 uA fold, and 4 is the even count of 10 uA fingers under that |
+| M3c, M4c (controlled part) | 12 fingers, 300 uA | 12 fingers, 310 uA | the rest of the fold |
+| M25 (error pair's tail) | 60 fingers, 300 uA | 62 fingers, 310 uA | the tail equals the controlled part, so the mirror ratio from MCD stays 2 at 5 uA a finger |
+| MCDC, MCRC | 15 fingers | 16 fingers | 155 uA asks 15.5 fingers at the density of the bias references' cascodes, and they take the nearest even count |
+| M1, M2 | 58 fingers | 56 fingers | the least even count whose offset estimate meets 4.0 mV (3.99 mV, `make sizes` of 2026-12-23) |
+| CCPA, CCPB, CCNA, CCNB | 9 units of 10 um | 8 units of 10.6 um | an even count, with the unit grown so that Cc stays near what the UGF target asks (899 um2 of plate against 900 um2) |
+| CSP, CSM | 1 unit of 11 um | 2 units of 7.8 um | the 0.25 pF sense shunt in two units |
+
+`signoff run signoff/fda_sky130.toml` on the sizes of 08b01bf (2026-12-23) met every row again. In the next table the "before" column is the "after" column of the table above, and the "after" column is that run.
+
+| row | before (e70cd76) | after (08b01bf) | where (after) | limit |
+|---|---|---|---|---|
+| dc_gain | 77.1 dB at ff_hot | 76.75 dB | ff_hot | at least 70 dB |
+| ugf | 67.2 MHz at ss_hot | 66.82 MHz | ss_hot | at least 50 MHz |
+| phase_margin | 67.6 deg at ss_cold | 67.97 deg | ss_cold | at least 55 deg |
+| settling | 34.1 ns at ss_hot | 34.15 ns | ss_hot | at most 60 ns |
+| offset, 3 sigma of 30 samples | -3.70 to 3.99 mV | -3.89 to 4.89 mV | tt | within 6 mV |
+| supply_current | 2.61 mA at ff_cold | 2.62 mA | ff_cold | at most 3 mA |
+| startup (ours) | 1.02 mV at fs_cold | 0.65 mV | fs_cold | at most 100 mV |
+| cmloop_margin (ours) | 66.2 deg at ss_cold | 66.03 deg | ss_cold | at least 45 deg |
+| cmfb_phase_margin (stretch) | 66.2 deg at ss_cold | 66.03 deg | ss_cold | at least 60 deg |
+| gain_margin (ours) | 7.35 dB at ss_cold | 7.44 dB | ss_cold | at least 6 dB |
+| cmloop_gain_margin (ours) | 18.6 dB at ss_cold | 18.42 dB | ss_cold | at least 6 dB |
+| output_cm (ours) | -1.78 mV at ff_cold | -1.54 mV | ff_cold | within 20 mV |
+
+Every row moved by less than a tenth of its margin except the offset, whose upper end rose from 3.99 to 4.89 mV while the sizing's estimate is 3.99 mV. Among the devices, M3c now carries 310 uA in the same 12 fingers and lost 5 to 9 mV of headroom at DC and under the 4 Vpp swing (see the tables below). It keeps 125 mV at worst at DC and 128 mV under the swing.
+
+Every corner of the run on 08b01bf is given below. The gain-margin frequencies come from the loop bench (titlay.bench with the kit's corner files, 2026-12-23), which read the same loop figures as the signoff run and one fall through 0 dB at every corner.
 
 | corner | gain (dB) | UGF (MHz) | PM (deg) | gain margin (dB at MHz) | settling (ns) | output CM (mV) | cm margin (deg) | cm gain margin (dB) | supply (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 84.0 | 100.8 | 72.4 | 8.46 at 571 | 27.8 | -1.46 | 70.1 | 20.5 | 2.44 |
-| ss_hot | 80.4 | 67.2 | 75.7 | 8.86 at 465 | 34.1 | 0.07 | 72.8 | 21.9 | 2.31 |
-| ff_cold | 86.4 | 156.7 | 68.4 | 7.99 at 718 | 22.8 | -1.78 | 67.1 | 19.1 | 2.61 |
-| ss_cold | 87.7 | 152.6 | 67.6 | 7.35 at 642 | 22.8 | -0.96 | 66.2 | 18.6 | 2.23 |
-| ff_hot | 77.1 | 67.9 | 75.5 | 9.25 at 477 | 34.1 | 0.07 | 72.9 | 21.8 | 2.41 |
-| sf_hot | 80.5 | 78.8 | 74.3 | 8.75 at 480 | 29.8 | -1.47 | 71.5 | 20.9 | 2.57 |
-| fs_cold | 86.3 | 133.4 | 70.8 | 7.66 at 673 | 26.0 | -1.02 | 68.6 | 19.7 | 2.27 |
+| tt | 83.69 | 100.1 | 72.69 | 8.54 at 576 | 27.81 | -1.12 | 69.96 | 20.36 | 2.446 |
+| ss_hot | 80.04 | 66.82 | 75.89 | 8.94 at 468 | 34.15 | 0.58 | 72.61 | 21.68 | 2.318 |
+| ff_cold | 86.14 | 155.5 | 68.74 | 8.09 at 724 | 22.86 | -1.54 | 66.96 | 18.97 | 2.625 |
+| ss_cold | 87.39 | 151.3 | 67.97 | 7.44 at 647 | 22.80 | -0.62 | 66.03 | 18.42 | 2.241 |
+| ff_hot | 76.75 | 67.53 | 75.71 | 9.33 at 480 | 34.11 | 0.51 | 72.75 | 21.63 | 2.420 |
+| sf_hot | 80.15 | 78.33 | 74.57 | 8.84 at 483 | 29.87 | -1.08 | 71.29 | 20.69 | 2.576 |
+| fs_cold | 86.05 | 132.5 | 71.07 | 7.75 at 678 | 25.95 | -0.65 | 68.43 | 19.58 | 2.284 |
 
 ### The gain margin
 
@@ -202,69 +235,71 @@ The cause is the inner loop of the cascode compensation. Above about gm5 / Cc th
 
 So the repair takes gm1 down against the cascodes' gm, and gives the cascodes more gm for their gate:
 
-- The pair runs at 150 uA a side instead of 200 (M0 of 60 fingers), and the summing branch at 200 uA instead of 100, with the folding sources at 350 uA (50 uA fixed, 300 uA controlled).
+- The pair runs at 150 uA a side instead of 200 (M0 of 60 fingers), and the summing branch at 200 uA instead of 100, with the folding sources at 350 uA (40 uA fixed and 310 uA controlled since 08b01bf, 50 and 300 uA in the repair).
 - The folding and sink cascodes run at L = 0.5 um with 20 fingers, at the density of the bias references' cascodes (MP1C and MB1C, now also at L = 0.5 um), so every mirror's output sits at its reference's drain voltage. At L = 0.5 um the cascode's VSG is about 0.2 V lower, which moves that much of the stack to the folding sources and the sinks.
 - The class-AB control M17/M18 doubles (20 and 10 fingers) to carry the larger branch at the same density, so its replicas stay as they were.
-- The sizing's UGF target is 65 MHz at ss_hot, under the budget's 80 MHz, because the common-mode loop crosses at its own gm over the same compensation capacitors, and a larger Cc keeps its margin. The pair is sized against an offset estimate of 4.0 mV, which gives 58 fingers.
+- The sizing's UGF target is 65 MHz at ss_hot, under the budget's 80 MHz, because the common-mode loop crosses at its own gm over the same compensation capacitors, and a larger Cc keeps its margin. The pair is sized against an offset estimate of 4.0 mV, which gave 58 fingers in the repair and gives 56 on the sizes of this page.
 
-blocks/fda/sizing.py predicts the gain margin from a half-circuit model: every device of side A between the pair and the output as gm, gmb, gds and its capacitances from the tables, the two compensation capacitors, the load and the sense resistors, solved at 200 points a decade and read as the bench reads it. It refuses sizes whose predicted margin is under 9 dB at any corner. The model reads 2.1 to 3.0 dB high and puts the resonance about 18 % high. It has no drain-voltage dependence of the capacitances, and M9 sits near the edge of saturation, where its gate-drain capacitance grows. tests/test_fda.py compares it with the loop bench at tt within 3 dB and a factor of 1.3 in frequency, which a margin doubled or halved from the simulated one misses.
+blocks/fda/sizing.py predicts the gain margin from a half-circuit model: every device of side A between the pair and the output as gm, gmb, gds and its capacitances from the tables, the two compensation capacitors, the load and the sense resistors, solved at 200 points a decade and read as the bench reads it. It refuses sizes whose predicted margin is under 9 dB at any corner. On the sizes of this page the model reads 1.6 to 3.0 dB high and puts the resonance 17 to 26 % high, as the table below shows. It has no drain-voltage dependence of the capacitances, and M9 sits near the edge of saturation, where its gate-drain capacitance grows. tests/test_fda.py compares it with the loop bench at tt within 3 dB and a factor of 1.3 in frequency, which a margin doubled or halved from the simulated one misses.
+
+The predicted column is `make sizes` and the other is the loop bench (titlay.bench with the kit's corner files), both on the sizes of 08b01bf on 2026-12-23.
 
 | corner | predicted (dB at MHz) | loop bench (dB at MHz) |
 |---|---|---|
-| tt | 10.52 at 678 | 8.46 at 571 |
-| ss_hot | 10.71 at 558 | 8.86 at 465 |
-| ff_cold | 10.32 at 846 | 7.99 at 718 |
-| ss_cold | 10.36 at 808 | 7.35 at 642 |
-| ff_hot | 10.83 at 568 | 9.25 at 477 |
-| sf_hot | 10.80 at 563 | 8.75 at 480 |
-| fs_cold | 10.58 at 838 | 7.66 at 673 |
+| tt | 10.60 at 683 | 8.54 at 576 |
+| ss_hot | 10.78 at 561 | 8.94 at 468 |
+| ff_cold | 10.40 at 852 | 8.09 at 724 |
+| ss_cold | 10.45 at 814 | 7.44 at 647 |
+| ff_hot | 10.90 at 572 | 9.33 at 480 |
+| sf_hot | 10.88 at 567 | 8.84 at 483 |
+| fs_cold | 10.66 at 844 | 7.75 at 678 |
 
-The budget asks 10 dB and the schematic reaches 7.35 to 9.25 dB. A smaller gm1 would give more, but the offset of the folding sources and sinks reaches the input divided by gm1, and it takes most of the offset (3.2 and 1.4 mV of the 4.0 mV estimate). Variant V3 below reached 9.1 to 11.4 dB at a 200 uA tail with an offset estimate of 5.7 mV, which the 6 mV row can't carry. The steps from V7 to V9 below, which give the cascodes their headroom, cost 0.65 dB of it.
+The budget asks 10 dB and the schematic reaches 7.44 to 9.33 dB. A smaller gm1 would give more, but the offset of the folding sources and sinks reaches the input divided by gm1, and it takes most of the offset (3.2 and 1.4 mV of the 4.0 mV estimate, `make sizes` of 2026-12-23). Variant V3 below reached 9.1 to 11.4 dB at a 200 uA tail with an offset estimate of 5.7 mV, which the 6 mV row can't carry. The steps from V7 to V9 below, which give the cascodes their headroom, cost 0.65 dB of it on the sizes before 08b01bf.
 
 ### The output common mode and the headroom of the common-mode loop
 
 The controlled folding sources copy the error pair's diode MCD only as well as their drain voltage matches MCD's. With the plain diode MCD sat at its VSG near 1.2 V while M3c sat at 0.46 V, 12 to 27 mV from the edge of saturation, so M3c copied 0.82 to 0.88 of MCD's current and the error pair ran 1.3 to 1.6 to 1 to make up the difference, which put the output common mode 49 to 76 mV above VCM.
 
-The loads of the error pair are now diodes with a cascode on the folding cascodes' bias (MCD with MCDC, MCR with MCRC), as the input of the improved wide-swing mirror is (video-chain thesis, chapter 5, section 1.3.3). MCDC runs at the density of M5, so MCD's drain sits at the folding node's voltage and M3c copies it to within its mismatch. The error pair's tail is 300 uA (150 uA in MCD of 6 fingers), so the mirror ratio to M3c is 2, and M23/M24 have 18 fingers. The output common mode now sits within 1.8 mV of VCM at every corner.
+The loads of the error pair are now diodes with a cascode on the folding cascodes' bias (MCD with MCDC, MCR with MCRC), as the input of the improved wide-swing mirror is (video-chain thesis, chapter 5, section 1.3.3). MCDC runs near the density of M5 (16 fingers at 155 uA against 20 at 200 uA), so MCD's drain sits near the folding node's voltage (587 against 575 mV from VDD at tt, in the headroom run below) and M3c copies it to within its mismatch. The error pair's tail is 310 uA (155 uA in MCD of 6 fingers), so the mirror ratio to M3c is 2, and M23/M24 have 18 fingers. The output common mode now sits within 1.6 mV of VCM at every corner (1.54 mV at ff_cold in the signoff run of 2026-12-23).
 
 Every device of the common-mode loop keeps 100 mV: the error pair, its tail and loads, the folding sources, and the stages that the loop shares with the differential signal (the folding and sink cascodes, the sinks, the class-AB control and the output devices). Three changes set the stack to do that at every corner:
 
-- The cascode bias diode MPC runs at L = 2.8 um instead of 3, which moves about 35 mV from the folding sources to their cascodes, so M5 keeps 115 mV at ff_hot and M3c 131 mV at ss_cold.
-- The NMOS mirrors run at 5 uA a finger instead of 10 (the sinks M9/M10 have 40 fingers, M0 and M25 60), which takes about 45 mV off the sinks' VDSAT.
+- The cascode bias diode MPC runs at L = 2.8 um instead of 3, which moves about 35 mV from the folding sources to their cascodes, so M5 keeps 115 mV at ff_hot and M3c 125 mV at ss_cold (131 mV before 08b01bf raised its current to 310 uA).
+- The NMOS mirrors run at 5 uA a finger instead of 10 (the sinks M9/M10 have 40 fingers, M0 60 and M25 62), which takes about 45 mV off the sinks' VDSAT.
 - MBC runs at L = 3 um instead of 4, which gives that room to the sink cascode. Its source follows MBC (in strong inversion) while its drain follows the gate of M22 (L = 0.5 um), and the two move apart with temperature, so without the wider sinks no setting of MBC gave both M9 (least at fs_cold) and M7 (least at sf_hot) 100 mV.
 
-tests/test_headroom.py runs tests/cases/fda_headroom.sp at every locked corner with the kit's corner files and holds every device of the loop, and the tail M0, at 100 mV or more. The figures below are |VDS| minus |VDSAT| in mV of the first finger of each device (titlay.bench with the kit's corner files, 2026-12-23, the sizes of this page).
+tests/test_headroom.py runs tests/cases/fda_headroom.sp at every locked corner with the kit's corner files and holds every device of the loop, and the tail M0, at 100 mV or more. The figures below are |VDS| minus |VDSAT| in mV of the first finger of each device (titlay.bench with the kit's corner files and the test's corner_header, 2026-12-23, the sizes of 08b01bf).
 
 | device | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| M23 | 1127 | 887 | 1369 | 916 | 944 | 1160 | 1096 |
-| M25 | 361 | 222 | 506 | 191 | 285 | 572 | 160 |
-| MCD | 163 | 156 | 167 | 137 | 183 | 158 | 166 |
-| MCDC | 725 | 538 | 882 | 995 | 430 | 584 | 836 |
-| M3c | 154 | 145 | 160 | 131 | 168 | 148 | 158 |
-| M3f | 300 | 325 | 272 | 249 | 341 | 327 | 271 |
+| M23 | 1117 | 875 | 1361 | 907 | 932 | 1148 | 1087 |
+| M25 | 359 | 219 | 504 | 189 | 282 | 569 | 159 |
+| MCD | 158 | 151 | 163 | 133 | 178 | 153 | 162 |
+| MCDC | 735 | 551 | 890 | 1003 | 442 | 596 | 844 |
+| M3c | 147 | 136 | 154 | 125 | 160 | 139 | 153 |
+| M3f | 300 | 325 | 272 | 249 | 341 | 327 | 270 |
 | M5 | 443 | 225 | 630 | 733 | 115 | 297 | 562 |
 | M7 | 474 | 358 | 563 | 709 | 210 | 124 | 795 |
 | M9 | 198 | 202 | 194 | 142 | 247 | 274 | 120 |
 | M17a | 979 | 698 | 1290 | 418 | 932 | 1475 | 515 |
 | M18a | 979 | 702 | 1285 | 431 | 930 | 1452 | 537 |
-| M21a | 1394 | 1172 | 1610 | 1292 | 1179 | 1484 | 1297 |
-| M22a | 1530 | 1326 | 1729 | 1401 | 1331 | 1654 | 1402 |
-| M0 | 430 | 311 | 558 | 244 | 372 | 660 | 213 |
+| M21a | 1394 | 1171 | 1609 | 1291 | 1179 | 1484 | 1296 |
+| M22a | 1531 | 1327 | 1729 | 1402 | 1331 | 1654 | 1403 |
+| M0 | 428 | 309 | 557 | 243 | 370 | 658 | 212 |
 
 The sizing script prints its own estimate of the same headroom at every corner (common_mode_headroom, with the body effect of the cascodes and of the error pair), and tests/test_headroom.py holds it within 25 % of the simulation at tt for M3c, M25, M5, M7 and M9.
 
-These figures hold for VCM at VDD/2. tests/test_headroom.py also runs the deck at ss_cold and fs_cold with VCM 50 mV under and 300 mV over VDD/2, where every device keeps 100 mV and the output common mode stays within 20 mV. Further down the error pair's tail runs out: in a run of the same deck at five corners (2026-12-23, not in the tests), M25 kept 87 mV at fs_cold with VCM 100 mV under VDD/2, 19 mV at 200 mV under, and went into triode at 300 mV under, where the output common mode missed VCM by 33 mV. The amplifier's VCM range is therefore VDD/2 - 50 mV to VDD/2 + 300 mV.
+These figures hold for VCM at VDD/2. tests/test_headroom.py also runs the deck at ss_cold and fs_cold with VCM 50 mV under and 300 mV over VDD/2, where every device keeps 100 mV and the output common mode stays within 20 mV. On the sizes of 08b01bf the least there is 120 mV (M9 at fs_cold) and the output common mode stays within 2.7 mV (titlay.bench as the test runs it, 2026-12-23). Further down the error pair's tail runs out. In a run of the same deck at the seven locked corners (2026-12-23, not in the tests), M25 kept 85 mV at fs_cold with VCM 100 mV under VDD/2, 18 mV at 200 mV under, and went into triode at 300 mV under, where the output common mode missed VCM by 35 mV. At 200 mV under, the tail M0 also falls to 98 mV at ss_cold and 70 mV at fs_cold. The amplifier's VCM range is therefore VDD/2 - 50 mV to VDD/2 + 300 mV.
 
-A 4 Vpp differential output at 1 MHz (tests/cases/fda_swing_headroom.sp, the follower of the step bench with a sine in the feedback paths, run once with titlay.bench and the kit's corner files) leaves M3c and M4c at least 136.7 mV at ss_hot and 159.8 mV at ff_hot over the last two of five periods, and 140.7 and 153.5 mV at sf_hot and fs_cold. The least falls 35 to 57 ns after the falling zero crossing of the output, where the compensation current into the folding node is largest, not at the peaks (146.9 and 142.9 mV at ss_hot). The same runs read the cascodes too: M5 dips to 68.9 mV at ff_hot and M7 to 100.5 mV at sf_hot over the sine. No row holds the headroom under a signal.
+A 4 Vpp differential output at 1 MHz (tests/cases/fda_swing_headroom.sp, the follower of the step bench with a sine in the feedback paths, run with titlay.bench and the kit's corner files on 2026-12-23, the sizes of 08b01bf) leaves M3c and M4c at least 128.0 mV at ss_hot and 151.5 mV at ff_hot over the last two of five periods, and 132.0 and 148.0 mV at sf_hot and fs_cold. The least falls 35 to 55 ns after the falling zero crossing of the output, where the compensation current into the folding node is largest, not at the peaks (138.2 and 134.2 mV at ss_hot). The same runs read the cascodes too. M5 dips to 68.9 mV at ff_hot and M7 to 100.5 mV at sf_hot over the sine, as they did before 08b01bf. No row holds the headroom under a signal.
 
 ### The cascode bias lines
 
-The gate lines of the cascodes (bpc for M5, M6, MCDC and MCRC, bnc for M7 and M8) are driven by the diodes MPC and MBC at 20 uA, about 19 kOhm for bpc at ss_cold, and carry 70 and 40 fingers of gate. In the common mode the folding nodes drive bpc through the gate-source capacitance of the cascodes, and with the loop's crossing at 31 to 64 MHz that pole came under it and took 6 to 7 deg of common-mode margin (a review run with an ideal capacitor on bpc read 67.4 deg against 60.8 at ss_cold). Each line now has a MIM capacitor of 10 units (about 2 pF) to its rail (CBP to VDD, CBN to VSS). Variant V8 below read 61.2 deg at ss_cold without them and V9 66.2 deg with them (V9 also moves MBC), and the same review run found the differential loop unchanged by 2 pF on bpc (8.00 dB and 66.8 deg at ss_cold on the sizes of V7). With the lines bypassed the sizing's prediction of the common-mode margin, which takes them as AC ground, reads 71.0 deg at tt against 70.1 deg simulated, and tests/test_cmloop.py now holds it within 4 deg on the committed sizes.
+The gate lines of the cascodes (bpc for M5, M6, MCDC and MCRC, bnc for M7 and M8) are driven by the diodes MPC and MBC at 20 uA, about 19 kOhm for bpc at ss_cold, and carry 72 and 40 fingers of gate. In the common mode the folding nodes drive bpc through the gate-source capacitance of the cascodes, and without a bypass that pole would come under the loop's crossing (32 to 65 MHz in cmloop on the sizes of 08b01bf, 2026-12-23). On the sizes of V7 it took 6 to 7 deg of common-mode margin (a review run with an ideal capacitor on bpc read 67.4 deg against 60.8 at ss_cold). Each line now has a MIM capacitor of 10 units (about 2 pF) to its rail (CBP to VDD, CBN to VSS). Variant V8 below read 61.2 deg at ss_cold without them and V9 66.2 deg with them (V9 also moves MBC), and the same review run found the differential loop unchanged by 2 pF on bpc (8.00 dB and 66.8 deg at ss_cold on the sizes of V7). Those runs were on the sizes before 08b01bf and were not repeated. With the lines bypassed the sizing's prediction of the common-mode margin, which takes them as AC ground, reads 70.8 deg at tt against 70.0 deg simulated (`make sizes` and cmloop on 08b01bf, 2026-12-23), and tests/test_cmloop.py now holds it within 4 deg on the committed sizes.
 
 ### Attempts
 
-Each line is a run of the seven locked corners on 2026-12-23 of the loop, cmloop, step, supply and startup benches and the headroom deck, with titlay.bench and the headers that signoff writes for each corner. V1 to V5b, V7 and V8 are sizes edited for the run (not kept), and V6, V6b and V9 are the sizing script's output. Each figure is the worst over the seven corners. The headroom columns are the least of M3c, M25 and the cascodes M5 and M7.
+Each line is a run of the seven locked corners on 2026-12-23 of the loop, cmloop, step, supply and startup benches and the headroom deck, with titlay.bench and the headers that signoff writes for each corner. V1 to V5b, V7 and V8 are sizes edited for the run (not kept), and V6, V6b and V9 are the sizing script's output. Each figure is the worst over the seven corners. The headroom columns are the least of M3c, M25 and the cascodes M5 and M7. These runs are a record of the sizes before 08b01bf (V9 is the sizes of e70cd76), and they were not repeated on the even sizes.
 
 | variant | gain margin (dB) | output CM (mV) | M3c (mV) | M25 (mV) | M5, M7 (mV) | cm margin (deg) | why it was left |
 |---|---|---|---|---|---|---|---|
@@ -279,23 +314,25 @@ Each line is a run of the seven locked corners on 2026-12-23 of the loop, cmloop
 | V6b: sizing script, offset target 4.0 mV (pair of 58, Cc of 9 units) | 8.00 | 1.73 | 153 | 116 | 80, 38 | 52.7 | common-mode margin under the stretch row at four corners |
 | V7: V6b with a 300 uA error pair tail, ratio 2 (MCD of 6, M23 of 18 fingers) | 8.00 | 1.73 | 153 | 116 | 80, 38 | 60.8 | M5 and M7 short (a review finding) |
 | V8: V7 with NMOS mirrors at 5 uA a finger, MPC at L = 2.8 um, MBC at L = 3.5 um | 7.56 | 1.44 | 129 | 161 | 116, 79 | 61.2 | M7 short |
-| V9: V8 with MBC at L = 3 um and the bias lines bypassed | 7.35 | 1.78 | 131 | 160 | 115, 124 | 66.2 | committed |
+| V9: V8 with MBC at L = 3 um and the bias lines bypassed | 7.35 | 1.78 | 131 | 160 | 115, 124 | 66.2 | committed in e70cd76, made even in 08b01bf |
 
 ### Corner crossing
 
-At fs, -55 C and 2.97 V with the MIM and resistors low, which no locked corner has, the same benches read a gain of 86.3 dB, 153.7 MHz, 68.3 deg and a gain margin of 7.16 dB at 661 MHz, settling of 22.6 ns, 2.27 mA, an output common mode 1.02 mV from VCM, a common-mode margin of 66.5 deg and a common-mode gain margin of 18.9 dB, and the same headroom as fs_cold (titlay.bench with the kit's combined files, 2026-12-23). The gain margin there is 0.19 dB under the least of the locked corners, and it is the least of all the runs of this page. The other crossings (study:crossings) are not run yet. A review run at fs, 2.97 V and 125 C on the sizes of V7 found M5 at 22 mV, so that crossing needs a run on these sizes.
+At fs, -55 C and 2.97 V with the MIM and resistors low, which no locked corner has, the same benches read a gain of 86.0 dB, 152.5 MHz, 68.7 deg and a gain margin of 7.26 dB at 666 MHz, settling of 22.6 ns, 2.28 mA, an output common mode 0.65 mV from VCM, a common-mode margin of 66.4 deg and a common-mode gain margin of 18.7 dB, and the same headroom as fs_cold (titlay.bench with the kit's combined files, 2026-12-23, the sizes of 08b01bf). The gain margin there is 0.19 dB under the least of the locked corners, and it is the least of all the runs of this page. The other crossings (study:crossings) are not run with every bench yet. A review run at fs, 2.97 V and 125 C on the sizes of V7 found M5 at 22 mV. The headroom deck at that crossing with typical passives, on the sizes of 08b01bf, finds M5 at 57 mV and every other device at 158 mV or more (titlay.bench with the kit's combined files, 2026-12-23). M5 is short there, and no row or test holds that crossing yet.
 
 ### Quartered tail
 
-With M0 at 15 of its 60 fingers the schematic keeps its operating point. At tt the UGF falls to 30.8 MHz and the 0.1 % settling rises to 114.2 ns, so the ugf and settling rows catch the fault, and tests/test_fda.py holds the UGF within 25 % of gm1 / (2 pi Cc) of the smaller tail. The output common mode after the all-zero start sits 73.2 mV from VCM at tt and 57.2 and 56.8 mV at ss_cold and fs_cold, under the 100 mV that the fault's second simulation asks for (titlay.bench with the kit's corner files, 2026-12-23). The error pair must unbalance to take the controlled folding sources from 300 uA down to about 185 uA, and that is the whole of this error now that the loads copy exactly. misses:fda_quartered_tail_common_mode is closed, and tests/test_fda.py runs the case as a plain test.
+With M0 at 15 of its 60 fingers the schematic keeps its operating point. At tt the UGF falls to 30.8 MHz and the 0.1 % settling rises to 114.0 ns, so the ugf and settling rows catch the fault, and tests/test_fda.py holds the UGF within 25 % of gm1 / (2 pi Cc) of the smaller tail (29.3 MHz by the sizing's model). The output common mode after the all-zero start sits 71.5 mV from VCM at tt and 55.8 and 55.3 mV at ss_cold and fs_cold, under the 100 mV that the fault's second simulation asks for (titlay.bench with the kit's corner files, 2026-12-23, the sizes of 08b01bf). The error pair must unbalance to take the controlled folding sources from 310 uA down to about 197 uA (M3c's current at tt, printed by a copy of the headroom deck on 2026-12-23), and that is the whole of this error now that the loads copy exactly. misses:fda_quartered_tail_common_mode is closed, and tests/test_fda.py runs the case as a plain test.
 
 ### What the repair costs
 
-- The gain margin is 7.35 dB at worst, against the budget's 10 dB.
-- The UGF at ss_hot fell from 83.8 to 67.2 MHz, under the budget's 80 MHz and over the 50 MHz row, and settling at ss_hot rose from 33.4 to 34.1 ns.
-- The supply current at ff_cold rose from 2.52 to 2.61 mA, most of it the larger error pair.
-- The common-mode margin fell from 67.2 to 66.2 deg at ss_cold, with the bias lines bypassed. Without the bypass it would be 60.8 deg.
-- The DC gain at ff_hot fell from 77.4 to 77.1 dB.
+Against the sizes of 964adba, the repair and the even sizes of 08b01bf together cost the following (the signoff runs of 2026-12-23).
+
+- The gain margin is 7.44 dB at worst, against the budget's 10 dB.
+- The UGF at ss_hot fell from 83.8 to 66.82 MHz, under the budget's 80 MHz and over the 50 MHz row, and settling at ss_hot rose from 33.4 to 34.15 ns.
+- The supply current at ff_cold rose from 2.52 to 2.62 mA, most of it the larger error pair.
+- The common-mode margin fell from 67.2 to 66.03 deg at ss_cold, with the bias lines bypassed. Without the bypass it read 60.8 deg on the sizes of V7, which was not repeated.
+- The DC gain at ff_hot fell from 77.4 to 76.75 dB.
 - Two MIM capacitors of about 2 pF each (10 units of 100 um2 of plate, 2,000 um2 in all) join the floorplan.
 - The budget's stage table in the architecture (tail 400 uA, folding sources 300 uA, sinks 100 uA, a plain diode load for the error pair, no bypass of the bias lines) no longer describes the design.
 
@@ -305,10 +342,10 @@ The common-mode loop runs from the sense node through the error pair M23/M24 and
 
 In the first sizing (kept as tests/cases/fda_sizes_first.toml, with the cascodes of the error pair's loads and the bypass capacitors of the bias lines added so that the current description can draw it) the diode MCD (5 fingers at L = 2 um, 50 uA) drove the gates of 50 folding fingers at L = 2 um. Its pole sat near 26 MHz at tt, right at the loop's crossing, and the margin was 10.5 to 27.6 deg over the corners. The error pair's tail then went from 100 uA to 200 uA and the PMOS mirrors from L = 2 um to L = 1 um, which lifted that pole near 200 MHz and gave 67.2 to 74.4 deg, at the cost of M3c running at the edge of saturation, which this page's repair removes.
 
-Note that the loop gain reads about 30 to 46 dB at DC with a phase of -180 deg. Once the sense wires are opened, the input pair's own common-mode path through the unity-feedback wires is regenerative, and the opened loop has a right-half-plane pole near 0.5 MHz. The closed loop is stable, because the sense path's transconductance is far larger than that of the tail's output conductance, and the loop gain gains phase from that pole before it crosses. The bench reads the margin and the gain margin from -180 deg.
+Note that the loop gain reads about 44 to 58 dB at DC with a phase of -180 deg (cmloop on the sizes of 08b01bf, 2026-12-23). Once the sense wires are opened, the input pair's own common-mode path through the unity-feedback wires is regenerative, and the opened loop has a right-half-plane pole near 0.1 to 0.7 MHz, where the phase has risen 45 deg from -180 deg (0.17 MHz at tt, in a copy of cmloop that prints that frequency, the same day). The closed loop is stable, because the sense path's transconductance is far larger than that of the tail's output conductance, and the loop gain gains phase from that pole before it crosses. The bench reads the margin and the gain margin from -180 deg.
 
 **Second simulation.** tests/cases/fda_cmstep.sp steps VCM by 20 mV at unity differential feedback, and tests/test_cmloop.py turns the overshoot of the sense node into a two-pole margin, within 0.75 to 1.33 of cmloop's margin, on the committed sizes and on the first sizes.
 
-**Prediction.** blocks/fda/sizing.py predicts the loop's crossing and margin from the tables, with the first-stage outputs as the dominant pole, the cmd pole, the pole at the source of MCD's cascode, the output and sink poles, and the sense node's pole-zero pair. tests/test_cmloop.py holds the crossing within a factor of 1.6 and the margin within 12 deg at tt on both sizings (4 deg on the committed sizes), and shows that a prediction without the cmd pole misses the first sizing. The first sizing reads 23.6 deg against 31.1 deg predicted, which is the regenerative path and the bias nodes that the prediction leaves out. At ss_cold on the committed sizes the prediction reads 68.4 deg against 66.2 deg simulated.
+**Prediction.** blocks/fda/sizing.py predicts the loop's crossing and margin from the tables, with the first-stage outputs as the dominant pole, the cmd pole, the pole at the source of MCD's cascode, the output and sink poles, and the sense node's pole-zero pair. tests/test_cmloop.py holds the crossing within a factor of 1.6 and the margin within 12 deg at tt on both sizings (4 deg on the committed sizes), and shows that a prediction without the cmd pole misses the first sizing. The first sizing reads 23.6 deg against 31.1 deg predicted, which is the regenerative path and the bias nodes that the prediction leaves out. At ss_cold on the committed sizes the prediction reads 68.1 deg against 66.0 deg simulated (`make sizes` and cmloop on 08b01bf, 2026-12-23).
 
-**Full scale.** tests/test_fda.py copies MCD with its cascode at the whole 300 uA tail onto a replica of M3c whose drain sits at the amplifier's folding node at each locked corner (process, supply and temperature, not the passive corners), and holds it at 1.5 times the 300 uA need or more.
+**Full scale.** tests/test_fda.py copies MCD with its cascode at the whole 310 uA tail onto a replica of M3c whose drain sits at the amplifier's folding node at each locked corner (process, supply and temperature, not the passive corners), and holds it at 1.5 times the 310 uA need or more.
