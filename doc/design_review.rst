@@ -71,7 +71,10 @@ another run.
        miss stood. After the gain-margin repair (cascoded error-pair loads,
        M0 at 7 of 30 fingers) the probe reads a UGF of 28.7 MHz, settling of
        122.7 ns and a common-mode error of 74.3 mV at tt, and tests/test_fda.py
-       runs the case as a plain test, so the listed miss is closed.
+       runs the case as a plain test, so the listed miss is closed. On the
+       even sizes of 08b01bf (M0 at 15 of 60 fingers) the same runs read
+       30.8 MHz, 114.0 ns and 71.5 mV at tt (titlay.bench, 2026-12-23,
+       doc/status.md).
    * - 3\. The ring check is blind to passive arrays and enclosing rings
      - The check looked only at diffusion, so a resistor or MIM array without
        its ring passed. A pair whose ring was deleted also passed inside the
@@ -353,7 +356,7 @@ another run.
        replica of MCD with its cascode at the whole 310 uA tail into a
        replica of M3c whose drain sits at the amplifier's folding node, at
        all seven corners. Startup reads 0.65 mV at most (row of 100 mV), and
-       the quartered tail 74.3 mV of common-mode error at tt (finding 2).
+       the quartered tail 71.5 mV of common-mode error at tt (finding 2).
        Stronger-inverted error pairs, tried on the way, failed startup.
    * - 21\. The corner crossings can't see the common-mode loop
      - The crossings ran only differential benches, and the likely worst case

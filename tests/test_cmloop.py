@@ -127,8 +127,9 @@ def test_standin_with_regenerative_loop():
 
 # the amplifier at tt
 
-# the branch currents of the first sizing: tail, folding sources, sinks, error pair's tail
-FIRST_CURRENTS = {"TAIL": 400e-6, "FOLD": 300e-6, "SINK": 100e-6, "CM_TAIL": 100e-6}
+# the branch currents of the first sizing: tail, folding sources and their fixed
+# part, sinks, error pair's tail
+FIRST_CURRENTS = {"TAIL": 400e-6, "FOLD": 300e-6, "FIXED": 50e-6, "SINK": 100e-6, "CM_TAIL": 100e-6}
 
 
 @pytest.fixture(scope="module", params=[(SIZES, None), (FIRST_SIZES, FIRST_CURRENTS)],
@@ -183,7 +184,7 @@ def test_predicted_loop_matches_simulation(amplifier, monkeypatch):
     assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 12, (simulated, predicted)
 
     # With the cascode bias lines bypassed the committed sizes leave the
-    # prediction little to miss (0.9 deg at tt on 2026-12-23).
+    # prediction little to miss (0.8 deg at tt on the sizes of 08b01bf).
     if not amplifier["first"]:
         assert abs(simulated["pm_deg"][0] - predicted["pm_deg"]) <= 4, (simulated, predicted)
 

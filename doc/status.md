@@ -229,7 +229,7 @@ titlay/reference.py (`patterns`) describes one small group of each pattern, buil
 
 ## The amplifier on the schematic
 
-The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 774 repeated kit instances and no ideal element. It has no layout yet. `signoff run signoff/fda_sky130.toml` of 2026-12-23 on the sizes of this page (commit 08b01bf) held the schematic to every binding row that has a bench and to our own rows (startup, cmloop_margin, gain_margin, cmloop_gain_margin and output_cm) at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd and rejection benches are not written yet.
+The amplifier is sized (blocks/fda/sizes_sky130A.toml) and its netlist is written from blocks/fda/description.py, with 774 repeated kit instances and no ideal element. Every MOS group of it is drawn and signed off as a cell (The amplifier's groups, above), but the block is not routed yet. `signoff run signoff/fda_sky130.toml` of 2026-12-23 on the sizes of this page (commit 08b01bf) held the schematic to every binding row that has a bench and to our own rows (startup, cmloop_margin, gain_margin, cmloop_gain_margin and output_cm) at every locked corner, and every one was met. The run ends SIGNOFF OPEN, because each row stays open in signoff/pending until the layout and its extraction exist, and the thd and rejection benches are not written yet.
 
 The next table records the gain-margin repair of the subsections below. Its "before" column is `signoff run` on the sizes of commit 964adba, with the loop and cmloop benches of this page (which read the gain margins and the output common mode), on 2026-12-23. Its "after" column is the same run on the sizes that the repair committed (e70cd76), before the even multiplicities of the next subsection changed them.
 
