@@ -45,7 +45,7 @@ geometry: all
 # extracted capacitance of the mirrored nets of every matched group cell
 MATCHED_FDA := fda_pair fda_fold fda_fold_cascode fda_sum_cascode fda_sink fda_ab_nmos \
 	fda_error_pair fda_error_load fda_error_cascode
-MATCHED_PATTERNS := pattern_pair pattern_rail_pair pattern_stack pattern_four
+MATCHED_PATTERNS := pattern_pair pattern_rail_pair pattern_stack pattern_four pattern_mirror
 capacitance: all
 	$(PYTHON) -m titlay.capacitance --kit sky130A --config signoff/fda_groups_sky130.toml $(FDA) $(MATCHED_FDA)
 	$(PYTHON) -m titlay.capacitance --kit ihp-sg13g2 --config signoff/fda_groups_sg13g2.toml --patterns \

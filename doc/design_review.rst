@@ -11,7 +11,10 @@ gain-margin repair (the rows headed "Review benches"), and one reviewer who
 had no part in that repair read it against the requirements and the plan,
 with runs of its own, and gave the five rows headed "Review of the repair".
 Findings 23 to 32 came from a probe of the amplifier's groups and a reading
-of the floorplan. This table keeps every finding with the test or run that
+of the floorplan, and one reviewer who had no part in drawing the groups
+read that work against the requirements and the plan, built cells of its
+own and ran signoff on them, and gave the rows headed "Review of the
+groups". This table keeps every finding with the test or run that
 covers it. The amplifier exists as a sized schematic netlist with its loop,
 step, offset, supply, startup and cmloop benches, and every MOS group of it
 is a signed-off cell, placed but not routed. Each row that needs a part not
@@ -503,10 +506,12 @@ another run.
        every cell of one layout, the build places every group cell into an
        unrouted build/sky130A/gds/fda_placed.gds and prints its size, and
        views:fda stands in signoff/pending while it is over.
-     - fda_placed.gds is 171,984 bytes on the sizes of 08b01bf, against
-       215 KB for the 22 cells written apart. Sharing does not bring it under
-       50 KB, because the groups rarely draw the same row, so views:fda is
-       open with what takes the bytes (doc/status.md). Every group cell's
+     - fda_placed.gds is 132,934 bytes on the sizes of 08b01bf, against
+       213 KB for the 22 cells written apart. Sharing does not bring it under
+       50 KB, because most of the bytes are each group's own ring and
+       connectors, so views:fda is open with what takes the bytes
+       (doc/status.md). tests/test_groups.py finds no two cells of the
+       placement that draw the same. Every group cell's
        view is under 50 KB (tests/test_groups.py, and the build refuses a
        larger one).
    * - 25\. Matched output devices contradict the floorplan
@@ -608,6 +613,88 @@ another run.
      - tests/test_capacitance.py, on netlists written for the test. It runs
        on the group cells now (``make capacitance``), and the block's own
        run waits for the routed layout.
+   * - Review of the groups: tall groups fail latch-up
+     - The ring is a group's only tap. The sinks at W = 6 um in two row
+       pairs failed LU.2 of sky130A (11 errors), and at 80 fingers a side
+       in four row pairs 44 errors, while every group of the amplifier
+       passed.
+     - high
+     - The drawing measures the largest distance from diffusion to the ring
+       and refuses the group, by name, when it reaches the kit's latch-up
+       distance (15 um on sky130A, 20 um on ihp-sg13g2, in the kit tables).
+       A row is split into row pairs only beyond 100 um, so the sinks keep
+       one row pair.
+     - tests/test_groups.py::test_a_group_too_tall_for_its_ring_is_refused,
+       test_latchup_reach_of_a_box (both orders of two boxes) and
+       test_every_amplifier_group_keeps_its_latchup_margin. The amplifier's
+       groups reach 9.24 um at most.
+   * - Review of the groups: four-device groups of some even counts refused
+     - 6 : 6 : 10 : 10 and 2 : 2 : 6 : 6 were refused (21 cases of fixed 2 to
+       12 and controlled 2 to 28), because a row of a multiple of 4 units in
+       the ABBA phase pairs each mirror place with its own side, and the
+       error did not name the group.
+     - medium
+     - Such rows take the phase AABB, whose mirror places hold one unit of
+       each side, so every even count is drawn, and rows_for names the
+       block and group in every refusal.
+     - tests/test_groups.py::test_four_rows_meet_at_the_centre with (2, 6),
+       (6, 10) and (2, 2) among its cases, and test_four_rows_refuse_odd_counts.
+   * - Review of the groups: the exits check failed a clean matched mirror
+     - A mirror whose diode net is a drain of side A and the gate of both
+       passed drc and lvs, but each label of that net was held against one
+       partner only, so exits missed.
+     - medium
+     - Each label is held against the labels of every partner of its net.
+     - pattern_mirror, a new pattern cell, passes on both kits
+       (tests/test_geometry.py::test_pattern_cell_passes) and is signed off
+       on ihp-sg13g2.
+   * - Review of the groups: leaf cells were not fully shared
+     - Period, dummy and short-repeat cells were named after their whole
+       row, so 32 of the 108 cells of fda_placed.gds were copies, and the
+       file was 171,984 bytes.
+     - medium
+     - Each part of a row is named by its own content.
+     - fda_placed.gds is now 132,934 bytes with 76 cells, and
+       tests/test_groups.py::test_no_two_cells_of_the_placement_draw_the_same
+       compares every cell's shapes and placements.
+   * - Review of the groups: unmatched groups refused mixed W
+     - Bias devices of W = 5 and 2 um in one place were refused, though each
+       has rows of its own.
+     - low
+     - Row cells are drawn for each W and L, and the room for the buses is
+       checked row by row.
+     - pattern_shared holds devices of W = 5 and 3 um and is signed off on
+       ihp-sg13g2 and checked on both kits.
+   * - Review of the groups: the group benches could not see the wiring
+     - With capacitance-only extraction every finger has equal junctions,
+       so the benches read 1e-9 of their units, the schematic's figure.
+     - low
+     - The benched cells (fda_pair, fda_fold, fda_sink, pattern_pair,
+       pattern_four) are extracted with parasitics = "rc".
+     - The runs of 2026-12-23 read an offset of 0.2 uV and balances of
+       0.0001 to 0.001 % on sky130A, within our rows.
+   * - Review of the groups: the placement did not follow the floorplan's axis
+     - Each band was centred as a whole, so the pair sat 6.7 um off the axis,
+       the tail 31 um off, and M17a and M17b were not at mirror places.
+     - low
+     - Each band of FLOORPLAN names its centred group, placed on the axis,
+       and pairs of groups placed at equal distances either side.
+     - tests/test_groups.py::test_centred_groups_sit_on_the_axis_and_twins_mirror.
+   * - Review of the groups: comp_a and comp_b read as two sides
+     - Each holds the two compensation capacitors of one side, but a
+       matched group of two devices read them as side A and side B, so the
+       exits and capacitance checks would compare fa with sa once the MIM
+       array is drawn.
+     - low
+     - A matched group can be one-sided (``mirrored=False``), and comp_a and
+       comp_b are.
+     - Not drawn yet (views:mim_array).
+       tests/test_groups.py::test_the_compensation_groups_have_one_side.
+   * - Review of the groups: stale text
+     - The pair's area row in signoff/fda_groups_sky130.toml said 58 fingers.
+     - low
+     - It says 56.
+     - Read again.
 
 The schematic against the binding rows
 --------------------------------------

@@ -53,6 +53,7 @@ def test_mirrored_nets_of_the_patterns():
     assert capacitance.mirrored_nets(cells["pattern_pair"]) == [("da", "db"), ("ina", "inb")]
     assert capacitance.mirrored_nets(cells["pattern_four"]) == [("fa", "fb")]
     assert capacitance.mirrored_nets(cells["pattern_shared"]) == []
+    assert capacitance.mirrored_nets(cells["pattern_mirror"]) == []
 
 
 def test_main_refuses_an_unknown_cell(capsys):

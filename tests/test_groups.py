@@ -62,7 +62,8 @@ def test_stack_rows_are_a_b_b_a(m):
     assert found["a"] == pytest.approx(found["b"])
 
 
-@pytest.mark.parametrize("fixed, controlled", [(4, 12), (2, 4), (4, 26), (6, 12), (4, 4)])
+@pytest.mark.parametrize("fixed, controlled", [(4, 12), (2, 4), (4, 26), (6, 12), (4, 4), (2, 6), (6, 10),
+                                               (2, 2)])
 def test_four_rows_meet_at_the_centre(fixed, controlled):
     rows = device_array.four_rows("fa", "fb", "ca", "cb", fixed, controlled)
     found = centroids(rows)
@@ -77,11 +78,9 @@ def test_four_rows_meet_at_the_centre(fixed, controlled):
         assert kinds == kinds[::-1]
 
 
-def test_four_rows_refuse_an_asymmetric_split():
-    # 8 units a row read ABBAABBA, whose mirror pairs hold one side twice, so
-    # one fixed unit a side and row can't be placed symmetric
-    with pytest.raises(DescriptionError, match="can't be placed symmetric"):
-        device_array.four_rows("fa", "fb", "ca", "cb", 2, 6)
+def test_four_rows_refuse_odd_counts():
+    with pytest.raises(DescriptionError, match="5 fixed and 12 controlled units a side; both need even"):
+        device_array.four_rows("fa", "fb", "ca", "cb", 5, 12)
 
 
 def block_of(*devices, match=None, group=None):
@@ -162,7 +161,7 @@ def test_every_mos_device_of_the_amplifier_is_in_a_drawn_group(amplifier):
     drawn = {name for group in groups.drawn_groups(block) for name in group.devices}
     mos = {name for name, device in block.devices.items() if device.kind in groups.MOS_KINDS}
     assert drawn == mos
-    placed = {name for band in floorplan for name in band}
+    placed = {name for band in floorplan for name in groups.band_names(band)}
     assert {group.name for group in groups.drawn_groups(block)} <= placed
 
 
@@ -225,8 +224,9 @@ def test_the_placed_gds_holds_every_group_once(built, amplifier):
 
 @pytest.mark.parametrize("change, message", [
     (lambda plan: plan[:-1], "is drawn but stands in no band"),
-    (lambda plan: plan + [("tail",)], "group tail stands twice"),
-    (lambda plan: plan + [("nothing",)], "the floorplan names nothing, which is no group"),
+    (lambda plan: plan + [("tail", ())], "group tail stands twice"),
+    (lambda plan: plan + [(None, (("nothing", None),))], "the floorplan names nothing, which is no group"),
+    (lambda plan: plan + [("tail",)], "is not \\(centre, pairs\\)"),
 ])
 def test_floorplan_errors(amplifier, tmp_path, change, message):
     block, floorplan = amplifier
@@ -325,3 +325,87 @@ def test_every_pattern_cell_keeps_its_metal_inside_its_ring(tmp_path, kit):
     for name in groups.cells(patterns):
         outside, crossing = metal_stays_inside(tmp_path / "gds" / f"{name}.gds", name, kits.load(kit))
         assert not outside and not crossing, name
+
+
+# placement on the axis, shared leaves, latch-up
+
+def placed_cells(path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("fda_placed")
+    centres = {}
+    for instance in top.each_inst():
+        box = instance.bbox()
+        centres[layout.cell(instance.cell_index).name] = ((box.left + box.right) / 2, box.width())
+    return layout, centres
+
+
+def test_centred_groups_sit_on_the_axis_and_twins_mirror(built, amplifier):
+    _, floorplan = amplifier
+    _, centres = placed_cells(built / "gds" / "fda_placed.gds")
+    for centre, pairs in floorplan:
+        if centre is not None:
+            assert abs(centres[f"fda_{centre}"][0]) <= 5, centre
+    for left, right in (("m17a", "m17b"), ("m21a", "m21b"), ("m22a", "m22b")):
+        assert centres[f"fda_{left}"][0] == pytest.approx(-centres[f"fda_{right}"][0], abs=5)
+
+
+def content_keys(layout):
+    """{cell name: a key of its shapes and of its instances' keys}, built from the leaves up."""
+    keys = {}
+    for index in layout.each_cell_bottom_up():
+        cell = layout.cell(index)
+        shapes = tuple(sorted((layer, str(shape)) for layer in layout.layer_indexes()
+                              for shape in cell.shapes(layer).each()))
+        instances = tuple(sorted((keys[layout.cell(instance.cell_index).name], str(instance.trans),
+                                  instance.na, instance.nb, str(instance.a), str(instance.b))
+                                 for instance in cell.each_inst()))
+        keys[cell.name] = hash((shapes, instances))
+    return keys
+
+
+def test_no_two_cells_of_the_placement_draw_the_same(built):
+    layout, _ = placed_cells(built / "gds" / "fda_placed.gds")
+    keys = content_keys(layout)
+    twins = {}
+    for name, key in keys.items():
+        twins.setdefault(key, []).append(name)
+    # the twin lone devices are one drawing under two names, as cells of their own
+    repeated = [names for names in twins.values() if len(names) > 1
+                and not all(name.startswith("fda_") for name in names)]
+    assert not repeated
+
+
+def test_a_group_too_tall_for_its_ring_is_refused():
+    # the sinks at W = 6 um in four rows reach past 15 um from their ring
+    block = Block("cell", ports="vss g sa sb", kit=KIT)
+    block.device("m9", "nmos_hv", d="sa", g="g", s="vss", b="vss", w=6, l=2, m=80)
+    block.device("m10", "nmos_hv", d="sb", g="g", s="vss", b="vss", w=6, l=2, m=80)
+    block.match("m9", "m10", ring="ptap", name="sink")
+    with pytest.raises(LayoutError, match="group sink puts diffusion .* from its ring, .* under 15 um"):
+        groups.draw(groups.cell_of(block, block.matches[0]), KIT)
+
+
+def test_latchup_reach_of_a_box():
+    import klayout.db as db
+    hole = db.Box(0, 0, 40000, 20000)
+    # the nearest point to the centre of a box that covers it is the centre
+    assert device_array.latchup_reach([(0, 0, 40000, 20000)], hole) == 10000
+    # a box left of the centre peaks at its right edge, in either order of boxes
+    boxes = [(1000, 9000, 5000, 11000), (1000, 1000, 39000, 2000)]
+    assert device_array.latchup_reach(boxes, hole) == 5000
+    assert device_array.latchup_reach(boxes[::-1], hole) == 5000
+
+
+def test_every_amplifier_group_keeps_its_latchup_margin(amplifier):
+    block, _ = amplifier
+    for name, cell in groups.cells(block).items():
+        groups.draw(cell, KIT)
+
+
+def test_the_compensation_groups_have_one_side(amplifier):
+    block, _ = amplifier
+    by_name = {group.name: group for group in block.matches}
+    assert by_name["comp_a"].sides() is None and by_name["comp_b"].sides() is None
+    assert by_name["shunt"].sides() == (["csp"], ["csm"])

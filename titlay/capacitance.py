@@ -20,8 +20,14 @@ class CapacitanceError(ValueError):
 
 
 def mirrored_nets(block):
-    """(A net, B net) of every pin of every side-A device and its side-B partner."""
+    """(A net, B net) of every pin of every side-A device and its side-B partner.
+
+    A net that is also on a pin of both sides (the diode of a mirror, whose
+    drain is the gate of both devices) has no mirror image, so its pair is
+    left out.
+    """
     pairs = []
+    shared = set()
     for group in block.matches:
         sides = group.sides()
         if sides is None:
@@ -29,9 +35,11 @@ def mirrored_nets(block):
         for a, b in zip(*sides):
             for pin in ("d", "g", "s"):
                 pair = (block.devices[a].nets[pin], block.devices[b].nets[pin])
-                if pair[0] != pair[1] and pair not in pairs:
+                if pair[0] == pair[1]:
+                    shared.add(pair[0])
+                elif pair not in pairs:
                     pairs.append(pair)
-    return pairs
+    return [pair for pair in pairs if not shared & set(pair)]
 
 
 def net_totals(path):

@@ -35,20 +35,21 @@ class Device:
 class Match:
     """Devices drawn in one ring: matched, sharing a ring unmatched, or alone.
 
-    A matched group lists its devices in pairs of side A and side B (ma, mb,
-    or m3f, m4f, m3c, m4c), which sets where each net leaves the cell.
+    A mirrored matched group lists its devices in pairs of side A and side B
+    (ma, mb, or m3f, m4f, m3c, m4c), which sets where each net leaves the cell.
     """
 
-    def __init__(self, devices, pattern, dummies, ring, name=None):
+    def __init__(self, devices, pattern, dummies, ring, name=None, mirrored=True):
         self.devices = devices
         self.pattern = pattern
         self.dummies = dummies
         self.ring = ring
         self.name = name or "_".join(devices)
+        self.mirrored = mirrored
 
     def sides(self):
         """(side A devices, side B devices) of a matched group, or None."""
-        if self.pattern != "common_centroid" or len(self.devices) % 2:
+        if self.pattern != "common_centroid" or not self.mirrored or len(self.devices) % 2:
             return None
         return self.devices[0::2], self.devices[1::2]
 
@@ -123,7 +124,8 @@ class Block:
         self.devices[name] = device
         return device
 
-    def match(self, *names, pattern="common_centroid", dummies=1, ring="ptap", name=None):
+    def match(self, *names, pattern="common_centroid", dummies=1, ring="ptap", name=None, mirrored=True):
+        """Devices matched in one array; mirrored groups list side A and side B in turn."""
         if len(names) < 2:
             raise DescriptionError(f"block {self.name}: a match group needs two or more devices")
         for device in names:
@@ -142,7 +144,7 @@ class Block:
         if len({self.devices[n].series for n in names}) > 1:
             raise DescriptionError(f"block {self.name}: match group {'/'.join(names)} mixes chains "
                                    f"of different lengths")
-        group = Match(list(names), pattern, dummies, ring, name)
+        group = Match(list(names), pattern, dummies, ring, name, mirrored)
         self._check_name(group)
         self.matches.append(group)
         return group

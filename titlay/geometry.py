@@ -847,23 +847,27 @@ def check_exits(block, extraction, found, grid):
                     misses.append(f"group {name}: label {net} of side {side} at x = {um(x):.3f} um "
                                   f"is not {where} of the axis at {axis}")
 
-        # each label against the mirror image of its partner's
+        # each label against the mirror images of its partners' labels, a net
+        # on several pins (a mirror's diode) taking every partner it has
+        partners = {}
         for a, b in pairs:
-            if a is None or b is None:
+            if a is not None and b is not None:
+                partners.setdefault(a, []).append(b)
+                partners.setdefault(b, []).append(a)
+        for net, names in partners.items():
+            names = sorted(set(names))
+            others = [place for partner in names for place in extraction.places.get(partner, [])]
+            if not others:
                 continue
-            for net, partner in ((a, b), (b, a)) if a != b else ((a, a),):
-                others = extraction.places.get(partner, [])
-                if not others:
-                    continue
-                for x, y in extraction.places.get(net, []):
-                    error = mirror_error((x, y), axis2, others) * extraction.nm
-                    where = (f"{net} at x = {um(x):.3f} um, y = {um(y):.3f} um against {partner}, "
-                             f"group {name}")
-                    errors.append((error, where))
-                    if error > grid:
-                        misses.append(f"group {name}: no label {partner} within the {grid} nm grid "
-                                      f"step of the mirror image of {net} at x = {um(x):.3f} um, "
-                                      f"y = {um(y):.3f} um, the nearest {float(error):.1f} nm off")
+            partner = " or ".join(names)
+            for x, y in extraction.places.get(net, []):
+                error = mirror_error((x, y), axis2, others) * extraction.nm
+                where = f"{net} at x = {um(x):.3f} um, y = {um(y):.3f} um against {partner}, group {name}"
+                errors.append((error, where))
+                if error > grid:
+                    misses.append(f"group {name}: no label {partner} within the {grid} nm grid "
+                                  f"step of the mirror image of {net} at x = {um(x):.3f} um, "
+                                  f"y = {um(y):.3f} um, the nearest {float(error):.1f} nm off")
     worst = worst_mirror(errors)
     if worst is None:
         return Result("exits", "no exit label mirrored", misses)

@@ -47,7 +47,7 @@ def cell_of(block, group):
                     **device.nets)
     if group.pattern == "common_centroid":
         cell.match(*group.devices, pattern=group.pattern, dummies=group.dummies, ring=group.ring,
-                   name=group.name)
+                   name=group.name, mirrored=group.mirrored)
     elif group.pattern == "none":
         cell.group(*group.devices, dummies=group.dummies, ring=group.ring, name=group.name)
     else:
@@ -74,9 +74,22 @@ def draw(cell, kit, share=None):
     return canvas.finish()
 
 
+def band_names(band):
+    """The group names of one band: its centred group, then each pair from the axis outward."""
+    centre, pairs = band
+    return [name for name in [centre] + [name for pair in pairs for name in pair] if name is not None]
+
+
 def check_floorplan(block, floorplan):
-    """Refuse a floorplan that leaves out a drawn group, names one twice or names no group."""
-    named = [name for band in floorplan for name in band]
+    """Refuse a floorplan that leaves out a drawn group, names one twice or names no group.
+
+    Each band is (centred group or None, ((left, right), ...)), the pairs read
+    from the axis outward, either side of a pair None where it stands alone.
+    """
+    for band in floorplan:
+        if len(band) != 2 or any(len(pair) != 2 for pair in band[1]):
+            raise LayoutError(f"block {block.name}: a band of the floorplan is not (centre, pairs): {band!r}")
+    named = [name for band in floorplan for name in band_names(band)]
     repeated = sorted({name for name in named if named.count(name) > 1})
     if repeated:
         raise LayoutError(f"block {block.name}: group {repeated[0]} stands twice in the floorplan")
@@ -90,24 +103,40 @@ def check_floorplan(block, floorplan):
 
 
 def place(block, floorplan, drawn, kit, share):
-    """An unrouted top cell that places every drawn cell band by band, each band centred.
+    """An unrouted top cell that places every drawn cell band by band from the top.
 
-    drawn: {group name: canvas}, all in share's layout.
+    The centred group of a band sits on the axis x = 0, and the two groups of
+    each pair at equal distances left and right of it, so twins of equal
+    width lie at mirror places.
     """
     check_floorplan(block, floorplan)
     top = Canvas(kit, f"{block.name}_placed", share)
     y = 0
-    for band in floorplan:
-        pieces = [drawn[name] for name in band if name in drawn]
-        if not pieces:
+    for centre, pairs in floorplan:
+        pieces = [drawn.get(centre)] + [drawn.get(name) for pair in pairs for name in pair]
+        boxes = [piece.cell.bbox() for piece in pieces if piece is not None]
+        if not boxes:
             continue
-        boxes = [piece.cell.bbox() for piece in pieces]
-        width = sum(box.width() for box in boxes) + CHANNEL * (len(boxes) - 1)
         height = max(box.height() for box in boxes)
-        x = -width // 2
-        for piece, box in zip(pieces, boxes):
+
+        def put(piece, x):
+            box = piece.cell.bbox()
             top.place(piece.cell, x - box.left, y - height + (height - box.height()) // 2 - box.bottom)
-            x += box.width() + CHANNEL
+
+        reach = CHANNEL // 2
+        if drawn.get(centre) is not None:
+            box = drawn[centre].cell.bbox()
+            put(drawn[centre], -(box.width() // 2))
+            reach = box.width() - box.width() // 2 + CHANNEL
+        for left, right in pairs:
+            widths = [drawn[name].cell.bbox().width() for name in (left, right) if name in drawn]
+            if not widths:
+                continue
+            if left in drawn:
+                put(drawn[left], -reach - drawn[left].cell.bbox().width())
+            if right in drawn:
+                put(drawn[right], reach)
+            reach += max(widths) + CHANNEL
         y -= height + CHANNEL
     return top
 

@@ -71,10 +71,12 @@ def patterns(kit):
     Built as the cells pattern_NAME on every kit: a pair of an m that is no
     multiple of 4, a pair on a rail joined to its ring, two devices that share
     only a gate, four devices of two sides and two parts, a shared ring of
-    unmatched devices of unequal L, a lone device on a rail and a lone device
-    in a well of its own on a signal net.
+    unmatched devices of unequal W and L, a lone device on a rail and a lone device
+    in a well of its own on a signal net, and a matched mirror, whose diode's
+    net is a drain of side A and the gate of both.
     """
-    block = Block("pattern", kit=kit, ports="vdd vss ina inb da db ta sa sb ga gb fa fb bf bc x y g1 g2 n1")
+    block = Block("pattern", kit=kit,
+                  ports="vdd vss ina inb da db ta sa sb ga gb fa fb bf bc x y g1 g2 n1 c1 c2")
     block.device("m1", "nmos_hv", d="da", g="ina", s="ta", b="vss", w=5, l=1, m=6)
     block.device("m2", "nmos_hv", d="db", g="inb", s="ta", b="vss", w=5, l=1, m=6)
     block.device("m3", "nmos_hv", d="sa", g="ga", s="vss", b="vss", w=5, l=2, m=4)
@@ -86,10 +88,12 @@ def patterns(kit):
     block.device("m9", "pmos_hv", d="fa", g="bc", s="vdd", b="vdd", w=5, l=1, m=4)
     block.device("m10", "pmos_hv", d="fb", g="bc", s="vdd", b="vdd", w=5, l=1, m=4)
     block.device("m11", "nmos_hv", d="g1", g="g1", s="vss", b="vss", w=5, l=2, m=2)
-    block.device("m12", "nmos_hv", d="n1", g="g2", s="g1", b="vss", w=5, l=0.5, m=1)
+    block.device("m12", "nmos_hv", d="n1", g="g2", s="g1", b="vss", w=3, l=0.5, m=1)
     block.device("m13", "nmos_hv", d="g2", g="g2", s="vss", b="vss", w=5, l=3, m=1)
     block.device("m14", "pmos_hv", d="da", g="x", s="vdd", b="vdd", w=5, l=0.5, m=3)
     block.device("m15", "pmos_hv", d="n1", g="g2", s="x", b="x", w=5, l=1, m=2)
+    block.device("m16", "nmos_hv", d="c1", g="c1", s="vss", b="vss", w=5, l=2, m=4)
+    block.device("m17", "nmos_hv", d="c2", g="c1", s="vss", b="vss", w=5, l=2, m=4)
     block.match("m1", "m2", pattern="common_centroid", dummies=1, ring="ptap", name="pair")
     block.match("m3", "m4", pattern="common_centroid", dummies=1, ring="ptap", name="rail_pair")
     block.match("m5", "m6", pattern="common_centroid", dummies=1, ring="ntap", name="stack")
@@ -97,5 +101,7 @@ def patterns(kit):
     block.group("m11", "m12", "m13", dummies=1, ring="ptap", name="shared")
     block.isolate("m14", dummies=1, ring="ntap", group="alone")
     block.isolate("m15", dummies=1, ring="ntap", group="own_well")
-    floorplan = [("alone", "four", "own_well"), ("stack",), ("pair", "shared"), ("rail_pair",)]
+    block.match("m16", "m17", pattern="common_centroid", dummies=1, ring="ptap", name="mirror")
+    floorplan = [("four", (("alone", "own_well"),)), ("stack", ()), ("pair", (("shared", None),)),
+                 ("rail_pair", (("mirror", None),))]
     return block, floorplan

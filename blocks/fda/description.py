@@ -132,16 +132,21 @@ SHARED = {
 # on that net, and the bias line bypasses.
 ALONE = ("m21a", "m21b", "m22a", "m22b", "m17a", "m17b", "mr17", "cbp", "cbn")
 
-# Bands of the floorplan, top to bottom, each read left to right and
-# centred on the block's axis
+# Bands of the floorplan, top to bottom: the group centred on the block's
+# axis, then pairs of groups (left, right) from the axis outward
 FLOORPLAN = [
-    ("m21a", "bias_p", "m17a", "fold", "m17b", "error_load", "m21b"),
-    ("replica_p", "mr17", "fold_cascode", "error_cascode"),
-    ("error_pair", "pair", "bias_n"),
-    ("error_tail", "tail", "replica_n"),
-    ("sum_cascode",),
-    ("m22a", "ab_nmos", "sink", "m22b"),
+    ("fold", (("m17a", "m17b"), ("bias_p", "error_load"), ("m21a", "m21b"))),
+    ("fold_cascode", (("mr17", "error_cascode"), ("replica_p", None))),
+    ("pair", (("error_pair", "bias_n"),)),
+    ("tail", (("error_tail", "replica_n"),)),
+    ("sum_cascode", ()),
+    ("ab_nmos", ()),
+    ("sink", (("m22a", "m22b"),)),
 ]
+
+# The compensation capacitors of one side share an array, so those groups
+# have no sides A and B.
+ONE_SIDED = ("comp_a", "comp_b")
 
 RING = {"nmos_hv": "ptap", "pmos_hv": "ntap", "res_poly": "ptap", "cap_mim": "ptap"}
 
@@ -188,7 +193,8 @@ def describe(sizes, kit=None):
 
     for name, devices in MATCHES.items():
         kind = block.devices[devices[0]].kind
-        block.match(*devices, pattern="common_centroid", dummies=1, ring=RING[kind], name=name)
+        block.match(*devices, pattern="common_centroid", dummies=1, ring=RING[kind], name=name,
+                    mirrored=name not in ONE_SIDED)
     for name, devices in SHARED.items():
         kind = block.devices[devices[0]].kind
         block.group(*devices, dummies=1, ring=RING[kind], name=name)

@@ -93,6 +93,10 @@ TEXTS = {"met1": "met1_label", "met2": "met2_label", "met3": "met3_label"}
 DIFF_STACK = ("diff", "cont", "met1")
 POLY_STACK = ("poly", "cont", "met1")
 
+# Largest distance from any device diffusion to its well or substrate tap,
+# which the rings alone provide: LU.a and LU.b of sg13g2_tech_default.json, 20 um.
+LATCHUP_DISTANCE = 20000
+
 # the layer that marks the 3.3 V devices, drawn over the whole cell
 THICK_OXIDE = "thickox"
 # no marker around gate contacts (sky130A's npc)

@@ -124,6 +124,10 @@ RULES = {
 DIFF_STACK = ("diff", "licon", "li", "mcon", "met1")
 POLY_STACK = ("poly", "licon", "li", "mcon", "met1")
 
+# Largest distance from any device diffusion to its well or substrate tap,
+# which the rings alone provide: LU.2 and LU.3 of Magic's drc rules, 15 um.
+LATCHUP_DISTANCE = 15000
+
 # the layer that marks the 3.3 V devices, and the one around gate contacts
 THICK_OXIDE = "hvi"
 POLY_CONTACT_MARKER = "npc"

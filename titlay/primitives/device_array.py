@@ -16,8 +16,10 @@ CONNECTOR_PITCH = 640
 EXIT_RISE = 500
 EXIT_PITCH = 600
 
-# longest row the patterns aim for, in nm; a longer one is split into rows
-ROW_SPAN = 80000
+# Longest row the patterns aim for, in nm; a longer one is split into rows.
+# Splitting makes a group taller, and the ring is its only tap, so the
+# latch-up distance is checked on the drawing.
+ROW_SPAN = 100000
 
 
 # patterns
@@ -54,26 +56,27 @@ def four_rows(fixed_a, fixed_b, controlled_a, controlled_b, fixed_m, controlled_
     The fixed units take mirror pairs of places spread along the row, with as
     many on side A as on side B.
     """
+    if fixed_m % 2 or controlled_m % 2:
+        raise DescriptionError(f"{fixed_m} fixed and {controlled_m} controlled units a side; "
+                               f"both need even counts")
     fingers = fixed_m + controlled_m
-    sides = [("a", "b", "b", "a")[i % 4] for i in range(fingers)]
-    places = {"ab": [], "aa": [], "bb": []}
-    for i in range(fingers // 2):
-        kinds = "".join(sorted(sides[i] + sides[fingers - 1 - i]))
-        places[kinds].append(i)
     wanted = fixed_m // 2
 
     def spread(choices, count):
         return [choices[int((j + 0.5) * len(choices) / count)] for j in range(count)] if count else []
 
-    if len(places["ab"]) >= wanted and not places["aa"]:
+    # ABBA pairs each place with one of the other side in a row of 2 modulo 4
+    # units, and with its own side in a multiple of 4, where an odd count of
+    # fixed pairs takes the phase AABB instead, whose places pair across
+    phase = ("a", "b", "b", "a") if fingers % 4 == 2 or wanted % 2 == 0 else ("a", "a", "b", "b")
+    sides = [phase[i % 4] for i in range(fingers)]
+    places = {"ab": [], "aa": [], "bb": []}
+    for i in range(fingers // 2):
+        places["".join(sorted(sides[i] + sides[fingers - 1 - i]))].append(i)
+    if places["ab"]:
         chosen = spread(places["ab"], wanted)
-    elif wanted % 2 == 0 and min(len(places["aa"]), len(places["bb"])) >= wanted // 2:
-        chosen = spread(places["aa"], wanted // 2) + spread(places["bb"], wanted // 2)
     else:
-        raise DescriptionError(f"devices {fixed_a}/{fixed_b}/{controlled_a}/{controlled_b}: "
-                               f"{fixed_m} fixed and {controlled_m} controlled units can't be "
-                               f"placed symmetric in one row; a fixed m that is a multiple of 4, "
-                               f"or a row of 2 modulo 4 units, would be")
+        chosen = spread(places["aa"], wanted // 2) + spread(places["bb"], wanted // 2)
     fixed = set(chosen) | {fingers - 1 - i for i in chosen}
     names = {("a", True): fixed_a, ("b", True): fixed_b, ("a", False): controlled_a,
              ("b", False): controlled_b}
@@ -127,7 +130,10 @@ def rows_for(block, group):
             pairs = 1
             while a.m // pairs * pitch > ROW_SPAN and a.m % (4 * pairs) == 0:
                 pairs *= 2
-            return pair_rows(a.name, b.name, a.m, pairs)
+            try:
+                return pair_rows(a.name, b.name, a.m, pairs)
+            except DescriptionError as error:
+                raise DescriptionError(f"{label}: {error}") from None
         if a.nets["g"] == b.nets["g"]:
             return stack_rows(a.name, b.name, a.m)
         raise DescriptionError(f"{label}: {a.name} and {b.name} share neither a source nor a gate, "
@@ -144,7 +150,10 @@ def rows_for(block, group):
             raise DescriptionError(f"{label}: m = {' : '.join(str(m) for m in ms)}; the two sides "
                                    f"need equal even m, such as {fixed_a.m} : {fixed_a.m} : "
                                    f"{controlled_a.m} : {controlled_a.m}")
-        return four_rows(*(device.name for device in devices), fixed_a.m, controlled_a.m)
+        try:
+            return four_rows(*(device.name for device in devices), fixed_a.m, controlled_a.m)
+        except DescriptionError as error:
+            raise DescriptionError(f"{label}: {error}") from None
     raise DescriptionError(f"{label}: a matched group of {len(devices)} devices has no pattern; "
                            f"two devices of equal even m or four of m a : a : c : c are drawn")
 
@@ -212,6 +221,7 @@ class Row:
     def __init__(self, fingers, dummies, width, length):
         self.fingers = fingers
         self.dummies = dummies
+        self.width = width
         self.length = length
         self.start = fingers[0].left
         self.end = fingers[-1].right
@@ -264,6 +274,20 @@ def mirrored_start(block, group, row):
     return ("s", "d") if fingers[-1].right == end.nets["s"] else ("d", "s")
 
 
+def latchup_reach(diffusions, hole):
+    """Largest distance from any point of the diffusion boxes to the nearest side of the hole.
+
+    The distance to the nearest side is concave over the hole, so on each box
+    it peaks at the box's point nearest the hole's centre.
+    """
+    cx, cy = hole.center().x, hole.center().y
+    reach = 0
+    for left, bottom, right, top in diffusions:
+        x, y = min(max(cx, left), right), min(max(cy, bottom), top)
+        reach = max(reach, min(x - hole.left, hole.right - x, y - hole.bottom, hole.top - y))
+    return reach
+
+
 def exit_slots(block, group, nets):
     """Where each net leaves: (left net, right net) a slot, in the order of the block's nets.
 
@@ -312,11 +336,6 @@ def draw(canvas, block, group, rows, exits=None, label=True):
     kind = devices[0].kind
     if any(device.kind != kind for device in devices):
         raise LayoutError(f"block {block.name}: group {group.name} mixes device kinds")
-    widths = {round(device.w * 1000) for device in devices}
-    if len(widths) != 1:
-        raise LayoutError(f"block {block.name}: group {group.name} mixes finger widths, and one "
-                          f"group is drawn at one W")
-    width = widths.pop()
     bodies = {d.nets["b"] for d in devices}
     if len(bodies) != 1:
         raise LayoutError(f"block {block.name}: devices of group {'/'.join(group.devices)} have "
@@ -336,25 +355,27 @@ def draw(canvas, block, group, rows, exits=None, label=True):
                           f"{'/'.join(group.devices)}, which has no device on it")
     leaving = set(exits) - joined
 
-    lengths = {name: round(block.devices[name].l * 1000) for name in group.devices}
+    sizes = {name: (round(block.devices[name].w * 1000), round(block.devices[name].l * 1000))
+             for name in group.devices}
     planned = []
     for row in rows:
-        row_lengths = {lengths[name] for name in row}
-        if len(row_lengths) != 1:
-            raise LayoutError(f"block {block.name}: a row of group {group.name} mixes gate lengths")
+        row_sizes = {sizes[name] for name in row}
+        if len(row_sizes) != 1:
+            raise LayoutError(f"block {block.name}: a row of group {group.name} mixes W or L")
+        width, length = row_sizes.pop()
         planned.append(Row(strips_for(row, block, mirrored_start(block, group, row)), group.dummies,
-                           width, row_lengths.pop()))
-    buses = max(len(row.sd_nets) for row in planned)
-    need = buses * BUS_PITCH + 2 * rules[f"{kit.DIFF_STACK[1]}_diff_enclosure"]
-    if width < need:
-        raise LayoutError(f"block {block.name}: W = {width / 1000} um is too narrow for "
-                          f"{buses} source/drain buses across the row; {need / 1000} um is the "
-                          f"least that is drawn")
+                           width, length))
+        buses = len(planned[-1].sd_nets)
+        need = buses * BUS_PITCH + 2 * rules[f"{kit.DIFF_STACK[1]}_diff_enclosure"]
+        if width < need:
+            raise LayoutError(f"block {block.name}: W = {width / 1000} um is too narrow for "
+                              f"{buses} source/drain buses across the row; {need / 1000} um is the "
+                              f"least that is drawn")
 
     # row cells, shared by content, and each row's left end when centred on the longest
-    shapes = {length: Shapes(canvas, width, length) for length in {row.length for row in planned}}
-    cells = [shapes[row.length].row_cell(row) for row in planned]
-    widths = [shapes[row.length].row_width(row) for row in planned]
+    shapes = {(row.width, row.length): Shapes(canvas, row.width, row.length) for row in planned}
+    cells = [shapes[(row.width, row.length)].row_cell(row) for row in planned]
+    widths = [shapes[(row.width, row.length)].row_width(row) for row in planned]
     longest = max(widths)
     matched = group.pattern == "common_centroid"
     starts = []
@@ -369,6 +390,7 @@ def draw(canvas, block, group, rows, exits=None, label=True):
     base = ROW_GAP // 2
     gap = 0
     placed = []
+    diffusions = []
     for index, row in enumerate(planned):
         cell = cells[index]
         if index % 2 == 0 and index:
@@ -376,6 +398,8 @@ def draw(canvas, block, group, rows, exits=None, label=True):
             gap -= base + above + ROW_GAP + base + cell.bbox().top
         sign = 1 if index % 2 == 0 else -1
         canvas.place(cell, starts[index], gap + sign * base, mirror=sign < 0)
+        near, far = gap + sign * base, gap + sign * (base + row.width)
+        diffusions.append((starts[index], min(near, far), starts[index] + widths[index], max(near, far)))
         for net, y in list(row.bus_y.items()) + list(row.gate_y.items()):
             placed.append((net, gap + sign * (base + y), starts[index], starts[index] + widths[index]))
 
@@ -429,6 +453,11 @@ def draw(canvas, block, group, rows, exits=None, label=True):
     front = canvas.bbox(["diff", "poly"]).enlarged(rules["diff_tap_space"], rules["diff_tap_space"])
     metal = canvas.bbox(conductors).enlarged(300, 300)
     hole = front + metal
+    reach = latchup_reach(diffusions, hole)
+    if reach >= kit.LATCHUP_DISTANCE:
+        raise LayoutError(f"block {block.name}: group {group.name} puts diffusion {reach / 1000:.2f} um "
+                          f"from its ring, its only tap, and the kit's latch-up rule asks under "
+                          f"{kit.LATCHUP_DISTANCE / 1000:g} um; fewer rows or a smaller group would fit")
     outer = guard_ring.draw(canvas, (hole.left, hole.bottom, hole.right, hole.top), group.ring, body,
                             label=label)
     guard_ring.wells(canvas, outer, group.ring)
@@ -497,51 +526,64 @@ class Shapes:
     def box(self, cell, layer, left, bottom, right, top):
         return self.canvas.box(layer, left, bottom, right, top, cell=cell)
 
+    def leaf(self, kind, content):
+        """A part of a row named by its own drawing: (cell, True) when it is new."""
+        text = repr((kind, content, self.width, self.length, self.canvas.kit.NAME))
+        return self.canvas.leaf(f"{kind}_w{self.width}_l{self.length}_"
+                                f"{hashlib.sha1(text.encode()).hexdigest()[:10]}")
+
     def row_cell(self, row):
-        """The row's cell, drawn once for each content and shared by every group that has it."""
+        """The row's cell, drawn once for each content and shared by every group that has it.
+
+        Its period, dummy ends and short repeat are cells named by their own
+        content, so two rows that differ only in length share them.
+        """
         canvas = self.canvas
-        content = repr((row.signature(), self.width, self.length, canvas.kit.NAME))
-        name = f"row_w{self.width}_l{self.length}_{hashlib.sha1(content.encode()).hexdigest()[:10]}"
-        cell, new = canvas.leaf(name)
+        cell, new = self.leaf("row", row.signature())
         if not new:
             return cell
-        period, _ = canvas.leaf(f"{name}_period")
-        head, _ = canvas.leaf(f"{name}_head")
-        tail, _ = canvas.leaf(f"{name}_tail")
         pitch = self.pitch
         dummies = row.dummies
         top_gate = max(row.gate_y.values()) + BUS_WIDTH // 2
 
+        def fingers_cell(kind, fingers):
+            content = (tuple((row.bus_y[f.left], row.gate_y[f.gate]) for f in fingers), top_gate)
+            part, new = self.leaf(kind, content)
+            if new:
+                for i, finger in enumerate(fingers):
+                    self.strip_shapes(part, i * pitch, row.bus_y[finger.left], outermost=False)
+                    self.gate_shapes(part, i * pitch + self.strip, row.gate_y[finger.gate], top_gate)
+            return part
+
         # one period of the pattern
-        for i, finger in enumerate(row.fingers[:row.period]):
-            self.strip_shapes(period, i * pitch, row.bus_y[finger.left], outermost=False)
-            self.gate_shapes(period, i * pitch + self.strip, row.gate_y[finger.gate], top_gate)
+        period = fingers_cell("period", row.fingers[:row.period])
 
         # dummies at the start, outermost strip first
-        for i in range(dummies):
-            self.strip_shapes(head, i * pitch, row.bus_y[row.start], outermost=i == 0)
-            self.gate_shapes(head, i * pitch + self.strip, None, top_gate)
-        inner = (dummies - 1) * pitch + self.strip + self.length // 2 + PAD_WIDTH // 2
-        self.box(head, "met1", self.strip // 2 - PAD_WIDTH // 2, self.pad_lo, inner, self.pad_hi)
+        head, new = self.leaf("head", (dummies, row.bus_y[row.start], top_gate))
+        if new:
+            for i in range(dummies):
+                self.strip_shapes(head, i * pitch, row.bus_y[row.start], outermost=i == 0)
+                self.gate_shapes(head, i * pitch + self.strip, None, top_gate)
+            inner = (dummies - 1) * pitch + self.strip + self.length // 2 + PAD_WIDTH // 2
+            self.box(head, "met1", self.strip // 2 - PAD_WIDTH // 2, self.pad_lo, inner, self.pad_hi)
 
         # dummies at the end, then the last strip
-        for i in range(dummies):
-            self.strip_shapes(tail, i * pitch, row.bus_y[row.end], outermost=False)
-            self.gate_shapes(tail, i * pitch + self.strip, None, top_gate)
-        self.strip_shapes(tail, dummies * pitch, row.bus_y[row.end], outermost=True)
-        inner = self.strip + self.length // 2 - PAD_WIDTH // 2
-        end = dummies * pitch + self.strip // 2 + PAD_WIDTH // 2
-        self.box(tail, "met1", inner, self.pad_lo, end, self.pad_hi)
+        tail, new = self.leaf("tail", (dummies, row.bus_y[row.end], top_gate))
+        if new:
+            for i in range(dummies):
+                self.strip_shapes(tail, i * pitch, row.bus_y[row.end], outermost=False)
+                self.gate_shapes(tail, i * pitch + self.strip, None, top_gate)
+            self.strip_shapes(tail, dummies * pitch, row.bus_y[row.end], outermost=True)
+            inner = self.strip + self.length // 2 - PAD_WIDTH // 2
+            end = dummies * pitch + self.strip // 2 + PAD_WIDTH // 2
+            self.box(tail, "met1", inner, self.pad_lo, end, self.pad_hi)
 
         # the row itself, a repeat cut short at its end in a cell of its own
         active = len(row.fingers)
         canvas.place(head, 0, 0, into=cell)
         canvas.place(period, dummies * pitch, 0, columns=row.repeat, step=row.period * pitch, into=cell)
         if row.rest:
-            rest, _ = canvas.leaf(f"{name}_rest")
-            for i, finger in enumerate(row.fingers[:row.rest]):
-                self.strip_shapes(rest, i * pitch, row.bus_y[finger.left], outermost=False)
-                self.gate_shapes(rest, i * pitch + self.strip, row.gate_y[finger.gate], top_gate)
+            rest = fingers_cell("period", row.fingers[:row.rest])
             canvas.place(rest, (dummies + row.repeat * row.period) * pitch, 0, into=cell)
         canvas.place(tail, (dummies + active) * pitch, 0, into=cell)
         total = self.row_width(row)

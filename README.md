@@ -59,13 +59,13 @@ The netlist keeps one kit device line a finger. `titlay.netlist.write(block, kit
 
 | group | pattern |
 |---|---|
-| two devices with a shared source (`Block.match`) | a row over its swap, ABBA... over BAAB..., for any even m, split into row pairs when a row would pass 80 um |
+| two devices with a shared source (`Block.match`) | a row over its swap, ABBA... over BAAB..., for any even m, split into row pairs when a row would pass 100 um |
 | two devices sharing only a gate | one-device rows, A, B, B, A from the top |
-| four devices, fixed A, fixed B, controlled A, controlled B | a row over its swap, each row mirror-symmetric in fixed against controlled units |
-| unmatched devices of one kind and body (`Block.group`) | each device in rows of its own, dummies at both ends of every row, one ring |
+| four devices, fixed A, fixed B, controlled A, controlled B | a row over its swap, each row mirror-symmetric in fixed against controlled units, for any even counts |
+| unmatched devices of one kind and body (`Block.group`) | each device in rows of its own, of its own W and L, dummies at both ends of every row, one ring |
 | one device alone (`Block.isolate`) | as above, in a ring of its own, which may sit on a signal net |
 
-`python3 -m titlay.build --kit KIT --out build/KIT --block SCRIPT --sizes SIZES` draws every MOS group of a described block as a cell of its own (its devices, and every net they touch as a port) and places them, unrouted, band by band as the script's FLOORPLAN lists them, in build/KIT/gds/NAME_placed.gds. `--patterns` does the same for one small group of each pattern (titlay/reference.py). signoff/fda_groups_sky130.toml signs off the amplifier's 22 group cells and signoff/fda_groups_sg13g2.toml the pattern cells on ihp-sg13g2.
+`python3 -m titlay.build --kit KIT --out build/KIT --block SCRIPT --sizes SIZES` draws every MOS group of a described block as a cell of its own (its devices, and every net they touch as a port) and places them, unrouted, band by band as the script's FLOORPLAN lists them (each band's centred group on the axis and pairs of groups at mirror places beside it), in build/KIT/gds/NAME_placed.gds. `--patterns` does the same for one small group of each pattern (titlay/reference.py). A group whose diffusion would lie as far from its ring as the kit's latch-up rule allows is refused, because the ring is its only tap. signoff/fda_groups_sky130.toml signs off the amplifier's 22 group cells and signoff/fda_groups_sg13g2.toml the pattern cells on ihp-sg13g2.
 
 ## Geometric checks
 

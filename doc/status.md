@@ -166,65 +166,68 @@ Every MOS group of the amplifier is drawn as a cell of its own, with its devices
 
 `device_array.rows_for` picks the rows from the group's devices:
 
-- **Two devices on one source** (the pair, the error pair, the sinks and the error pair's loads) are drawn as a row over its swap, ABBA... over BAAB... cut to the row's length. Every place then holds each device once over the two rows, so both centroids fall on the middle for any even m. A row that would be longer than 80 um is split into row pairs (the sinks, 40 fingers a side at L = 2 um, take two).
+- **Two devices on one source** (the pair, the error pair, the sinks and the error pair's loads) are drawn as a row over its swap, ABBA... over BAAB... cut to the row's length. Every place then holds each device once over the two rows, so both centroids fall on the middle for any even m. A row that would be longer than 100 um is split into row pairs. The sinks, 40 fingers a side at L = 2 um, fit one row pair of 93 um.
 - **Two devices sharing only a gate** (the folding and summing cascodes, the class-AB NMOS M18 and the error pair's load cascodes) are drawn in one-device rows A, B, B, A from the top, as the cascodes of the mirror are.
-- **The folding sources** are a row over its swap in sides A and B, with the fixed units at mirror-image places of each row, spread along it, as many on side A as on side B. The four centroids then meet at the middle.
-- **Unmatched devices** (the tail M0, the error pair's tail M25, the NMOS and PMOS bias devices, and the class-AB replicas of each kind) are drawn one device to a row, a long device split into rows of nearly equal length, with dummies at both ends of every row and one ring for the group. Their L may differ from row to row.
+- **The folding sources** are a row over its swap in sides A and B, with the fixed units at mirror-image places of each row, spread along it, as many on side A as on side B. The four centroids then meet at the middle. In a row of a multiple of 4 units ABBA pairs each place with one of its own side, so an odd count of fixed pairs takes the phase AABB instead, whose mirror places hold one unit of each side. Any even counts can be drawn that way (6 : 6 : 10 : 10, for example).
+- **Unmatched devices** (the tail M0, the error pair's tail M25, the NMOS and PMOS bias devices, and the class-AB replicas of each kind) are drawn one device to a row, a long device split into rows of nearly equal length, with dummies at both ends of every row and one ring for the group. Their W and L may differ from row to row.
 - **Lone devices** (M21a, M21b, M22a, M22b, and M17a, M17b and MR17, whose bodies are xa, xb and rp) have a ring of their own. The ring of M17a is an n-tap ring in an n-well of its own on xa, and its source bus is joined to that ring.
 
 A source on the ring's net (VSS, VDD, or the signal net that is also the body) is joined to the ring at each of its buses by a via on the ring's metal1, inside the cell. This mends the 16 LVS failures of the earlier probe ("the port vss is open").
 
-A matched group brings the nets of its A devices out at its left edge and those of its B devices at its right edge. The same pin of A and B leaves at the same height, each on metal2 to the ring's outer edge, where it is labelled, and a net of both sides (a shared gate, or a shared source that is not the ring's) leaves at both edges. Both connectors of a pair of nets run the same length, and in one-device rows of an odd count the B rows are drawn the other way round, so that side B is the mirror image of side A. Every cell keeps its metal (li, metal1, metal2) inside its ring and uses no metal3, so the channels between cells are free for routing.
+The ring is a group's only tap, so a tall group can leave diffusion too far from it for the kit's latch-up rule (LU.2 and LU.3 of sky130A, 15 um, and LU.a and LU.b of ihp-sg13g2, 20 um). The drawing measures the largest distance from any diffusion to the ring and refuses the group when it reaches the rule, with the group's name. The amplifier's groups reach 9.24 um at most (fda_bias_n, measured with the drawing's own figure on the sizes of 08b01bf). A review build of the sinks at W = 6 um in two row pairs failed LU.2 before this check existed.
+
+A matched group brings the nets of its A devices out at its left edge and those of its B devices at its right edge. The same pin of A and B leaves at the same height, each on metal2 to the ring's outer edge, where it is labelled, and a net of both sides (a shared gate, or a shared source that is not the ring's) leaves at both edges. Both connectors of a pair of nets run the same length, and in one-device rows of an odd count the B rows are drawn the other way round, so that they are the mirror image of the A rows. Rows that hold both sides (ABBA over BAAB) are not their own mirror images when a row is a multiple of 4 units, so those groups are mirrored only at their connectors and exits, and the capacitance check below judges them. Every cell keeps its metal (li, metal1, metal2) inside its ring and uses no metal3, so the channels between cells are free for routing.
 
 `make capacitance` extracts every matched group cell with `signoff extract` and compares the capacitance of each mirrored pair of nets (titlay.capacitance, at most 5 % apart). On the run of this page the worst pair was inp and inm of the pair and sense and vcm of the error pair, 1.3 % apart, and the first-stage outputs xa and xb were 0.4 % apart in the folding cascodes and 0.6 % in M18. Before the B rows of M18 were turned round, xa and xb there differed by 9.5 %, because the left-end strips of the B rows (yb) faced xa's connector.
 
 ### Sign-off of the cells
 
-`signoff run signoff/fda_groups_sky130.toml` (signoff 1.6c, 2026-12-23, 8 cores, the sizes of 08b01bf) ends SIGNOFF PASS. Every cell passes drc, lvs (W, L and the count of every device), pex and lef, and every view is under 50 KB. Our own rows hold the extracted pair to a systematic offset within 0.1 mV, and side B over side A of the fixed and controlled folding sources and of the sinks within 0.2 % (benches/groups, side A a diode and side B held at its drain voltage), at tt, ss_hot and ff_cold. Every figure came out under 3e-9 of its unit, which is what complete common-centroid groups with capacitance-only extraction give, and a finger lost on one side would read several per cent.
+`signoff run signoff/fda_groups_sky130.toml` (signoff 1.6c, 2026-12-23, 8 cores, the sizes of 08b01bf) ends SIGNOFF PASS. Every cell passes drc, lvs (W, L and the count of every device), pex and lef, and every view is under 50 KB. Our own rows hold the extracted pair to a systematic offset within 0.1 mV, and side B over side A of the fixed and controlled folding sources and of the sinks within 0.2 % (benches/groups, side A a diode and side B held at its drain voltage), at tt, ss_hot and ff_cold. These three cells are extracted with wire resistance (parasitics = "rc"), because with capacitance alone their DC figures equal the schematic's. The worst figures were an offset of 0.2 uV and balances of 0.0002 %, 0.001 % and 0.0001 %, the wiring's own mismatch. A finger lost on one side would read several per cent, though LVS would fail first.
 
 | cell | devices | pattern | area (um2) | wiring (fF) | GDS (KB) |
 |---|---|---|---|---|---|
 | fda_pair | M1, M2 | pair rows, 56 a side | 1539.3 | 229.8 | 10.0 |
-| fda_fold | M3f, M4f, M3c, M4c | four devices, 4 : 4 : 12 : 12 | 576.3 | 151.7 | 18.6 |
+| fda_fold | M3f, M4f, M3c, M4c | four devices, 4 : 4 : 12 : 12 | 576.3 | 151.7 | 18.5 |
 | fda_fold_cascode | M5, M6 | one-device rows, 20 a side | 536.5 | 151.1 | 9.0 |
 | fda_sum_cascode | M7, M8 | one-device rows, 20 a side | 522.0 | 75.8 | 9.0 |
-| fda_sink | M9, M10 | pair rows on VSS in two row pairs, 40 a side | 1748.6 | 200.9 | 10.5 |
+| fda_sink | M9, M10 | pair rows on VSS, 40 a side | 1710.9 | 193.1 | 9.3 |
 | fda_ab_nmos | M18a, M18b | one-device rows, 10 a side | 501.5 | 58.1 | 9.8 |
 | fda_error_pair | M23, M24 | pair rows, 18 a side | 610.4 | 86.0 | 11.5 |
 | fda_error_load | MCD, MCR | pair rows on VDD, 6 a side | 294.2 | 76.0 | 10.8 |
 | fda_error_cascode | MCDC, MCRC | one-device rows, 16 a side | 483.7 | 134.3 | 9.0 |
 | fda_tail | M0 | unmatched, 60 fingers in two rows | 1302.2 | 120.7 | 6.7 |
 | fda_error_tail | M25 | unmatched, 62 fingers in two rows | 1340.8 | 126.7 | 7.5 |
-| fda_bias_n | MB1, MB1C, MBC, MNP, MNC | unmatched | 799.4 | 53.4 | 15.5 |
+| fda_bias_n | MB1, MB1C, MBC, MNP, MNC | unmatched | 799.4 | 53.4 | 15.4 |
 | fda_bias_p | MPBC, MP1, MP1C, MPC | unmatched | 484.4 | 90.9 | 14.8 |
-| fda_replica_n | MRS, MR22, MR18 | unmatched | 486.6 | 26.2 | 14.5 |
-| fda_replica_p | MR21, MRP | unmatched | 179.0 | 35.0 | 10.1 |
+| fda_replica_n | MRS, MR22, MR18 | unmatched | 486.6 | 26.2 | 14.4 |
+| fda_replica_p | MR21, MRP | unmatched | 179.0 | 35.0 | 10.0 |
 | fda_m21a | M21a | alone | 268.8 | 68.0 | 7.1 |
 | fda_m21b | M21b | alone | 268.8 | 68.0 | 7.1 |
 | fda_m22a | M22a | alone | 257.8 | 33.6 | 7.1 |
 | fda_m22b | M22b | alone | 257.8 | 33.6 | 7.1 |
-| fda_m17a | M17a | alone, n-well on xa | 337.7 | 73.8 | 6.4 |
-| fda_m17b | M17b | alone, n-well on xb | 337.7 | 73.8 | 6.4 |
+| fda_m17a | M17a | alone, n-well on xa | 337.7 | 73.8 | 6.3 |
+| fda_m17b | M17b | alone, n-well on xb | 337.7 | 73.8 | 6.3 |
 | fda_mr17 | MR17 | alone, n-well on rp | 110.0 | 20.5 | 6.0 |
 
-The 22 cells take 13,243 um2 in all, against the specification's stretch area of 50,000 um2 for the whole amplifier. The passives add about 6,300 um2 of MIM plate (the compensation 3,595 um2, the bypasses 2,000 um2, the shunts 243 um2) and the sense resistors about 570 um2 of body, before rings, dummies and routing.
+The 22 cells take 13,206 um2 in all, against the specification's stretch area of 50,000 um2 for the whole amplifier. The passives add about 6,300 um2 of MIM plate (the compensation 3,595 um2, the bypasses 2,000 um2, the shunts 243 um2) and the sense resistors about 570 um2 of body, before rings, dummies and routing.
 
 ### The placed cells
 
-`make` also writes build/sky130A/gds/fda_placed.gds, which places the 22 cells unrouted in the bands of FLOORPLAN, each band centred on the axis, with 4 um channels between cells and between bands. Row cells and cut cells are named by their content (a row by its pattern, W and L, a cut by its layer and size), so one copy serves every group that draws it. The file is 171,984 bytes, over the 50 KB of a view, so views:fda stands in signoff/pending. Of the bytes, about 55 KB are the group cells' own shapes (the rings, the implants, and the connector metal, vias and exit stubs, of which the labels and pins take 11 KB), about 64 KB are the shapes of the 19 distinct rows (each with its period, dummy ends and a repeat cut short), and the rest are the 1,039 cell placements and the records of the 108 cells. Sharing saves only a fifth here, because the amplifier's groups rarely draw the same row: the 22 cells written apart come to 215 KB.
+`make` also writes build/sky130A/gds/fda_placed.gds, which places the 22 cells unrouted in the bands of FLOORPLAN. Each band has its centred group on the axis x = 0 and pairs of groups at equal distances either side of it, so the twins M17a and M17b, M21a and M21b, and M22a and M22b lie at mirror places, and the tail sits under the pair. Cells are 4 um apart and so are the bands. Row parts (a period, the dummies at each end, a repeat cut short) and cut cells are named by their own content, so one copy serves every row and group that draws it. The file is 132,934 bytes, over the 50 KB of a view, so views:fda stands in signoff/pending. Of the bytes, about 54 KB are the group cells' own shapes (the rings, the implants, and the connector metal, vias and exit stubs, of which the labels and pins take 11 KB), about 37 KB are the shapes of the rows and their parts, and the rest are the 833 cell placements and the records of the 76 cells. The 22 cells written apart come to 213 KB. Before the row parts were named by their own content, a review found 32 of the then 108 cells to be copies of others, and the file was 171,984 bytes.
 
 ### The patterns on ihp-sg13g2
 
-titlay/reference.py (`patterns`) describes one small group of each pattern, built on both kits as pattern_NAME cells. `signoff run signoff/fda_groups_sg13g2.toml` (2026-12-23, 8 cores) ends SIGNOFF PASS on ihp-sg13g2, with the pair's extracted offset at -8e-5 mV and both balances of the four-device group under 1e-9 %.
+titlay/reference.py (`patterns`) describes one small group of each pattern, built on both kits as pattern_NAME cells. `signoff run signoff/fda_groups_sg13g2.toml` (2026-12-23, 8 cores) ends SIGNOFF PASS on ihp-sg13g2. With wire resistance the pair's extracted offset is 0.5 uV at worst and the balances of the four-device group 0.0002 % and 0.0003 %.
 
 | cell | what it holds | area (um2) | wiring (fF) | GDS (KB) |
 |---|---|---|---|---|
 | pattern_pair | a pair of m = 6, whose rows are no multiple of 4 | 328.2 | 47.3 | 8.7 |
-| pattern_rail_pair | a pair on VSS, joined to its ring | 328.9 | 43.5 | 7.1 |
-| pattern_stack | two devices sharing only a gate, one-device rows | 347.8 | 43.8 | 7.3 |
+| pattern_rail_pair | a pair on VSS, joined to its ring | 328.9 | 43.5 | 7.0 |
+| pattern_stack | two devices sharing only a gate, one-device rows | 347.8 | 43.8 | 7.2 |
 | pattern_four | fixed and controlled parts of two sides, 2 : 2 : 4 : 4 | 348.8 | 50.3 | 9.0 |
-| pattern_shared | three unmatched devices of L = 2, 0.5 and 3 um in one ring | 368.5 | 24.3 | 9.9 |
-| pattern_alone | a lone PMOS on VDD | 94.2 | 7.0 | 5.2 |
+| pattern_mirror | a matched mirror, whose diode's net is a drain of side A and the gate of both | 328.9 | 41.4 | 7.6 |
+| pattern_shared | three unmatched devices of W = 5 and 3 um and L = 2, 0.5 and 3 um in one ring | 338.7 | 23.2 | 9.9 |
+| pattern_alone | a lone PMOS on VDD | 94.2 | 7.0 | 5.1 |
 | pattern_own_well | a lone PMOS in an n-well of its own on a signal net | 105.9 | 6.1 | 4.6 |
 
 ## The amplifier on the schematic
