@@ -177,15 +177,3 @@ def build_block(block, floorplan, kit, out, size_limit):
     placed_path = placed.write(os.path.join(out, "gds", f"{placed.name}.gds"))
     return written, placed_path, os.path.getsize(placed_path)
 
-
-def areas(block, kit):
-    """{cell name: area in um2 of its bounding box} of every drawn group cell."""
-    result = {}
-    share = None
-    for group in drawn_groups(block):
-        canvas = draw(cell_of(block, group), kit, share)
-        share = share or canvas
-        box = canvas.cell.bbox()
-        result[cell_name(block, group)] = box.width() * box.height() * 1e-6
-    return result
-

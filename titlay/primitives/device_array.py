@@ -471,11 +471,11 @@ def draw(canvas, block, group, rows, exits=None, label=True):
         for side in join_sides:
             x = hole.left - band if side < 0 else hole.right + band
             canvas.via("via1", x, y)
-            reach = rules["via1"] // 2 + rules["via1_enclosure"]
+            cover = rules["via1"] // 2 + rules["via1_enclosure"]
             if side < 0:
-                canvas.box("met2", x - reach, y - BUS_WIDTH // 2, start, y + BUS_WIDTH // 2)
+                canvas.box("met2", x - cover, y - BUS_WIDTH // 2, start, y + BUS_WIDTH // 2)
             else:
-                canvas.box("met2", end, y - BUS_WIDTH // 2, x + reach, y + BUS_WIDTH // 2)
+                canvas.box("met2", end, y - BUS_WIDTH // 2, x + cover, y + BUS_WIDTH // 2)
 
     # each leaving net runs to the ring's outer edge, where it is labelled
     if label:
