@@ -12,7 +12,7 @@ CI must end within 60 minutes on a machine with two cores. We time each `signoff
 
 The amplifier run holds 60 ngspice runs on the schematic netlist: loop, step, supply and cmloop at the seven locked corners, startup at ss_cold and fs_cold, and 30 mismatch samples of the offset bench at tt. It grew from 41 and 102 s when the loop and cmloop benches went from 50 to 200 points a decade (for the gain margin, whose resonance has a Q near 19) and the netlist from 438 to about 775 kit instances (774 on the sizes of 08b01bf). The step bench is still the longest single run. Both timings ended SIGNOFF OPEN with the same figures, with nothing else running on the machine.
 
-The whole of .ci/run on a clean clone of commit 3be7c56 (install, build of both kits, pytest and the three signoff runs) took 569 s with eight cores, of which pytest took 447 s. It was not timed on two cores.
+The whole of .ci/run on a clean clone of commit 00fdff7 (install, the builds of both kits with the group and pattern cells, pytest, the geometric and capacitance checks, and the five signoff runs) took 486 s with eight cores, of which pytest took 363 s (810 tests). It was 569 s on commit 3be7c56, before the groups. It was not timed on two cores.
 
 The primitives run holds drc, lvs, pex and lef of 13 cells, three pair benches and four mirror benches at three corners each, and the ring fault. Its verdict was SIGNOFF OPEN both times, for the two lone rings that lvs can't match. The ihp-sg13g2 run holds the same on its own 13 cells. Its KLayout DRC takes about 9 s of it, and its verdict was SIGNOFF OPEN both times, for the same two rings.
 
