@@ -61,3 +61,16 @@ def test_main_refuses_an_unknown_cell(capsys):
                                "--patterns", "pattern_nothing"])
     assert status == 2
     assert "pattern_nothing is no group cell of the patterns" in capsys.readouterr().err
+
+
+def test_a_stale_netlist_is_not_judged(tmp_path, monkeypatch):
+    # an extraction that writes nothing leaves no netlist of an earlier run behind
+    monkeypatch.chdir(tmp_path)
+    stale = tmp_path / "build" / "extracted" / "cell.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text((CASES / "pieces.spice").read_text())
+    monkeypatch.setattr(capacitance.subprocess, "run",
+                        lambda *args, **kwargs: capacitance.subprocess.CompletedProcess(args, 0, "", ""))
+    netlists = capacitance.extract("config.toml", ["cell"])
+    with pytest.raises(CapacitanceError, match="is missing"):
+        capacitance.net_totals(netlists["cell"])

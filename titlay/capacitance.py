@@ -87,7 +87,15 @@ def worst(rows):
 
 
 def extract(config, cells):
-    """Run signoff's extraction of the cells; returns {cell: netlist path}."""
+    """Run signoff's extraction of the cells; returns {cell: netlist path}.
+
+    Each cell's earlier netlist is removed first, so a run that writes none
+    can't be judged on a stale one.
+    """
+    netlists = {cell: os.path.join("build", "extracted", f"{cell}.spice") for cell in cells}
+    for path in netlists.values():
+        if os.path.exists(path):
+            os.remove(path)
     try:
         result = subprocess.run(["signoff", "extract", config, *cells], capture_output=True, text=True,
                                 timeout=600)
@@ -97,7 +105,7 @@ def extract(config, cells):
         raise CapacitanceError(f"signoff extract {config} ran out of time") from None
     if result.returncode:
         raise CapacitanceError(f"signoff extract {config} failed: {result.stdout[-400:]}{result.stderr[-400:]}")
-    return {cell: os.path.join("build", "extracted", f"{cell}.spice") for cell in cells}
+    return netlists
 
 
 def main(argv=None):

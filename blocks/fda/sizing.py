@@ -19,6 +19,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 from titlay import tables  # noqa: E402
 from titlay.tables import TableError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import description  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 KIT = "sky130A"
 OUT = os.path.join(HERE, f"sizes_{KIT}.toml")
@@ -120,23 +123,11 @@ FIXED_SIZES = {
 }
 
 
-# Match groups of the layout. Each is a common-centroid array, so every
-# device in it needs an even m. M21 and M22 are lone devices, each in its
-# own ring.
-EVEN_GROUPS = (
-    ("m1", "m2"),
-    ("m3f", "m4f", "m3c", "m4c"),
-    ("m5", "m6"),
-    ("m7", "m8"),
-    ("m9", "m10"),
-    ("m18a", "m18b"),
-    ("m23", "m24"),
-    ("mcd", "mcr"),
-    ("mcdc", "mcrc"),
-    ("ccpa", "ccna"),
-    ("ccpb", "ccnb"),
-    ("csp", "csm"),
-)
+# Devices of the layout's match groups, from the description. Each group is a
+# common-centroid array, so every device in it needs an even m. The sense
+# resistors take their count of series units from the resistor entry instead.
+EVEN_GROUPS = tuple(group for group in (tuple(name for name in names if name not in description.RESISTORS)
+                                        for names in description.MATCHES.values()) if group)
 
 
 def fixed(name):
